@@ -1,23 +1,41 @@
-PYTHON ?= python3
+SYSTEM_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/fervane.toml
 
-.PHONY: all gmid netlists conversion signoff test clean
+.PHONY: all venv gmid netlists conversion signoff test clean
+.DELETE_ON_ERROR:
 
-all: netlists cosim gmid
+all: netlists cosim model gmid layout
+
+# python packages in a project environment, so a bare machine needs only python3
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 GMID_TABLES := build/gmid/nfet_01v8_tt_27c.csv
+GMID_PLOTS := doc/plots/gmid_temperature.png
 
 include rtl/logic.mk
+include tools/layout.mk
+include model/model.mk
 
 netlists: cells/afe_io.spice
 
-cells/afe_io.spice: cells/afe_io.py
+cells/afe_io.spice: cells/afe_io.py | $(VENV)/installed
 	$(PYTHON) cells/afe_io.py
 
-gmid: $(GMID_TABLES)
+gmid: $(GMID_TABLES) $(GMID_PLOTS)
 
-$(GMID_TABLES): tools/gmid.py
+$(GMID_TABLES): tools/gmid.py | $(VENV)/installed
 	$(PYTHON) tools/gmid.py sweep --out build/gmid
+
+$(GMID_PLOTS): $(GMID_TABLES)
 	$(PYTHON) tools/gmid.py plot --tables build/gmid --out doc/plots
 
 conversion: all

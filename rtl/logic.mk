@@ -1,4 +1,3 @@
-PYTHON ?= python3
 COSIM_DIR := build/cosim
 COSIM_VVP := $(COSIM_DIR)/fervane_cosim.vvp
 COSIM_SO := $(COSIM_DIR)/fervane_cosim.so
@@ -21,5 +20,5 @@ $(COSIM_SO): $(COSIM_RTL)
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module fervane_cosim fervane_cosim.v ../../rtl/fervane_ctrl.sv > vlnggen.log 2>&1
 	test -f $@ || { tail -n 20 $(COSIM_DIR)/vlnggen.log; exit 1; }
 
-test-cosim: cosim
+test-cosim: cosim | $(VENV)/installed
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_cosim.py
