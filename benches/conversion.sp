@@ -13,14 +13,18 @@ rclk clkp clk 1k
 
 .control
 set num_threads=1
-save v(done_pin) v(pin0) v(pin1) v(pin2) v(pin3) v(pin4) v(pin5) v(pin6) v(pin7) v(pin8) v(pin9)
-+ v(cmp_en) v(xafe.vint) v(xafe.vcm) i(vsup) v(vdda)
 let codes = vector(3)
 let currents = vector(3)
 let lows = vector(3)
 let highs = vector(3)
+let units = vector(4)
 let run = 0
 foreach celsius 0 35 70
+  * reset drops the save list, so it is given again for every run
+  save v(done_pin) v(pin0) v(pin1) v(pin2) v(pin3) v(pin4) v(pin5) v(pin6) v(pin7) v(pin8) v(pin9)
+  + v(cmp_en) v(xafe.vint) v(xafe.vcm) i(vsup) v(vdda)
+  + @m.xafe.xbias.xrot.xa3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xafe.xbias.xrot.xb3.msky130_fd_pr__pfet_01v8_lvt[id]
+  + @m.xafe.xbias.xrot.xc3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xafe.xbias.xrot.xd3.msky130_fd_pr__pfet_01v8_lvt[id]
   option temp=$celsius
   tran 10n 156u
 
@@ -43,6 +47,37 @@ foreach celsius 0 35 70
   meas tran vcm_mean avg v(xafe.vcm) from=start_at to=done_at
   let lows[run] = vint_low - vcm_mean
   let highs[run] = vint_high - vcm_mean
+  * unit that feeds the ix position in each quarter, from its switch current in mid-quarter
+  if run = 1
+    let into_a = abs(@m.xafe.xbias.xrot.xa3.msky130_fd_pr__pfet_01v8_lvt[id])
+    let into_b = abs(@m.xafe.xbias.xrot.xb3.msky130_fd_pr__pfet_01v8_lvt[id])
+    let into_c = abs(@m.xafe.xbias.xrot.xc3.msky130_fd_pr__pfet_01v8_lvt[id])
+    let into_d = abs(@m.xafe.xbias.xrot.xd3.msky130_fd_pr__pfet_01v8_lvt[id])
+    foreach quarter 0 1 2 3
+      let quarter_begin = start_at + (32*$quarter + 12)*1e-6
+      let quarter_end = quarter_begin + 8e-6
+      meas tran ia avg into_a from=$&quarter_begin to=$&quarter_end
+      meas tran ib avg into_b from=$&quarter_begin to=$&quarter_end
+      meas tran ic avg into_c from=$&quarter_begin to=$&quarter_end
+      meas tran id avg into_d from=$&quarter_begin to=$&quarter_end
+      let unit = 0
+      let top = ia
+      if ib gt top
+        let unit = 1
+        let top = ib
+      end
+      if ic gt top
+        let unit = 2
+        let top = ic
+      end
+      if id gt top
+        let unit = 3
+        let top = id
+      end
+      let units[$quarter] = unit
+    end
+  end
+
   reset
   let run = run + 1
 end
@@ -59,6 +94,18 @@ let idd_uA = vecmax(currents)*1e6
 let energy_nJ = idd_uA*1e-6*v(vdda)[length(v(vdda))-1]*1.02e-3*1e9
 let vint_min = vecmin(lows)
 let vint_max = vecmax(highs)
+
+* all four units must take the ix position once
+let ix_unit_q0 = units[0]
+let ix_unit_q1 = units[1]
+let ix_unit_q2 = units[2]
+let ix_unit_q3 = units[3]
+let rotation_units = 0
+foreach candidate 0 1 2 3
+  let taken = (units[0] = $candidate) or (units[1] = $candidate) or (units[2] = $candidate) or (units[3] = $candidate)
+  let rotation_units = rotation_units + taken
+end
+print ix_unit_q0 ix_unit_q1 ix_unit_q2 ix_unit_q3 rotation_units
 print code_0c code_35c code_70c code_step_min code_span idd_uA energy_nJ vint_min vint_max
 .endc
 .end

@@ -5,7 +5,7 @@ vsup vdda 0 dc {vdd}
 
 .include static_levels.spi
 
-xbias vbp vbpc vbn vbnc afe_on afe_on_b kick kick_b chop chop_b vdda 0 ptat_bias
+xbias vbp vbpc vbn vbnc kx ky afe_on afe_on_b kick kick_b sb0 sb1 sb2 sb3 vdda 0 ptat_bias
 xctat ic vcg probe_a mg vbp vbpc afe_on chop chop_b vdda 0 ctat_cell
 
 * tian probe, voltage and current both injected at mc's drain (probe_a)
@@ -15,7 +15,7 @@ iprobe 0 probe_a dc 0 ac 0
 * next stage and the dump node
 * vg is joined to dump, which stands near vcm as the integrator would hold it. IX then flows into the
 * dump follower, so vcm keeps its own value.
-xsw dump dump ic vbp vbpc vbnc ph1 ph1_b phs phs_b chop chop_b vdda 0 current_switch
+xsw dump dump ic kx ky vbpc vbnc ph1 ph1_b phs phs_b chop chop_b vdda 0 current_switch
 xvcm vcm dump vbp vbpc vbn vdda 0 vcm_ref
 
 * good state of the self-biased core

@@ -1,4 +1,4 @@
-.subckt ctrl_link clk en_late cmp_out afe_en int_rst cmp_en bs chop done
+.subckt ctrl_link clk en_late cmp_out afe_en int_rst cmp_en bs chop rot1 rot0 done
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vddl vssa
 
 * input buffers
@@ -14,16 +14,16 @@ ccmp cmp_out_l vssa 4f
 ain [clk_l en_late_l cmp_out_l] [dclk den dcmp] link_in
 .model link_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 
-* the output vector is big-endian, so afe_en is dout[15] and code0 is dout[0]
+* the output vector is big-endian, so afe_en is dout[17] and code0 is dout[0]
 * the Verilator library is used because libvvp cannot be started twice in
 * one ngspice process, which a temperature loop of tran runs needs
 alogic [dclk den dcmp]
-+ [dafe_en dint_rst dcmp_en dbs dchop ddone dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0]
++ [dafe_en dint_rst dcmp_en dbs dchop drot1 drot0 ddone dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0]
 + fervane_logic
 .model fervane_logic d_cosim simulation="$ROOT/build/cosim/fervane_cosim.so"
 
-aout [dafe_en dint_rst dcmp_en dbs dchop ddone dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dcode9]
-+ [afe_en_l int_rst_l cmp_en_l bs_l chop_l done_l code0_l code1_l code2_l code3_l code4_l code5_l code6_l code7_l code8_l code9_l]
+aout [dafe_en dint_rst dcmp_en dbs dchop drot1 drot0 ddone dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dcode9]
++ [afe_en_l int_rst_l cmp_en_l bs_l chop_l rot1_l rot0_l done_l code0_l code1_l code2_l code3_l code4_l code5_l code6_l code7_l code8_l code9_l]
 + link_out
 .model link_out dac_bridge out_low=0 out_high={vdd}
 
@@ -33,6 +33,8 @@ xout_rst int_rst_l vssa vssa vddl vddl int_rst sky130_fd_sc_hd__buf_2
 xout_cmp cmp_en_l vssa vssa vddl vddl cmp_en sky130_fd_sc_hd__buf_2
 xout_bs bs_l vssa vssa vddl vddl bs sky130_fd_sc_hd__buf_2
 xout_chop chop_l vssa vssa vddl vddl chop sky130_fd_sc_hd__buf_2
+xout_rot1 rot1_l vssa vssa vddl vddl rot1 sky130_fd_sc_hd__buf_2
+xout_rot0 rot0_l vssa vssa vddl vddl rot0 sky130_fd_sc_hd__buf_2
 xout_done done_l vssa vssa vddl vddl done sky130_fd_sc_hd__buf_2
 xout_c0 code0_l vssa vssa vddl vddl code0 sky130_fd_sc_hd__buf_2
 xout_c1 code1_l vssa vssa vddl vddl code1 sky130_fd_sc_hd__buf_2

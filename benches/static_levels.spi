@@ -7,6 +7,14 @@ vkick kickp 0 dc 0
 rkick kickp kick 1k
 vkickb kickbp 0 dc {vdd}
 rkickb kickbp kick_b 1k
+vsb0 sb0p 0 dc 0
+rsb0 sb0p sb0 1k
+vsb1 sb1p 0 dc {vdd}
+rsb1 sb1p sb1 1k
+vsb2 sb2p 0 dc {vdd}
+rsb2 sb2p sb2 1k
+vsb3 sb3p 0 dc {vdd}
+rsb3 sb3p sb3 1k
 vchop chopp 0 dc 0
 rchop chopp chop 1k
 vchopb chopbp 0 dc {vdd}

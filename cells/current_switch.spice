@@ -1,11 +1,5 @@
-.subckt current_switch vg dump ic vbp vbpc vbnc ph1 ph1_b phs phs_b chop chop_b vdda vssa
-* ix and ix' halves, swapped by chop
-xpx hx vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ gm/id 11 at 0.52 uA, l 4, unit of the ptat mirror
-xpy hy vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ gm/id 11 at 0.52 uA, l 4
-xsx1 hx chop kx vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ switch
-xsx2 hx chop_b ky vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ switch
-xsy1 hy chop_b kx vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ switch
-xsy2 hy chop ky vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ switch
+.subckt current_switch vg dump ic kx ky vbpc vbnc ph1 ph1_b phs phs_b chop chop_b vdda vssa
+* ix and ix' from the rotated ptat units
 xcx nx vbpc kx vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ gm/id 15 at 0.52 uA, l 1, cascode of ix
 xcy ic vbpc ky vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ gm/id 15 at 0.52 uA, l 1, cascode of ix', into the is node
 

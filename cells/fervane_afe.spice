@@ -1,12 +1,12 @@
-.subckt fervane_afe en clk afe_en_l int_rst_l cmp_en_l bs_l chop_l done_l code0_l code1_l code2_l code3_l code4_l code5_l code6_l code7_l code8_l code9_l en_late cmp_out done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vddl vdda vssa
+.subckt fervane_afe en clk afe_en_l int_rst_l cmp_en_l bs_l chop_l rot0_l rot1_l done_l code0_l code1_l code2_l code3_l code4_l code5_l code6_l code7_l code8_l code9_l en_late cmp_out done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vddl vdda vssa
 xwake en afe_on en_late kick kick_b vddl vdda vssa wake_ctrl
-xio en_late clk afe_en_l int_rst_l cmp_en_l bs_l chop_l done_l code0_l code1_l code2_l code3_l code4_l code5_l code6_l code7_l code8_l code9_l
-+ afe_on afe_on_b int_rst int_rst_b ph1 ph1_b phs phs_b clkc chop chop_b done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vdda vssa afe_io
+xio en_late clk afe_en_l int_rst_l cmp_en_l bs_l chop_l rot0_l rot1_l done_l code0_l code1_l code2_l code3_l code4_l code5_l code6_l code7_l code8_l code9_l
++ afe_on afe_on_b int_rst int_rst_b ph1 ph1_b phs phs_b clkc chop chop_b sb0 sb1 sb2 sb3 done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vdda vssa afe_io
 
 * bias and currents
-xbias vbp vbpc vbn vbnc afe_on afe_on_b kick kick_b chop chop_b vdda vssa ptat_bias
+xbias vbp vbpc vbn vbnc kx ky afe_on afe_on_b kick kick_b sb0 sb1 sb2 sb3 vdda vssa ptat_bias
 xctat ic vcg cd cd vbp vbpc afe_on chop chop_b vdda vssa ctat_cell
-xsw vg dump ic vbp vbpc vbnc ph1 ph1_b phs phs_b chop chop_b vdda vssa current_switch
+xsw vg dump ic kx ky vbpc vbnc ph1 ph1_b phs phs_b chop chop_b vdda vssa current_switch
 xvcm vcm dump vbp vbpc vbn vdda vssa vcm_ref
 
 * loop
@@ -18,4 +18,6 @@ cwbpc vbpc vdda 20f
 cwbn vbn vssa 20f
 cwvg vg vssa 10f
 cwint vint vssa 10f
+cwkx kx vdda 10f
+cwky ky vdda 10f
 .ends fervane_afe

@@ -1,12 +1,9 @@
-.subckt ptat_bias vbp vbpc vbn vbnc afe_on afe_on_b kick kick_b chop chop_b vdda vssa
-xcore vbp pa pb vgn nd2 ns2 vdda vssa ptat_core
+.subckt ptat_bias vbp vbpc vbn vbnc kx ky afe_on afe_on_b kick kick_b sb0 sb1 sb2 sb3 vdda vssa
+xcore vbp ua ub uc ud vgn nd2 ns2 vdda vssa ptat_core
 xrp ns2 vssa vssa sky130_fd_pr__res_high_po w=0.69 l=270 $ rp, 128 kohm, 66 mV at 0.52 uA, wl 186 for 0.15%
 
-* chopped mirror halves
-xsa1 pa chop c1 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ switch
-xsa2 pa chop_b c2 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ switch
-xsb1 pb chop_b c1 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ switch
-xsb2 pb chop c2 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ switch
+* the four units rotate through both core sides and the ix and ix' copies
+xrot ua ub uc ud c1 c2 kx ky sb0 sb1 sb2 sb3 vdda ptat_rotate
 
 * cascodes
 xpc1 vbnc vbpc c1 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ gm/id 15 at 0.52 uA, l 1
@@ -27,5 +24,6 @@ xclr vbn afe_on_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 
 xkick vbp kick kick_b afe_on_b vdda vssa ptat_kick
 cbp vbp vdda 20f
+cgn vgn vssa 5f
 cbn vbn vssa 10f
 .ends ptat_bias

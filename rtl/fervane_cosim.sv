@@ -2,7 +2,7 @@
 
 module fervane_cosim (
     input  logic [2:0]  din,
-    output logic [15:0] dout
+    output logic [17:0] dout
 );
 
     fervane_ctrl #(
@@ -12,11 +12,12 @@ module fervane_cosim (
         .clk     (din[2]),
         .en_late (din[1]),
         .cmp_out (din[0]),
-        .afe_en  (dout[15]),
-        .int_rst (dout[14]),
-        .cmp_en  (dout[13]),
-        .bs      (dout[12]),
-        .chop    (dout[11]),
+        .afe_en  (dout[17]),
+        .int_rst (dout[16]),
+        .cmp_en  (dout[15]),
+        .bs      (dout[14]),
+        .chop    (dout[13]),
+        .rot     (dout[12:11]),
         .done    (dout[10]),
         .code    (dout[9:0])
     );

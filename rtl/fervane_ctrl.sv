@@ -12,11 +12,13 @@ module fervane_ctrl #(
     output logic       cmp_en,
     output logic       bs,
     output logic       chop,
+    output logic [1:0] rot,
     output logic       done,
     output logic [9:0] code
 );
 
     localparam int RESET_CLOCKS = 2;
+    localparam int QUARTER_CLOCKS = CONVERT_CLOCKS / 4;
     localparam int COUNT_BITS = (CONVERT_CLOCKS > WAKE_CLOCKS) ? $clog2(CONVERT_CLOCKS) : $clog2(WAKE_CLOCKS);
 
     typedef enum logic [1:0] {
@@ -50,6 +52,7 @@ module fervane_ctrl #(
             cmp_en  <= 1'b0;
             bs      <= 1'b0;
             chop    <= 1'b0;
+            rot     <= 2'b00;
             done    <= 1'b0;
         end else if (sync[1]) begin
             case (state)
@@ -79,6 +82,7 @@ module fervane_ctrl #(
                         cmp_en <= 1'b0;
                         bs     <= 1'b0;
                         chop   <= 1'b0;
+                        rot    <= 2'b00;
                         done   <= 1'b1;
                     end else begin
                         count <= count + 1'b1;
@@ -86,6 +90,10 @@ module fervane_ctrl #(
                         ones  <= ones + {10'd0, cmp_out};
                         if (count == COUNT_BITS'(CONVERT_CLOCKS / 2 - 1))
                             chop <= 1'b1;
+
+                        // gray order 0, 1, 3, 2, so one rot line moves at each quarter
+                        if ((count + 1'b1) % COUNT_BITS'(QUARTER_CLOCKS) == '0)
+                            rot <= {rot[0], ~rot[1]};
                     end
 
                 default: ;

@@ -13,7 +13,7 @@ COSIM_VVP = ROOT / "build/cosim/fervane_cosim.vvp"
 SMOKE_DECK = ROOT / "tests/cases/cosim_smoke.sp"
 LINK = ROOT / "benches/ctrl_link.spi"
 
-SIGNALS = ["clk", "en_late", "cmp_out", "afe_en", "int_rst", "cmp_en", "bs", "chop", "done"]
+SIGNALS = ["clk", "en_late", "cmp_out", "afe_en", "int_rst", "cmp_en", "bs", "chop", "rot1", "rot0", "done"]
 SIGNALS += [f"code{bit}" for bit in range(10)]
 OUTPUTS = SIGNALS[3:]
 VDD = 1.8
@@ -23,6 +23,7 @@ HALF = VDD / 2
 DONE_EDGE = 148
 CONVERT_CLOCKS = 128
 CASES = [(0.0, 32), (35.0, 128), (70.0, 0)]
+ROTATION = [0, 1, 3, 2]
 EN_RISE_US = 2.0
 EN_FALL_US = 155.005
 
@@ -136,6 +137,8 @@ def test_bitstream_matches_code(smoke):
         chop = level_at(run, "chop", windows) > HALF
         half = CONVERT_CLOCKS // 2
         assert not chop[:half].any() and chop[half:].all()
+        rot = 2 * (level_at(run, "rot1", windows) > HALF) + (level_at(run, "rot0", windows) > HALF)
+        assert list(rot) == [state for state in ROTATION for _ in range(CONVERT_CLOCKS // 4)]
 
 
 def test_outputs_low_while_en_late_low(smoke):
@@ -162,9 +165,10 @@ module reset_bench;
     parameter int TIED_HIGH = 0;
     logic clk = 0, en_late = 1'bx, cmp_out = 0;
     logic afe_en, int_rst, cmp_en, bs, chop, done;
+    logic [1:0] rot;
     logic [9:0] code;
     int unknown = 0, edges = 0, done_edge = -1;
-    wire [15:0] outputs = {afe_en, int_rst, cmp_en, bs, chop, done, code};
+    wire [17:0] outputs = {afe_en, int_rst, cmp_en, bs, chop, rot, done, code};
 
     fervane_ctrl #(.CONVERT_CLOCKS(CLOCKS)) dut (.*);
 
@@ -186,7 +190,7 @@ module reset_bench;
         #2200 en_late = 1;
         #3000 en_late = 0;
         #1;
-        if (outputs !== 16'd0)
+        if (outputs !== 18'd0)
             unknown++;
         #2000 en_late = 1;
         edges = 0;

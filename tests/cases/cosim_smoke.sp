@@ -21,7 +21,7 @@ ren en_s en_late 1k
 vcmp cmp_s 0 pulse({cmp_low} {cmp_high} 1.25u 5n 5n 995n 4u)
 rcmp cmp_s cmp_out 1k
 
-xlink clk en_late cmp_out afe_en int_rst cmp_en bs chop done
+xlink clk en_late cmp_out afe_en int_rst cmp_en bs chop rot1 rot0 done
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vdd 0 ctrl_link
 
 * next-stage gates
@@ -30,6 +30,8 @@ xl_rst int_rst 0 0 vdd vdd n_rst sky130_fd_sc_hd__inv_1
 xl_cmp cmp_en 0 0 vdd vdd n_cmp sky130_fd_sc_hd__inv_1
 xl_bs bs 0 0 vdd vdd n_bs sky130_fd_sc_hd__inv_1
 xl_chop chop 0 0 vdd vdd n_chop sky130_fd_sc_hd__inv_1
+xl_rot1 rot1 0 0 vdd vdd n_rot1 sky130_fd_sc_hd__inv_1
+xl_rot0 rot0 0 0 vdd vdd n_rot0 sky130_fd_sc_hd__inv_1
 xl_done done 0 0 vdd vdd n_done sky130_fd_sc_hd__inv_1
 xl_c0 code0 0 0 vdd vdd n_c0 sky130_fd_sc_hd__inv_1
 xl_c1 code1 0 0 vdd vdd n_c1 sky130_fd_sc_hd__inv_1
@@ -45,7 +47,7 @@ xl_c9 code9 0 0 vdd vdd n_c9 sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 set appendwrite
-save clk en_late cmp_out afe_en int_rst cmp_en bs chop done
+save clk en_late cmp_out afe_en int_rst cmp_en bs chop rot1 rot0 done
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 
 * one in four at 0 C, tied high at 35 C, tied low at 70 C
@@ -76,7 +78,7 @@ foreach case 0 1 2
     let weight = weight * 2
   end
   print code done_us
-  wrdata waves.txt v(clk) v(en_late) v(cmp_out) v(afe_en) v(int_rst) v(cmp_en) v(bs) v(chop) v(done)
+  wrdata waves.txt v(clk) v(en_late) v(cmp_out) v(afe_en) v(int_rst) v(cmp_en) v(bs) v(chop) v(rot1) v(rot0) v(done)
   + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 end
 .endc
