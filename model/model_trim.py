@@ -1,0 +1,255 @@
+#!/usr/bin/env python3
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import trim  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+PARENTS = ["cells/ptat_bias.spice", "cells/integrator.spice", "cells/fervane_afe.spice"]
+MODEL_SOURCES = ["model/fervane_model_top.sv", "model/fervane_afe_model.sv", "rtl/fervane_ctrl.sv"]
+
+# conversion states in the order the logic runs them, as (rot, chop)
+STATES = [(0, 0), (1, 0), (3, 1), (2, 1)]
+SWITCHES = [f"{unit}{position}" for unit in "abcd" for position in range(1, 5)]
+COLUMNS = ["ix", "is", "ns2", "enl", *SWITCHES]
+NOMINAL_COLUMNS = COLUMNS[:4]
+READ_C = trim.READ_C
+
+SPICE_STEP_C = 5
+MODEL_STEP_C = 0.25
+GOOD_STATE_MV = 30.0
+CONDUCTING = 0.5
+CONVERT_CLOCKS = 1024
+
+
+class BenchError(Exception):
+    pass
+
+
+def deck(header, netlist, vdd):
+    includes = "\n".join(f".include {ROOT / parent}" for parent in PARENTS)
+    lines = [
+        "fervane model_trim current table, four conversion states, 0 to 70 C",
+        f".include {header}",
+        f".include {netlist}",
+        includes,
+        "",
+        "vsup vdda 0 dc {vdd}",
+        "* enable and the logic's nets, each from a source through 1 kOhm",
+        "ven enp 0 dc {vdd}",
+        "ren enp en 1k",
+        "* clk high: ix into vg, and is into the dump node with bs low; int_rst holds cint shorted",
+        "vclk clkp 0 dc {vdd}",
+        "rclk clkp clk 1k",
+    ]
+    for net in ("afe_en", "int_rst", "cmp_en", "chop", "rot0", "rot1"):
+        level = "{vdd}" if net in ("afe_en", "int_rst", "cmp_en") else "0"
+        lines += [f"v{net} {net}p 0 dc {level}", f"r{net} {net}p {net}_l 1k"]
+    lines += [
+        "xafe en clk afe_en_l int_rst_l cmp_en_l 0 chop_l rot0_l rot1_l 0 0 0 0 0 0 0 0 0 0 0",
+        "+ en_late cmp_out done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vddl vdda 0 fervane_afe",
+        "ccmp cmp_out 0 5f",
+        "",
+        "* good state of the self-biased core",
+        ".nodeset v(xafe.vbp)={vdd-0.6} v(xafe.vbpc)={vdd-0.84} v(xafe.vbnc)=1.1 v(xafe.vbn)=0.63",
+        "+ v(xafe.xbias.vgn)=0.47 v(xafe.xbias.nd2)=0.47 v(xafe.xbias.ns2)=0.065 v(xafe.cd)=0.9",
+        "+ v(xafe.xctat.g)=0.38 v(xafe.vcg)={vdd-0.6} v(xafe.ic)=0.72 v(xafe.vcm)=0.87 v(xafe.dump)=0.84",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        "* a relative error of 1e-4 in a current is 0.035 C of the ratio, so the sweep runs tighter",
+        "option reltol=1e-6",
+    ]
+
+    switch = "@m.xafe.xbias.xrot.x{0}.msky130_fd_pr__pfet_01v8_lvt[id]"
+    saved = ["@m.xafe.xsw.xtxg.msky130_fd_pr__pfet_01v8_lvt[id]", "@m.xafe.xsw.xtsd.msky130_fd_pr__nfet_01v8_lvt[id]",
+             "v(xafe.xbias.ns2)", "v(en_late)", *(switch.format(name) for name in SWITCHES)]
+    lines.append("save " + " ".join(saved))
+
+    for state, (rot, chop) in enumerate(STATES):
+        lines += [
+            f"* state {state}: rot {rot}, chop {chop}",
+            f"alter vrot0 dc={vdd if rot & 1 else 0}",
+            f"alter vrot1 dc={vdd if rot & 2 else 0}",
+            f"alter vchop dc={vdd if chop else 0}",
+            f"dc temp 0 70 {SPICE_STEP_C}",
+            f"let ix = abs({saved[0]})",
+            f"let is = abs({saved[1]})",
+            "let ns2 = v(xafe.xbias.ns2)",
+            "let enl = v(en_late)",
+        ]
+        lines += [f"let {name} = abs({switch.format(name)})" for name in SWITCHES]
+        lines.append(f"wrdata state{state}.dat {' '.join(COLUMNS)}")
+
+    # reset redraws no mismatch, so the same corner runs again without it
+    lines += ["* the same corner without mismatch, at the reading's temperature",
+              "alterparam MC_MM_SWITCH=0", "reset"]
+    for state, (rot, chop) in enumerate(STATES):
+        lines += [
+            f"alter vrot0 dc={vdd if rot & 1 else 0}",
+            f"alter vrot1 dc={vdd if rot & 2 else 0}",
+            f"alter vchop dc={vdd if chop else 0}",
+            f"dc temp {READ_C} {READ_C} 1",
+            f"let ix = abs({saved[0]})",
+            f"let is = abs({saved[1]})",
+            "let ns2 = v(xafe.xbias.ns2)",
+            "let enl = v(en_late)",
+            f"wrdata nominal{state}.dat {' '.join(NOMINAL_COLUMNS)}",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_state(path, temps, columns=COLUMNS):
+    if not path.is_file() or path.stat().st_size == 0:
+        raise BenchError(f"{path.name} was not written")
+    with path.open() as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if names[1:] != columns or data.shape != (len(temps), 1 + len(columns)):
+        raise BenchError(f"{path.name} holds {data.shape} values under {names}")
+    if not np.allclose(data[:, 0], temps) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name} has unexpected temperatures or values")
+    return data[:, 1:]
+
+
+def simulate(work, vdd):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    (work / "currents.sp").write_text(deck(header, netlist, vdd))
+    for state in range(len(STATES)):
+        (work / f"state{state}.dat").unlink(missing_ok=True)
+        (work / f"nominal{state}.dat").unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", "currents.sp"], cwd=work, capture_output=True, text=True)
+    (work / "currents.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}, see currents.log")
+
+    temps = np.arange(0, 70 + SPICE_STEP_C / 2, SPICE_STEP_C, dtype=float)
+    runs = np.stack([read_state(work / f"state{state}.dat", temps) for state in range(len(STATES))])
+    nominal = np.stack([read_state(work / f"nominal{state}.dat", [READ_C], NOMINAL_COLUMNS)
+                        for state in range(len(STATES))])
+    return temps, runs, nominal[:, 0, :]
+
+
+def rotation_pairs(runs):
+    """Unit and position pairs that carry the unit's current in exactly one state, at every temperature."""
+    ix = runs[:, :, COLUMNS.index("ix")]
+    first = COLUMNS.index(SWITCHES[0])
+    conducting = runs[:, :, first:first + len(SWITCHES)] > CONDUCTING * ix[:, :, None]
+    once = conducting.sum(axis=0) == 1
+    return int(np.all(once, axis=0).sum())
+
+
+def build_model(work, convert_clocks=CONVERT_CLOCKS):
+    image = work / f"fervane_model_{convert_clocks}.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-s", "fervane_model_top",
+               f"-Pfervane_model_top.CONVERT_CLOCKS={convert_clocks}", "-o", str(image),
+               *(str(ROOT / source) for source in MODEL_SOURCES)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not image.is_file():
+        raise BenchError(f"iverilog failed: {result.stdout}{result.stderr}")
+    return image
+
+
+def write_table(path, temps, ix, is_):
+    rows = [" ".join([f"{temp:.4f}", *(f"{value:.9e}" for pair in zip(ix_row, is_row) for value in pair)])
+            for temp, ix_row, is_row in zip(temps, ix, is_)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def run_model(image, table, codes, extra=()):
+    codes.unlink(missing_ok=True)
+    result = subprocess.run(["vvp", "-n", str(image), f"+table={table}", f"+codes={codes}", *extra],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise BenchError(f"model failed: {result.stdout}{result.stderr}")
+    return read_codes(codes)
+
+
+def read_codes(path):
+    if not path.is_file() or path.stat().st_size == 0:
+        raise BenchError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 or len(data) == 0:
+        raise BenchError(f"{path} is not a list of temperatures and codes")
+    codes = data[:, 1]
+    if np.any(codes != np.round(codes)) or codes.min() < 0 or codes.max() > 1023:
+        raise BenchError(f"{path} holds a code that is not 10 bits")
+    return data[:, 0], codes.astype(int)
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+    temps, runs, nominal = simulate(work, vdd)
+    ns2_min_mv = min(runs[:, :, COLUMNS.index("ns2")].min(), nominal[:, COLUMNS.index("ns2")].min()) * 1e3
+    enl_min = min(runs[:, :, COLUMNS.index("enl")].min(), nominal[:, COLUMNS.index("enl")].min())
+    print(f"ns2_min_mv = {ns2_min_mv:.3f}")
+    print(f"rotation_pairs = {rotation_pairs(runs)}")
+    if ns2_min_mv < GOOD_STATE_MV:
+        raise BenchError(f"the ptat core is not in its good state (ns2 {ns2_min_mv:.1f} mV)")
+    if enl_min < vdd / 2:
+        raise BenchError(f"en_late is low ({enl_min:.2f} V), so the logic nets were not passed")
+
+    ix = runs[:, :, COLUMNS.index("ix")].T
+    is_ = runs[:, :, COLUMNS.index("is")].T
+    mu = trim.ratio(ix, is_)
+    middle = int(np.argmin(np.abs(temps - trim.READ_C)))
+    print(f"ix_35c_ua = {np.mean(ix[middle]) * 1e6:.4f}")
+    print(f"is_35c_ua = {np.mean(is_[middle]) * 1e6:.4f}")
+    print(f"mu_35c = {np.interp(trim.READ_C, temps, mu):.5f}")
+    print(f"slope_per_c = {(mu[-1] - mu[0]) / (temps[-1] - temps[0]):.5e}")
+    print(f"curvature_c = {trim.curvature(temps, mu):.4f}")
+
+    grid = np.arange(0, 70 + MODEL_STEP_C / 2, MODEL_STEP_C)
+    ix_grid = trim.resample(temps, ix, grid)
+    is_grid = trim.resample(temps, is_, grid)
+    table = work / "currents.tbl"
+    write_table(table, grid, ix_grid, is_grid)
+    image = build_model(work)
+    model_temps, codes = run_model(image, table, work / "codes.txt")
+    if len(codes) != len(grid) or not np.allclose(model_temps, grid):
+        raise BenchError("the model did not convert every temperature of the table")
+
+    errors = trim.trimmed_errors(model_temps, codes)
+    code_low = trim.code_at(model_temps, codes, trim.TRIM_LOW_C)
+    code_high = trim.code_at(model_temps, codes, trim.TRIM_HIGH_C)
+    code_read = trim.code_at(model_temps, codes, trim.READ_C)
+    print(f"code_0c = {code_low}")
+    print(f"code_35c = {code_read}")
+    print(f"code_70c = {code_high}")
+    print(f"error_max_c = {trim.max_abs_between(model_temps, errors, trim.TRIM_LOW_C, trim.TRIM_HIGH_C):.4f}")
+    print(f"error_mid_max_c = {trim.max_abs_between(model_temps, errors, trim.MID_LOW_C, trim.MID_HIGH_C):.4f}")
+
+    # The spread is taken about the corner's own reading without mismatch, because
+    # the nominal transfer leaves the process shift of slow and fast in every sample.
+    nominal_table = work / "nominal.tbl"
+    write_table(nominal_table, [READ_C], nominal[None, :, COLUMNS.index("ix")], nominal[None, :, COLUMNS.index("is")])
+    _, nominal_code = run_model(image, nominal_table, work / "nominal_codes.txt")
+    reading = float(trim.reading(code_read, trim.NOMINAL_GAIN_C, trim.NOMINAL_OFFSET_C))
+    nominal_reading = float(trim.reading(nominal_code[0], trim.NOMINAL_GAIN_C, trim.NOMINAL_OFFSET_C))
+    print(f"mu_35c_nominal = {trim.ratio(nominal[:, COLUMNS.index('ix')], nominal[:, COLUMNS.index('is')]):.5f}")
+    print(f"code_35c_nominal = {nominal_code[0]}")
+    print(f"reading_35c = {trim.finite('reading_35c', reading):.4f}")
+    print(f"untrimmed_c = {reading - nominal_reading:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError, OSError) as error:
+        print(f"model_trim: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,85 @@
+import math
+
+import numpy as np
+
+TRIM_LOW_C = 0.0
+TRIM_HIGH_C = 70.0
+MID_LOW_C = 30.0
+MID_HIGH_C = 45.0
+READ_C = 35.0
+
+# Nominal transfer T = a code + b, from the two-point trim of the 1024-clock model at
+# tt without mismatch (model_trim at tt, codes 488 at 0 C and 596 at 70 C).
+NOMINAL_GAIN_C = 70.0 / (596 - 488)
+NOMINAL_OFFSET_C = -NOMINAL_GAIN_C * 488
+
+
+def two_point(code_low, code_high, low_c=TRIM_LOW_C, high_c=TRIM_HIGH_C):
+    if code_high == code_low:
+        raise ValueError(f"trim codes are equal ({code_low}), so the gain is undefined")
+    gain = (high_c - low_c) / (code_high - code_low)
+    return gain, low_c - gain * code_low
+
+
+def reading(code, gain, offset):
+    return gain * np.asarray(code, dtype=float) + offset
+
+
+def code_at(temps, codes, temp_c):
+    temps = np.asarray(temps, dtype=float)
+    hits = np.flatnonzero(np.isclose(temps, temp_c, atol=1e-6))
+    if len(hits) != 1:
+        raise ValueError(f"no single conversion at {temp_c} C")
+    return int(codes[hits[0]])
+
+
+def trimmed_errors(temps, codes):
+    gain, offset = two_point(code_at(temps, codes, TRIM_LOW_C), code_at(temps, codes, TRIM_HIGH_C))
+    return reading(codes, gain, offset) - np.asarray(temps, dtype=float)
+
+
+def max_abs_between(temps, errors, low_c, high_c):
+    temps = np.asarray(temps, dtype=float)
+    inside = (temps >= low_c - 1e-9) & (temps <= high_c + 1e-9)
+    if not inside.any():
+        raise ValueError(f"no temperature between {low_c} and {high_c} C")
+    return float(np.max(np.abs(np.asarray(errors, dtype=float)[inside])))
+
+
+def ratio(ix, is_):
+    """Ones density of a conversion: the mean of IX/IS over its equal quarters."""
+    ix = np.asarray(ix, dtype=float)
+    is_ = np.asarray(is_, dtype=float)
+    return np.mean(ix / is_, axis=-1)
+
+
+def curvature(temps, mu, low_c=TRIM_LOW_C, high_c=TRIM_HIGH_C):
+    """Largest distance of mu(T) from its chord through low_c and high_c, in C."""
+    temps = np.asarray(temps, dtype=float)
+    mu = np.asarray(mu, dtype=float)
+    mu_low = np.interp(low_c, temps, mu)
+    mu_high = np.interp(high_c, temps, mu)
+    slope = (mu_high - mu_low) / (high_c - low_c)
+    if not slope > 0:
+        raise ValueError(f"mu does not rise from {low_c} to {high_c} C")
+    inside = (temps >= low_c - 1e-9) & (temps <= high_c + 1e-9)
+    chord = mu_low + slope * (temps[inside] - low_c)
+    return float(np.max(np.abs(mu[inside] - chord)) / slope)
+
+
+def resample(temps, values, grid):
+    """Linear interpolation of each column of values (one row a temperature) onto grid."""
+    temps = np.asarray(temps, dtype=float)
+    values = np.asarray(values, dtype=float)
+    grid = np.asarray(grid, dtype=float)
+    if np.any(np.diff(temps) <= 0):
+        raise ValueError("temperatures do not rise")
+    if grid.min() < temps[0] - 1e-9 or grid.max() > temps[-1] + 1e-9:
+        raise ValueError("grid reaches past the simulated temperatures")
+    return np.column_stack([np.interp(grid, temps, column) for column in values.T])
+
+
+def finite(name, value):
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is not finite")
+    return value

@@ -1,0 +1,241 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import model_trim  # noqa: E402
+import trim  # noqa: E402
+
+TEMPS = [0.0, 35.0, 70.0]
+
+
+@pytest.fixture(scope="module")
+def images(tmp_path_factory):
+    work = tmp_path_factory.mktemp("model")
+    return {clocks: model_trim.build_model(work, clocks) for clocks in (128, 1024)}
+
+
+def convert(image, tmp_path, ratios, is_a=1.0e-6, temps=TEMPS, extra=()):
+    ix = np.tile(np.asarray(ratios, dtype=float) * is_a, (len(temps), 1))
+    is_ = np.full_like(ix, is_a)
+    table = tmp_path / "currents.tbl"
+    model_trim.write_table(table, temps, ix, is_)
+    return model_trim.run_model(image, table, tmp_path / "codes.txt", extra)
+
+
+# model against known ratios
+
+@pytest.mark.parametrize("ratio, code", [(0.25, 256), (0.529, 541.7), (0.6, 614.4)])
+def test_known_ratio_gives_its_code(images, tmp_path, ratio, code):
+    temps, codes = convert(images[1024], tmp_path, [ratio] * 4)
+    assert np.allclose(temps, TEMPS)
+    assert np.all(np.abs(codes - code) <= 1)
+
+
+def test_code_follows_the_mean_ratio_of_the_four_states(images, tmp_path):
+    _, codes = convert(images[1024], tmp_path, [0.2, 0.3, 0.4, 0.5])
+    assert np.all(np.abs(codes - 358.4) <= 1)
+
+
+def test_code_does_not_depend_on_current_scale(images, tmp_path):
+    _, small = convert(images[1024], tmp_path, [0.53] * 4, is_a=0.5e-6)
+    _, large = convert(images[1024], tmp_path, [0.53] * 4, is_a=1.5e-6)
+    assert np.all(np.abs(small - 542.7) <= 1)
+    assert np.all(np.abs(large - 542.7) <= 1)
+
+
+def test_short_conversion(images, tmp_path):
+    _, codes = convert(images[128], tmp_path, [0.5] * 4)
+    assert np.all(np.abs(codes - 64) <= 1)
+
+
+def reference_count(ratio, clocks, first, charge=0.0, threshold=0.0):
+    """First-order loop in units of one IS window, from the charge that reset leaves."""
+    bit, count = first, 0
+    for _ in range(clocks):
+        count += bit
+        charge += ratio - bit
+        bit = int(charge > threshold)
+    return count
+
+
+@pytest.mark.parametrize("first", [0, 1])
+@pytest.mark.parametrize("ratio", [0.0123, 0.3137, 0.5291, 0.9311])
+def test_short_conversion_matches_a_reference_loop(images, tmp_path, ratio, first):
+    _, codes = convert(images[128], tmp_path, [ratio] * 4, extra=[f"+first_decision={first}"])
+    assert np.all(codes == reference_count(ratio, 128, first))
+
+
+# 100 mV on 4 pF is 0.8 of the charge that 1 uA carries in a 500 ns window
+@pytest.mark.parametrize("plusarg, charge, threshold", [
+    ("+reset_offset_mv=200", -1.6, 0.0),
+    ("+reset_offset_mv=-200", 1.6, 0.0),
+    ("+comparator_offset_mv=100", 0.0, -0.8),
+])
+def test_offsets_move_the_start_of_the_loop(images, tmp_path, plusarg, charge, threshold):
+    _, codes = convert(images[128], tmp_path, [0.3137] * 4, extra=[plusarg])
+    expected = reference_count(0.3137, 128, 0, charge, threshold)
+    assert expected != reference_count(0.3137, 128, 0)
+    assert np.all(codes == expected)
+
+
+def test_reference_loop_counts_the_first_decision():
+    assert reference_count(0.25, 4, 0) == 1
+    assert reference_count(0.25, 4, 1) == 1
+    assert reference_count(0.25, 2, 1) == 1
+    assert reference_count(0.25, 2, 0) == 1
+    assert reference_count(0.6, 1, 1) == 1
+    assert reference_count(0.6, 1, 0) == 0
+
+
+# missing or garbled inputs
+
+def test_missing_table_fails(images, tmp_path):
+    with pytest.raises(model_trim.BenchError):
+        model_trim.run_model(images[128], tmp_path / "absent.tbl", tmp_path / "codes.txt")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "35.0 5e-07 1e-06 5e-07 1e-06\n",
+    "35.0 5e-07 1e-06 5e-07 1e-06 5e-07 1e-06 5e-07 abc\n",
+    "35.0 5e-07 1e-06 5e-07 1e-06 5e-07 1e-06 5e-07 -1e-06\n",
+    "35.0 5e-07 1e-06 5e-07 1e-06 5e-07 1e-06 5e-07 nan\n",
+])
+def test_garbled_table_fails(images, tmp_path, text):
+    table = tmp_path / "currents.tbl"
+    table.write_text(text)
+    with pytest.raises(model_trim.BenchError):
+        model_trim.run_model(images[128], table, tmp_path / "codes.txt")
+
+
+@pytest.mark.parametrize("text", ["", "0.0 488 1\n", "0.0 48.5\n", "0.0 1024\n", "0.0 abc\n"])
+def test_garbled_codes_fail(tmp_path, text):
+    path = tmp_path / "codes.txt"
+    path.write_text(text)
+    with pytest.raises((model_trim.BenchError, ValueError)):
+        model_trim.read_codes(path)
+
+
+# two-point trim
+
+def test_trim_returns_known_gain_and_offset():
+    gain, offset = trim.two_point(400, 540)
+    assert gain == pytest.approx(0.5)
+    assert offset == pytest.approx(-200.0)
+
+
+def test_trim_of_swapped_codes_is_not_the_known_answer():
+    gain, offset = trim.two_point(540, 400)
+    assert gain == pytest.approx(-0.5)
+    assert offset == pytest.approx(270.0)
+
+
+def test_trim_with_equal_codes_fails():
+    with pytest.raises(ValueError):
+        trim.two_point(500, 500)
+
+
+def test_trimmed_errors_of_a_straight_code_are_zero_but_one_bump():
+    temps = np.arange(0.0, 70.5, 0.5)
+    codes = 400 + 2 * temps
+    codes[temps == 35.0] += 1
+    errors = trim.trimmed_errors(temps, codes)
+    assert errors[temps == 35.0][0] == pytest.approx(0.5)
+    assert np.allclose(np.delete(errors, np.flatnonzero(temps == 35.0)), 0.0)
+    assert trim.max_abs_between(temps, errors, 0, 70) == pytest.approx(0.5)
+    assert trim.max_abs_between(temps, errors, 40, 70) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("errors", [[0.3, -0.7, 0.1], [-0.7, 0.3, 0.1], [0.1, 0.3, -0.7]])
+def test_worst_error_in_any_order(errors):
+    assert trim.max_abs_between([30.0, 35.0, 40.0], errors, 30, 45) == pytest.approx(0.7)
+
+
+def test_worst_error_outside_range_is_ignored():
+    assert trim.max_abs_between([20.0, 35.0, 50.0], [5.0, 0.2, -3.0], 30, 45) == pytest.approx(0.2)
+
+
+def test_trim_needs_both_end_temperatures():
+    with pytest.raises(ValueError):
+        trim.trimmed_errors([0.0, 35.0], [400, 470])
+
+
+def test_nominal_transfer_reads_its_own_end_codes():
+    assert trim.reading(488, trim.NOMINAL_GAIN_C, trim.NOMINAL_OFFSET_C) == pytest.approx(0.0)
+    assert trim.reading(596, trim.NOMINAL_GAIN_C, trim.NOMINAL_OFFSET_C) == pytest.approx(70.0)
+
+
+# ratio and curvature
+
+def test_ratio_is_the_mean_over_states():
+    ix = [[0.2, 0.3, 0.4, 0.5]]
+    assert trim.ratio(ix, [[1.0, 1.0, 1.0, 1.0]])[0] == pytest.approx(0.35)
+    assert trim.ratio([[1.0, 1.0, 1.0, 1.0]], [[2.0, 4.0, 2.0, 4.0]])[0] == pytest.approx(0.375)
+
+
+@pytest.mark.parametrize("bow", [1e-7, -1e-7])
+def test_curvature_of_a_known_bow(bow):
+    temps = np.arange(0.0, 71.0, 5.0)
+    mu = 0.46 + 1e-3 * temps + bow * temps * (temps - 70.0)
+    assert trim.curvature(temps, mu) == pytest.approx(0.1225, rel=1e-6)
+
+
+def test_curvature_of_a_falling_ratio_fails():
+    temps = np.arange(0.0, 71.0, 5.0)
+    with pytest.raises(ValueError):
+        trim.curvature(temps, 0.5 - 1e-3 * temps)
+
+
+def test_resample_is_linear_and_stays_inside():
+    grid = trim.resample([0.0, 10.0], [[1.0, 2.0], [3.0, 6.0]], [0.0, 2.5, 10.0])
+    assert np.allclose(grid, [[1.0, 2.0], [1.5, 3.0], [3.0, 6.0]])
+    with pytest.raises(ValueError):
+        trim.resample([0.0, 10.0], [[1.0], [3.0]], [12.0])
+
+
+# rotation decode and the deck
+
+def runs_for(order):
+    """Switch currents with unit u in position (u + s) mod 4 in state s, for the given state order."""
+    runs = np.zeros((4, 3, len(model_trim.COLUMNS)))
+    runs[:, :, model_trim.COLUMNS.index("ix")] = 0.5e-6
+    for slot, state in enumerate(order):
+        for unit in range(4):
+            position = (unit + state) % 4
+            name = f"{'abcd'[unit]}{position + 1}"
+            runs[slot, :, model_trim.COLUMNS.index(name)] = 0.5e-6
+    return runs
+
+
+def test_rotation_pairs_right_decode():
+    assert model_trim.rotation_pairs(runs_for([0, 1, 3, 2])) == 16
+
+
+def test_rotation_pairs_stuck_rot1():
+    assert model_trim.rotation_pairs(runs_for([0, 1, 0, 1])) == 0
+
+
+def test_rotation_pairs_one_state_lost():
+    assert model_trim.rotation_pairs(runs_for([0, 1, 3, 3])) == 8
+
+
+def test_deck_sets_states_through_the_logic_nets():
+    text = model_trim.deck("header.spice", "cells.spice", 1.8)
+    assert "sb0" not in text and "sb3" not in text
+    assert "set num_threads=1" in text
+    levels = [line.split("=")[1] for line in text.splitlines() if line.startswith("alter vrot")]
+    assert levels[:8] == ["0", "0", "1.8", "0", "1.8", "1.8", "0", "1.8"]
+
+
+def test_state_file_of_the_wrong_shape_fails(tmp_path):
+    path = tmp_path / "state0.dat"
+    path.write_text("temp-sweep " + " ".join(model_trim.COLUMNS) + "\n0 1 2\n")
+    with pytest.raises(model_trim.BenchError):
+        model_trim.read_state(path, [0.0])
+    with pytest.raises(model_trim.BenchError):
+        model_trim.read_state(tmp_path / "absent.dat", [0.0])
