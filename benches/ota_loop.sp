@@ -6,8 +6,7 @@ vsup vdda 0 dc {vdd}
 
 .include static_levels.spi
 
-* int_rst is asserted for the operating point, because cint is open at dc and the currents into vg
-* would leave the ota at a rail. The ac then sees the reset switch on, in parallel with cint.
+* int_rst asserted for the operating point, released for the loop gain
 vrst rstp 0 dc {vdd}
 rrst rstp int_rst 1k
 vrstb rstbp 0 dc 0
@@ -17,13 +16,18 @@ rrstb rstbp int_rst_b 1k
 vclkc clkcp 0 dc 0
 rclkc clkcp clkc 1k
 
-xbias vbp vbpc vbn vbnc afe_on afe_on_b kick kick_b chop chop_b vdda 0 ptat_bias
+xbias vbp vbpc vbn vbnc kx ky afe_on afe_on_b kick kick_b sb0 sb1 sb2 sb3 vdda 0 ptat_bias
 xctat ic vcg cd cd vbp vbpc afe_on chop chop_b vdda 0 ctat_cell
-xsw probe_a dump ic vbp vbpc vbnc ph1 ph1_b phs phs_b chop chop_b vdda 0 current_switch
+xsw probe_a dump ic kx ky vbpc vbnc ph1 ph1_b phs phs_b chop chop_b vdda 0 current_switch
 xvcm vcm dump vbp vbpc vbn vdda 0 vcm_ref
 xint probe_a ota_in vint vcm int_rst int_rst_b vbn vdda 0 integrator
 xcmp vcm vint clkc cmp_out vdda 0 strongarm
 cout cmp_out 0 5f
+
+* dc path across cint, a bench element only. Cint is open at dc, so without it the currents into vg
+* would drive the ota to a rail once the switch opens. Its resonance with cint lies near 0.1 Hz,
+* far below the sweep.
+lhold vint probe_a 1e12
 
 * tian probe
 vprobe probe_a ota_in dc 0 ac 0
@@ -36,11 +40,25 @@ iprobe 0 probe_a dc 0 ac 0
 .control
 set num_threads=1
 save v(probe_a) i(vprobe) v(xbias.ns2) v(vint) v(vcm)
+
+* operating point with the switch closed
 op
 let ns2_mv = op1.v(xbias.ns2)*1000
 let vint_offset_mv = (op1.v(vint) - op1.v(vcm))*1000
-let state_ok = ns2_mv gt 40
 print ns2_mv vint_offset_mv
+
+* switch open and the inductor alone holding vint. A one-point dc sweep finds that point again
+* without adding an operating-point plot, so the loop-gain include keeps its plot names.
+let vnom = @vsup[dc]
+alter vrst dc=0
+alter vrstb dc=$&vnom
+dc vrst 0 0 1
+let open_offset_mv = (v(vint) - v(vcm))*1000
+let open_ns2_mv = v(xbias.ns2)*1000
+let hold_shift_mv = abs(open_offset_mv - op1.vint_offset_mv)
+print open_offset_mv hold_shift_mv
+setplot op1
+let state_ok = (ns2_mv gt 40) and (dc1.open_ns2_mv gt 40) and (dc1.hold_shift_mv lt 5)
 .include tian_loop.spi
 .endc
 .end
