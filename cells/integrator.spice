@@ -4,8 +4,8 @@
 xota vcm ota_in vint vbn vdda vssa ota5t
 
 * cint, two units
-xc1 vint vg sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2.0 pF, half of cint
-xc2 vint vg sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2.0 pF, half of cint
+xc1 vint vg sky130_fd_pr__cap_mim_m3_1 w=33.2 l=33.2 $ 2.2 pF, half of cint, holds the step under 0.15 V at fast where c is 11% low
+xc2 vint vg sky130_fd_pr__cap_mim_m3_1 w=33.2 l=33.2 $ 2.2 pF, half of cint
 
 * output load
 xc3 vint vssa sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF puts crossover near 4.2 MHz, pm 75 degrees

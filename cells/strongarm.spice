@@ -37,4 +37,11 @@ xm25 outn outp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 p
 xm26 outn resetb resetp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic, l 0.35 to cut leakage
 xm27 resetp outp vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic, l 0.35 to cut leakage
 
+* stack node capacitance
+* setp and resetp float whenever both devices of their stack are off, and the falling gate of the
+* lower device then pulls them below vssa through its overlap capacitance. An 8 fF pfet capacitor,
+* in inversion while the node is low, holds that step under 0.1 V.
+xcsp vdda setp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 fF at setp low
+xcrp vdda resetp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 fF at resetp low
+
 .ends strongarm
