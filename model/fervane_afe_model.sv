@@ -22,7 +22,6 @@ module fervane_afe_model #(
     // vint less vcm left by the reset switch, and the comparator's input offset
     real reset_offset = 0.0;
     real comparator_offset = 0.0;
-    logic first_decision = 1'b0;
 
     real vint = VCM;
     realtime rise_time = 0;
@@ -42,17 +41,15 @@ module fervane_afe_model #(
         is[state] = is_state;
     endtask
 
-    // The SR latch holds its power-up state until the first evaluation, and that
-    // state is the first bit of the bitstream, because cmp_en is low during reset.
+    // the logic ignores the latch until the first evaluation, so its power-up state is arbitrary
     task automatic power_up;
         vint = VCM + reset_offset;
-        cmp_out = first_decision;
+        cmp_out = 1'b0;
     endtask
 
     initial begin
         void'($value$plusargs("reset_offset_mv=%f", reset_offset));
         void'($value$plusargs("comparator_offset_mv=%f", comparator_offset));
-        void'($value$plusargs("first_decision=%b", first_decision));
         reset_offset = reset_offset * 1e-3;
         comparator_offset = comparator_offset * 1e-3;
         power_up();

@@ -70,8 +70,8 @@ module fervane_ctrl #(
                         count   <= '0;
                         started <= 1'b1;
                         cmp_en  <= 1'b1;
-                        bs      <= cmp_out;
-                        ones    <= {10'd0, cmp_out};
+                        // no decision since the reset, so the first window integrates ix alone
+                        bs      <= 1'b0;
                     end else begin
                         count <= count + 1'b1;
                     end

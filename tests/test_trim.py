@@ -63,11 +63,11 @@ def reference_count(ratio, clocks, first, charge=0.0, threshold=0.0):
     return count
 
 
-@pytest.mark.parametrize("first", [0, 1])
+# the first window integrates ix alone, so the reference starts from bit 0
 @pytest.mark.parametrize("ratio", [0.0123, 0.3137, 0.5291, 0.9311])
-def test_short_conversion_matches_a_reference_loop(images, tmp_path, ratio, first):
-    _, codes = convert(images[128], tmp_path, [ratio] * 4, extra=[f"+first_decision={first}"])
-    assert np.all(codes == reference_count(ratio, 128, first))
+def test_short_conversion_matches_a_reference_loop(images, tmp_path, ratio):
+    _, codes = convert(images[128], tmp_path, [ratio] * 4)
+    assert np.all(codes == reference_count(ratio, 128, 0))
 
 
 # 100 mV on 4 pF is 0.8 of the charge that 1 uA carries in a 500 ns window
