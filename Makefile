@@ -24,6 +24,7 @@ GMID_PLOTS := doc/plots/gmid_temperature.png
 include rtl/logic.mk
 include tools/layout.mk
 include model/model.mk
+include crossings/crossings.mk
 
 netlists: cells/afe_io.spice
 
