@@ -18,6 +18,7 @@ let currents = vector(3)
 let lows = vector(3)
 let highs = vector(3)
 let units = vector(4)
+let excursions = vector(3)
 let run = 0
 foreach celsius 0 35 70
   * reset drops the save list, so it is given again for every run
@@ -25,6 +26,8 @@ foreach celsius 0 35 70
   + v(cmp_en) v(xafe.vint) v(xafe.vcm) i(vsup) v(vdda)
   + @m.xafe.xbias.xrot.xa3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xafe.xbias.xrot.xb3.msky130_fd_pr__pfet_01v8_lvt[id]
   + @m.xafe.xbias.xrot.xc3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xafe.xbias.xrot.xd3.msky130_fd_pr__pfet_01v8_lvt[id]
+  + v(cmp_out) v(xafe.xcmp.outn) v(xafe.xcmp.setb) v(xafe.xcmp.resetb) v(xafe.xcmp.setp) v(xafe.xcmp.resetp)
+  + v(xafe.xcmp.latp) v(xafe.xcmp.latn) v(xafe.xcmp.latp_inv) v(xafe.xcmp.latn_inv)
   option temp=$celsius
   tran 10n 156u
 
@@ -47,6 +50,23 @@ foreach celsius 0 35 70
   meas tran vcm_mean avg v(xafe.vcm) from=start_at to=done_at
   let lows[run] = vint_low - vcm_mean
   let highs[run] = vint_high - vcm_mean
+  * latch nodes beyond the rails, once the supply is up
+  let rail = v(vdda)[length(v(vdda))-1]
+  let excursion = 0
+  * outp is the latch's output port, cmp_out
+  foreach node cmp_out xafe.xcmp.outn xafe.xcmp.setb xafe.xcmp.resetb xafe.xcmp.setp xafe.xcmp.resetp
+  + xafe.xcmp.latp xafe.xcmp.latn xafe.xcmp.latp_inv xafe.xcmp.latn_inv
+    meas tran node_high max v($node) from=20n to=155u
+    meas tran node_low min v($node) from=20n to=155u
+    if node_high - rail gt excursion
+      let excursion = node_high - rail
+    end
+    if -node_low gt excursion
+      let excursion = -node_low
+    end
+  end
+  let excursions[run] = excursion
+
   * unit that feeds the ix position in each quarter, from its switch current in mid-quarter
   if run = 1
     let into_a = abs(@m.xafe.xbias.xrot.xa3.msky130_fd_pr__pfet_01v8_lvt[id])
@@ -105,6 +125,8 @@ foreach candidate 0 1 2 3
   let taken = (units[0] = $candidate) or (units[1] = $candidate) or (units[2] = $candidate) or (units[3] = $candidate)
   let rotation_units = rotation_units + taken
 end
+let latch_excursion_mv = vecmax(excursions)*1000
+print latch_excursion_mv
 print ix_unit_q0 ix_unit_q1 ix_unit_q2 ix_unit_q3 rotation_units
 print code_0c code_35c code_70c code_step_min code_span idd_uA energy_nJ vint_min vint_max
 .endc
