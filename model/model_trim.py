@@ -17,6 +17,7 @@ MODEL_SOURCES = ["model/fervane_model_top.sv", "model/fervane_afe_model.sv", "rt
 STATES = [(0, 0), (1, 0), (3, 1), (2, 1)]
 SWITCHES = [f"{unit}{position}" for unit in "abcd" for position in range(1, 5)]
 COLUMNS = ["ix", "is", "ns2", "enl", *SWITCHES]
+NOMINAL_COLUMNS = COLUMNS[:4]
 READ_C = trim.READ_C
 
 SPICE_STEP_C = 5
@@ -88,6 +89,21 @@ def deck(header, netlist, vdd):
         lines += [f"let {name} = abs({switch.format(name)})" for name in SWITCHES]
         lines.append(f"wrdata state{state}.dat {' '.join(COLUMNS)}")
 
+    # reset redraws no mismatch, so the same corner runs again without it
+    lines += ["* the same corner without mismatch, at the reading's temperature",
+              "alterparam MC_MM_SWITCH=0", "reset"]
+    for state, (rot, chop) in enumerate(STATES):
+        lines += [
+            f"alter vrot0 dc={vdd if rot & 1 else 0}",
+            f"alter vrot1 dc={vdd if rot & 2 else 0}",
+            f"alter vchop dc={vdd if chop else 0}",
+            f"dc temp {READ_C} {READ_C} 1",
+            f"let ix = abs({saved[0]})",
+            f"let is = abs({saved[1]})",
+            "let ns2 = v(xafe.xbias.ns2)",
+            "let enl = v(en_late)",
+            f"wrdata nominal{state}.dat {' '.join(NOMINAL_COLUMNS)}",
+        ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -113,6 +129,7 @@ def simulate(work, vdd):
     (work / "currents.sp").write_text(deck(header, netlist, vdd))
     for state in range(len(STATES)):
         (work / f"state{state}.dat").unlink(missing_ok=True)
+        (work / f"nominal{state}.dat").unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", "currents.sp"], cwd=work, capture_output=True, text=True)
     (work / "currents.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -120,7 +137,9 @@ def simulate(work, vdd):
 
     temps = np.arange(0, 70 + SPICE_STEP_C / 2, SPICE_STEP_C, dtype=float)
     runs = np.stack([read_state(work / f"state{state}.dat", temps) for state in range(len(STATES))])
-    return temps, runs
+    nominal = np.stack([read_state(work / f"nominal{state}.dat", [READ_C], NOMINAL_COLUMNS)
+                        for state in range(len(STATES))])
+    return temps, runs, nominal[:, 0, :]
 
 
 def rotation_pairs(runs):
@@ -174,9 +193,9 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
-    temps, runs = simulate(work, vdd)
-    ns2_min_mv = runs[:, :, COLUMNS.index("ns2")].min() * 1e3
-    enl_min = runs[:, :, COLUMNS.index("enl")].min()
+    temps, runs, nominal = simulate(work, vdd)
+    ns2_min_mv = min(runs[:, :, COLUMNS.index("ns2")].min(), nominal[:, COLUMNS.index("ns2")].min()) * 1e3
+    enl_min = min(runs[:, :, COLUMNS.index("enl")].min(), nominal[:, COLUMNS.index("enl")].min())
     print(f"ns2_min_mv = {ns2_min_mv:.3f}")
     print(f"rotation_pairs = {rotation_pairs(runs)}")
     if ns2_min_mv < GOOD_STATE_MV:
@@ -214,10 +233,17 @@ def main():
     print(f"error_max_c = {trim.max_abs_between(model_temps, errors, trim.TRIM_LOW_C, trim.TRIM_HIGH_C):.4f}")
     print(f"error_mid_max_c = {trim.max_abs_between(model_temps, errors, trim.MID_LOW_C, trim.MID_HIGH_C):.4f}")
 
-    # untrimmed error at 35 C through the fixed transfer of the typical corner
+    # The spread is taken about the corner's own reading without mismatch, because
+    # the nominal transfer leaves the process shift of slow and fast in every sample.
+    nominal_table = work / "nominal.tbl"
+    write_table(nominal_table, [READ_C], nominal[None, :, COLUMNS.index("ix")], nominal[None, :, COLUMNS.index("is")])
+    _, nominal_code = run_model(image, nominal_table, work / "nominal_codes.txt")
     reading = float(trim.reading(code_read, trim.NOMINAL_GAIN_C, trim.NOMINAL_OFFSET_C))
+    nominal_reading = float(trim.reading(nominal_code[0], trim.NOMINAL_GAIN_C, trim.NOMINAL_OFFSET_C))
+    print(f"mu_35c_nominal = {trim.ratio(nominal[:, COLUMNS.index('ix')], nominal[:, COLUMNS.index('is')]):.5f}")
+    print(f"code_35c_nominal = {nominal_code[0]}")
     print(f"reading_35c = {trim.finite('reading_35c', reading):.4f}")
-    print(f"untrimmed_c = {reading - READ_C:.4f}")
+    print(f"untrimmed_c = {reading - nominal_reading:.4f}")
     return 0
 
 
