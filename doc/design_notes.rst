@@ -47,3 +47,43 @@ en_late pulse at a fast power-up
 --------------------------------
 
 With vdda rising in 10 ns, en_late pulses high for a few nanoseconds before the Schmitt trigger's output has risen, and the startup deck first took that pulse for the delayed enable edge. The pulse cannot start anything, because the header keeps the logic rail down while en is low, so afe_en and with it afe_on and the kick stay low. The deck now looks for the en_late edge only after the first 0.5 us.
+
+Copy-to-core mismatch left by chopping
+--------------------------------------
+
+The first circuit chopped the two core halves with each other and the IX and IX' copies with each other. A 30-seed mismatch run of the supply deck at tt, 35 C, both chop states averaged, gave a sigma of IX/IS of 0.0064 against a slope of 1.49e-3 per C, which is 12.9 C at 3 sigma before trim. Chopping never put a copy in a core position, and each pfet_01v8_lvt unit (W 4, L 4) mismatches by about 3%, so the copy-to-core error stayed. The four units now sit together in ptat_core and ptat_rotate places each of them once in each position (core M1 side, core M2 side, IX, IX') over the four quarters of a conversion, driven by rot[1:0] of fervane_ctrl in the order 0, 1, 3, 2. The same deck, now averaging the four states, gave a sigma of the ratio at 35 C of 0.00137 over 30 seeds against a slope of 1.50e-3 per C (`signoff sim signoff/fervane.toml supply --corner tt --samples 30`, schematic with the extracted ptat_core, before trim): 0.91 C at 1 sigma and 2.7 C at 3 sigma. In a single state IX still varies by 4.5% at 1 sigma, which is the error that the rotation averages out.
+
+Settling after a change of rot
+------------------------------
+
+A change of rot moves a different unit into each position, so the core loop settles again. At slow its loop gain is about 0.32 and its pole lies at 0.6 to 1 us, so it takes 3 to 5 us to settle to 1%, far longer than the two clocks first budgeted. The lost charge is small all the same. With a step of 4.5% of IX (0.5 uA) decaying with a time constant of 1 us, and integrated only while clk is high, the error charge is 0.5 x 22.5 nA x 1 us = 11 fC. One count of the loop is IS x T/2 = 1 uA x 0.5 us = 0.5 pC, so each change costs about 0.02 count, and the three changes of a conversion cost under 0.07 count, below the budget of 0.1 count for each change. The budget is therefore a charge per change, and neither IP nor the gate line was changed to meet the first one.
+
+Integrator loop measured through its reset switch
+-------------------------------------------------
+
+The loop bench first took its operating point and its loop gain with int_rst asserted, so it measured a follower through the reset switch and never the integrating loop. It now takes the operating point with the switch closed, then opens it, and a 1e12 H inductor across Cint (a bench element) holds the same point while the AC sees Cint alone. Below about 1 kHz the open loop's gain rises, because Cint meets the resistance at vg, so the gain and the sign check are read where the gain peaks. The margin is 77.8, 79.6 and 75.7 degrees at tt, slow and fast, within a degree of the follower's figures, so the integrator was left as it was.
+
+SR latch at the operating point
+-------------------------------
+
+With a DC supply and the comparator precharged, the NAND latch after the StrongARM holds, and the operating point lands on its metastable point (both outputs at 0.73 V at tt). Only a supply ramp sets its state, and it brings cmp_out up low at every corner and crossing. The stack nodes setp and resetp float whenever both devices of their stack are off, and the falling gate of the lower device pulled them to -0.22 V. An 8 fF pfet_01v8 capacitor on each now holds them within 75 mV of the rails in a comparator-alone deck. The 8 V seen once on resetp did not appear again in any run.
+
+Stale first decision of a conversion
+------------------------------------
+
+fervane_ctrl took bs and the first count from cmp_out on the edge that raises cmp_en, although the comparator had not evaluated since the reset. That bit was the latch's power-up state or the last decision of the previous conversion, so a code could depend on the history. The first window now integrates IX alone (bs low) and is not counted. The crossings record (doc/crossings.rst) was made before this change.
+
+vcm_ref cascode in triode
+-------------------------
+
+gr sat one replica VGS (0.57 to 0.61 V with body effect) above vcm, which left the cascode xpc 13 to 104 mV against a VDSsat of 87 to 240 mV at 1.62 V and at tt. The replica and the dump follower are now native nfet_03v3_nvt devices with a VGS of 0.02 to 0.15 V, and the cascode has 290 to 735 mV against 65 to 100 mV at every corner and crossing. The replica has twice the follower's width, which keeps dump within -38 and +50 mV of vcm.
+
+Layout of the PTAT core
+-----------------------
+
+ptat_core is drawn by tools/draw_ptat_core.tcl with Magic's device generators: the nfet_01v8 pair as a 3x3 array of W 40 units (four fingers of W 10) with M1 in the centre, and the four pfet_01v8_lvt units as one row of halves in the order A B C D D C B A, with a dummy at each end of every row and guard rings around both. Magic's full rules need every n-diffusion within 15 um of a p-tap (LU.2), and the middle NMOS row failed with the ring alone, so two p+ tap strips run between the NMOS rows. The vbp line of the extracted core is 0.26 to 0.29 pF with its devices, a tenth of the gate-line budget.
+
+Integrator step at the fast corner
+----------------------------------
+
+With the rotation and the native vcm_ref follower in place, the 128-clock conversions at fast left vint within vcm - 0.153 V and vcm + 0.159 V (`signoff sim signoff/fervane.toml conversion`, Cint 4 pF), past the 0.15 V budget, because IS is 1.15 uA there and the MIM capacitance is 11% low. Cint is now 4.4 pF (two units of 33.2 by 33.2 um). The loop margin did not move (75.7 to 79.5 degrees).

@@ -19,17 +19,17 @@ First review
      - Start-up at slow, 1.62 V, 0 C. Large mirrors put 13 to 28 pF on the PMOS gate line, and a kick on the NMOS line reaches the PMOS line only through M2, which RP limits, so 1% takes 15 to 31 us.
      - blocking
      - Matching comes from chopping, so the mirrors stay small (pfet_01v8_lvt W 4, L 4). The kick capacitor is held at vssa while off and is shared with the PMOS gate line, sized to that line.
-     - startup.settle_us at every corner and both supply ends, with the whole front end on the gate lines and the final value from a 100 us run. The extracted-core run waits for the ptat_core layout.
+     - startup.settle_us at every corner and both supply ends, on the extracted ptat_core, with the whole front end on the gate lines and the final value from a 100 us run. ptat_core.gate_line holds the core's own vbp line under 3 pF.
    * - R2
      - Untrimmed spread at 35 C over 30 seeds: the first budget's terms gave a 3 sigma of 6.1 to 9.9 C against the 6 C limit.
      - blocking
      - Every mirror whose mismatch enters the ratio (PTAT mirror, IX and IX' copies, CTAT mirror, IS sink) is two halves that chop swaps at mid-conversion.
-     - model_trim.untrimmed_c with 30 seeds, once the model exists (pending). See also S2.
+     - model_trim.untrimmed_c with 30 seeds at every corner. See also S2 and V1.
    * - R3
      - Trimmed error at slow and fast: the bow of x/(1+x) near 0.5 and the mid-period decision leave 1.7 to 2.2 C after a two-point trim.
      - blocking
      - IX + IC is made flat at 35 C, so the ratio is nearly proportional to T. Currents are integrated only while clk is high, so each decision steers the next window.
-     - model_trim.error_max_c and curvature_c (pending, model). The supply bench prints ratio_35c and slope_per_c for the current design.
+     - model_trim.error_max_c and model_trim.curvature_c at every corner. The supply bench prints ratio_35c and slope_per_c.
    * - R4
      - Shut-down at fast, 70 C, 1.98 V with the clock running: a logic on its own always-on rail costs about 0.85 uA.
      - blocking
@@ -59,7 +59,7 @@ First review
      - Trimmed error from 30 to 45 C: the curvature alone is about 1 C.
      - minor
      - The linearisation of R3. The figure is stated, met or not.
-     - model_trim.error_mid_max_c (stretch, pending with the model).
+     - model_trim.error_mid_max_c (stretch, printed).
    * - R10
      - CI time: the conversion deck runs in conversion and model_agreement at three corners.
      - minor
@@ -91,10 +91,83 @@ Second review
    * - S2
      - Chopping swaps the core halves with each other and the IX copies with each other, but never a copy with a core device, so the copy-to-core mismatch stays: about 1.2% of IX at 1 sigma for 40 um2 devices at gm/ID 10, and a 3 sigma near 6.2 C.
      - blocking
-     - Not built yet. The fix under study makes IX equal IP and rotates the two core devices and the two copies through four positions, one per quarter of the conversion, and model_trim averages the four states.
-     - model_trim.untrimmed_c (pending). Listed as chop_rotation in signoff/pending.
+     - IX equals IP, and the two core devices and the two copies are four equal units that rotate through the four positions, one per quarter of the conversion (V1 below).
+     - model_trim.untrimmed_c over 30 seeds at every corner; model_trim simulates the four states.
    * - S3
      - With en tied high during a slow supply ramp, en_late rises before the core can run, the one kick is spent early, and the logic counts out a wrong code while vdda is still low.
      - major
      - en must stay low until vdda has reached 1.62 V. The port table states it, and the ramp case of the startup deck follows that sequence.
      - startup.ramp_settle_us.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read as netlists and waveforms and run outside CI, with 30 mismatch seeds of the supply deck at tt and an independent count of a conversion's bitstream against its code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - Untrimmed spread at tt, 35 C, 30 seeds with both chop states averaged: the sigma of IX/IS was 0.0064 against a slope of 1.49e-3 per C, so 12.9 C at 3 sigma. Chop never put a copy in a core position, and each pfet_01v8_lvt unit (W 4, L 4) mismatches by about 3%.
+     - blocking
+     - The four equal PTAT units sit together in ptat_core and rotate through the four positions (core M1 side, core M2 side, IX, IX'), a quarter of the conversion each, through the 16 switches of ptat_rotate.
+     - model_trim.untrimmed_c over 30 seeds at tt in every sign-off run, and once outside CI at slow and fast. Before the model, the supply deck's ratio at 35 C, averaged over the four states, over 30 seeds at tt: 2.7 C at 3 sigma (doc/design_notes.rst, Copy-to-core mismatch left by chopping).
+   * - V2
+     - ota_loop took its operating point and its AC with int_rst asserted, so it measured a follower through the reset switch and never the integrating loop.
+     - major
+     - The operating point is held by a bench-only DC path across Cint, and the loop gain is taken with the reset switch open.
+     - ota_loop.pm_deg at every corner, with the switch open. The deck also checks that the bench inductor holds the operating point within 5 mV.
+   * - V3
+     - conversion.idd_uA holds no current of the logic's own gates, because d_cosim draws none.
+     - major
+     - The conversion and shutdown decks will run the synthesised gate-level logic on the kit's standard-cell SPICE, on the switched rail.
+     - Not built yet. Listed as logic_supply_current in signoff/pending.
+   * - V4
+     - The NAND latch after the StrongARM left its stack nodes (setp, resetp) to float, and resetp reached 8 V for about 100 ns after the operating point.
+     - minor
+     - The 8 V was not seen again in a comparator-alone deck or in the conversion deck at any corner. Two causes were found and are in doc/design_notes.rst (SR latch at the operating point): the latch's operating point is its metastable point, which only a supply ramp resolves, and the stack nodes were pulled below vssa by the falling gate of the lower device. Each stack node now has an 8 fF capacitor. The logic no longer takes the latch's state before the first evaluation of a conversion.
+     - conversion.latch_excursion_mv, the largest excursion of the latch nodes beyond the rails.
+   * - V5
+     - The vcm_ref cascode (xpc) ran in triode, with 73 mV across it at tt.
+     - minor
+     - The replica and the dump follower are native nfet_03v3_nvt devices, so gr stays within 0.2 V of vcm and the cascode keeps 290 to 735 mV against a VDSsat of 65 to 100 mV at every corner and crossing.
+     - The crossings runs (doc/crossings.rst) and the supply deck.
+   * - V6
+     - One LSB of a 1024-clock conversion is 0.65 C, so the stretch limit of 0.5 C from 30 to 45 C after trim is likely missed, while the binding 2 C holds.
+     - note
+     - None for the specification. A finer LSB is later work.
+     - model_trim.error_max_c and model_trim.error_mid_max_c.
+
+Review of the rotation
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - W1
+     - rot[1] left unconnected (in the link, the gate-level netlist or the decode in afe_io) runs the states 0, 1, 0, 1. Without mismatch the units are equal and no conversion figure moves, so only the spread would show it (12.4 C at 3 sigma instead of about 3.3 C).
+     - major
+     - model_trim sets the states through afe_io's decode of the logic's rot nets, with en_late high, and counts the unit and position pairs that conducted in exactly one state. The conversion deck reports which unit feeds the IX position in each quarter.
+     - model_trim.rotation_pairs (16 expected), conversion.rotation_units (4 expected) and ix_unit_q0 to ix_unit_q3, and the rotation sequence check in tests/test_cosim.py at 128 clocks. The logic bench at 1024 clocks is not built yet (pending).
+   * - W2
+     - With four equal units IX = IX' = IP. An IP0 of 0.8 uA would give IS near 1.6 uA and an integrator step of 200 mV against 125 mV.
+     - minor
+     - IP0 stays near 0.5 uA at 35 C, and the zero slope of IX + IC is set by RC alone.
+     - conversion.vint_min and conversion.vint_max at every corner.
+   * - W3
+     - At slow the core loop needs 3 to 5 us to settle to 1% after a change of rot, not the two clocks of the first budget.
+     - minor
+     - The budget is a charge per change of rot, under 0.1 count of a 128-clock conversion. The arithmetic is in doc/design_notes.rst (Settling after a change of rot).
+     - The arithmetic, and model_trim.untrimmed_c.
