@@ -22,7 +22,8 @@ HALF = VDD / 2
 # rising clk edges from en_late to done: 2 synchroniser, 16 wake, 2 reset, 128 convert
 DONE_EDGE = 148
 CONVERT_CLOCKS = 128
-CASES = [(0.0, 32), (35.0, 128), (70.0, 0)]
+# the first window integrates ix alone, so cmp_out tied high counts 127 of 128
+CASES = [(0.0, 32), (35.0, 127), (70.0, 0)]
 ROTATION = [0, 1, 3, 2]
 EN_RISE_US = 2.0
 EN_FALL_US = 155.005
@@ -108,7 +109,7 @@ def test_codes(smoke):
     codes = read_figures(log, "code")
     assert len(codes) == len(CASES)
     assert abs(codes[0] - 32) <= 1
-    assert codes[1:] == [128, 0]
+    assert codes[1:] == [code for _, code in CASES[1:]]
     for run, code in zip(runs, codes):
         bits = [level_at(run, f"code{bit}", 152.0) > HALF for bit in range(10)]
         assert sum(2**bit for bit, high in enumerate(bits) if high) == code
