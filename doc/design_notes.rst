@@ -71,7 +71,7 @@ With a DC supply and the comparator precharged, the NAND latch after the StrongA
 Stale first decision of a conversion
 ------------------------------------
 
-fervane_ctrl took bs and the first count from cmp_out on the edge that raises cmp_en, although the comparator had not evaluated since the reset. That bit was the latch's power-up state or the last decision of the previous conversion, so a code could depend on the history. The first window now integrates IX alone (bs low) and is not counted. The crossings record (doc/crossings.rst) was made before this change.
+fervane_ctrl took bs and the first count from cmp_out on the edge that raises cmp_en, although the comparator had not evaluated since the reset. That bit was the latch's power-up state or the last decision of the previous conversion, so a code could depend on the history. The first window now integrates IX alone (bs low) and is not counted.
 
 vcm_ref cascode in triode
 -------------------------

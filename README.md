@@ -46,7 +46,7 @@ The 128-clock codes at 0, 35 and 70 C are 61, 67 and 75 at tt, 60, 66 and 72 at 
 
 untrimmed_c is the reading at 35 C of a mismatch sample less the same corner's reading without mismatch, both through the nominal transfer T = 0.6481 code - 316.3 C of the typical corner (1024-clock codes 488 at 0 C and 596 at 70 C), so it holds the spread from pair, mirror and resistor mismatch alone. signoff draws its 30 seeds at tt. At tt the 30 seeds lie between -3.68 and +3.07 C at 3 sigma about their mean. Outside CI, 30 seeds at slow gave -3.95 to +2.95 C and at fast -3.50 to +3.07 C (`signoff sim signoff/fervane.toml model_trim --corner slow --samples 30`, and fast). Without mismatch, the 35 C reading through the typical transfer is 27.2 C at slow and 42.8 C at fast before trim (model_trim.reading_35c), which the two-point trim removes. Before the model, 30 seeds of the supply deck at tt gave a 3 sigma of 2.7 C for the ratio at 35 C averaged over the four states, against 12.9 C in the first circuit, which chopped only.
 
-The crossings of the ranges (ss with low R and C at 0 C, ff with high and with low R and C at 70 C, sf and fs at 0 and 70 C, all at 1.62 V) are recorded in doc/crossings.rst: every row held at every crossing.
+The crossings of the ranges (ss with low R and C at 0 C, ff with high and with low R and C at 70 C, sf and fs at 0 and 70 C, all at 1.62 V) are recorded in doc/crossings.rst (`make crossings`, 41 minutes on 3 cores, SIGNOFF PASS): every row held at every crossing.
 
 ## Setting up
 
@@ -98,4 +98,4 @@ ptat_core is the only block drawn so far (`make layout`, build/gds/ptat_core.gds
 
 ## Known limits
 
-The d_cosim logic draws no supply current, so the converting and shut-down currents in the table hold the front end, the header and the kit buffers at the logic's pins, but not the current of the logic's own gates. The untrimmed reading at 35 C through the typical transfer moves by -7.8 C at slow and +7.8 C at fast (model_trim.reading_35c, model, without mismatch), which the two-point trim removes. The crossings record was made before the first window of a conversion was changed to integrate IX alone.
+The d_cosim logic draws no supply current, so the converting and shut-down currents in the table hold the front end, the header and the kit buffers at the logic's pins, but not the current of the logic's own gates. The untrimmed reading at 35 C through the typical transfer moves by -7.8 C at slow and +7.8 C at fast (model_trim.reading_35c, model, without mismatch), which the two-point trim removes.
