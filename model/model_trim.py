@@ -74,36 +74,30 @@ def deck(header, netlist, vdd):
              "v(xafe.xbias.ns2)", "v(en_late)", *(switch.format(name) for name in SWITCHES)]
     lines.append("save " + " ".join(saved))
 
-    for state, (rot, chop) in enumerate(STATES):
-        lines += [
-            f"* state {state}: rot {rot}, chop {chop}",
+    def measure(rot, chop, sweep):
+        return [
             f"alter vrot0 dc={vdd if rot & 1 else 0}",
             f"alter vrot1 dc={vdd if rot & 2 else 0}",
             f"alter vchop dc={vdd if chop else 0}",
-            f"dc temp 0 70 {SPICE_STEP_C}",
+            sweep,
             f"let ix = abs({saved[0]})",
             f"let is = abs({saved[1]})",
             "let ns2 = v(xafe.xbias.ns2)",
             "let enl = v(en_late)",
         ]
+
+    for state, (rot, chop) in enumerate(STATES):
+        lines.append(f"* state {state}: rot {rot}, chop {chop}")
+        lines += measure(rot, chop, f"dc temp 0 70 {SPICE_STEP_C}")
         lines += [f"let {name} = abs({switch.format(name)})" for name in SWITCHES]
         lines.append(f"wrdata state{state}.dat {' '.join(COLUMNS)}")
 
-    # reset redraws no mismatch, so the same corner runs again without it
+    # mismatch switched off for the same corner's own reading
     lines += ["* the same corner without mismatch, at the reading's temperature",
               "alterparam MC_MM_SWITCH=0", "reset"]
     for state, (rot, chop) in enumerate(STATES):
-        lines += [
-            f"alter vrot0 dc={vdd if rot & 1 else 0}",
-            f"alter vrot1 dc={vdd if rot & 2 else 0}",
-            f"alter vchop dc={vdd if chop else 0}",
-            f"dc temp {READ_C} {READ_C} 1",
-            f"let ix = abs({saved[0]})",
-            f"let is = abs({saved[1]})",
-            "let ns2 = v(xafe.xbias.ns2)",
-            "let enl = v(en_late)",
-            f"wrdata nominal{state}.dat {' '.join(NOMINAL_COLUMNS)}",
-        ]
+        lines += measure(rot, chop, f"dc temp {READ_C} {READ_C} 1")
+        lines.append(f"wrdata nominal{state}.dat {' '.join(NOMINAL_COLUMNS)}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
