@@ -23,7 +23,7 @@ Fervane is a temperature-to-digital converter IP on SKY130 for a duty-cycled wea
 
 ## Results
 
-Figures are from one whole `signoff run signoff/fervane.toml` in the working tree (16 minutes on 6 cores, which ended SIGNOFF OPEN with every failure on the pending list), on the schematics with the C-only extracted layout of ptat_core. Model figures come from the real-number model fed by the same corner's transistor currents (model_trim). The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Codes are from 128-clock transistor conversions, before trim.
+Figures are from one whole `signoff run signoff/fervane.toml` in the working tree (16 minutes on 6 cores, which ended SIGNOFF OPEN with every failure on the pending list), on the schematics with the C-only extracted layout of ptat_core. A .ci/run on a clean clone (18 minutes on 8 cores) gave the same figures. Model figures come from the real-number model fed by the same corner's transistor currents (model_trim). The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Codes are from 128-clock transistor conversions, before trim.
 
 | row | figure | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
