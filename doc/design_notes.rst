@@ -61,12 +61,12 @@ A change of rot moves a different unit into each position, so the core loop sett
 Integrator loop measured through its reset switch
 -------------------------------------------------
 
-The loop bench first took its operating point and its loop gain with int_rst asserted, so it measured a follower through the reset switch and never the integrating loop. It now takes the operating point with the switch closed, then opens it, and a 1e12 H inductor across Cint (a bench element) holds the same point while the AC sees Cint alone. Below about 1 kHz the open loop's gain rises, because Cint meets the resistance at vg, so the gain and the sign check are read where the gain peaks. The margin is 77.8, 79.6 and 75.7 degrees at tt, slow and fast, within a degree of the follower's figures, so the integrator was left as it was.
+The loop bench first took its operating point and its loop gain with int_rst asserted, so it measured a follower through the reset switch and never the integrating loop. It now takes the operating point with the switch closed, then opens it, and a 1e12 H inductor across Cint (a bench element) holds the same point while the AC sees Cint alone. Below about 1 kHz the open loop's gain rises, because Cint meets the resistance at vg, so the gain and the sign check are read where the gain peaks. The margin is 77.8, 79.6 and 75.7 degrees at tt, slow and fast (`signoff sim signoff/fervane.toml ota_loop`, schematic), within a degree of the follower's figures, so the integrator was left as it was.
 
 SR latch at the operating point
 -------------------------------
 
-With a DC supply and the comparator precharged, the NAND latch after the StrongARM holds, and the operating point lands on its metastable point (both outputs at 0.73 V at tt). Only a supply ramp sets its state, and it brings cmp_out up low at every corner and crossing. The stack nodes setp and resetp float whenever both devices of their stack are off, and the falling gate of the lower device pulled them to -0.22 V. An 8 fF pfet_01v8 capacitor on each now holds them within 75 mV of the rails in a comparator-alone deck. The 8 V seen once on resetp did not appear again in any run.
+With a DC supply and the comparator precharged, the NAND latch after the StrongARM holds, and the operating point lands on its metastable point (both outputs at 0.73 V at tt). Only a supply ramp sets its state, and it brings cmp_out up low at every corner and crossing. The stack nodes setp and resetp float whenever both devices of their stack are off, and the falling gate of the lower device pulled them to -0.22 V. An 8 fF pfet_01v8 capacitor on each now holds them within 75 mV of the rails in a comparator-alone scratch deck (schematic, outside the project). The 8 V seen once on resetp did not appear again in any run.
 
 Stale first decision of a conversion
 ------------------------------------
@@ -76,7 +76,7 @@ fervane_ctrl took bs and the first count from cmp_out on the edge that raises cm
 vcm_ref cascode in triode
 -------------------------
 
-gr sat one replica VGS (0.57 to 0.61 V with body effect) above vcm, which left the cascode xpc 13 to 104 mV against a VDSsat of 87 to 240 mV at 1.62 V and at tt. The replica and the dump follower are now native nfet_03v3_nvt devices with a VGS of 0.02 to 0.15 V, and the cascode has 290 to 735 mV against 65 to 100 mV at every corner and crossing. The replica has twice the follower's width, which keeps dump within -38 and +50 mV of vcm.
+gr sat one replica VGS (0.57 to 0.61 V with body effect) above vcm, which left the cascode xpc 13 to 104 mV against a VDSsat of 87 to 240 mV at 1.62 V and at tt. The replica and the dump follower are now native nfet_03v3_nvt devices with a VGS of 0.02 to 0.15 V, and the cascode has 290 to 735 mV against 65 to 100 mV at every corner and crossing (an operating-point scratch deck run through signoff sim at the three corners and seven crossings, schematic). The replica has twice the follower's width, which keeps dump within -38 and +50 mV of vcm.
 
 Layout of the PTAT core
 -----------------------
