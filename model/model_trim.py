@@ -31,7 +31,7 @@ class BenchError(Exception):
     pass
 
 
-def deck(header, netlist, vdd):
+def deck(header, netlist, vdd, step_c=SPICE_STEP_C, nominal=True):
     includes = "\n".join(f".include {ROOT / parent}" for parent in PARENTS)
     lines = [
         "fervane model_trim current table, four conversion states, 0 to 70 C",
@@ -88,16 +88,17 @@ def deck(header, netlist, vdd):
 
     for state, (rot, chop) in enumerate(STATES):
         lines.append(f"* state {state}: rot {rot}, chop {chop}")
-        lines += measure(rot, chop, f"dc temp 0 70 {SPICE_STEP_C}")
+        lines += measure(rot, chop, f"dc temp 0 70 {step_c}")
         lines += [f"let {name} = abs({switch.format(name)})" for name in SWITCHES]
         lines.append(f"wrdata state{state}.dat {' '.join(COLUMNS)}")
 
     # mismatch switched off for the same corner's own reading
-    lines += ["* the same corner without mismatch, at the reading's temperature",
-              "alterparam MC_MM_SWITCH=0", "reset"]
-    for state, (rot, chop) in enumerate(STATES):
-        lines += measure(rot, chop, f"dc temp {READ_C} {READ_C} 1")
-        lines.append(f"wrdata nominal{state}.dat {' '.join(NOMINAL_COLUMNS)}")
+    if nominal:
+        lines += ["* the same corner without mismatch, at the reading's temperature",
+                  "alterparam MC_MM_SWITCH=0", "reset"]
+        for state, (rot, chop) in enumerate(STATES):
+            lines += measure(rot, chop, f"dc temp {READ_C} {READ_C} 1")
+            lines.append(f"wrdata nominal{state}.dat {' '.join(NOMINAL_COLUMNS)}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -115,12 +116,12 @@ def read_state(path, temps, columns=COLUMNS):
     return data[:, 1:]
 
 
-def simulate(work, vdd):
+def simulate(work, vdd, step_c=SPICE_STEP_C, nominal=True):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    (work / "currents.sp").write_text(deck(header, netlist, vdd))
+    (work / "currents.sp").write_text(deck(header, netlist, vdd, step_c, nominal))
     for state in range(len(STATES)):
         (work / f"state{state}.dat").unlink(missing_ok=True)
         (work / f"nominal{state}.dat").unlink(missing_ok=True)
@@ -129,11 +130,28 @@ def simulate(work, vdd):
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}, see currents.log")
 
-    temps = np.arange(0, 70 + SPICE_STEP_C / 2, SPICE_STEP_C, dtype=float)
+    temps = np.arange(0, 70 + step_c / 2, step_c, dtype=float)
     runs = np.stack([read_state(work / f"state{state}.dat", temps) for state in range(len(STATES))])
+    if not nominal:
+        return temps, runs, None
     nominal = np.stack([read_state(work / f"nominal{state}.dat", [READ_C], NOMINAL_COLUMNS)
                         for state in range(len(STATES))])
     return temps, runs, nominal[:, 0, :]
+
+
+def bias_levels(runs, nominal=None):
+    """Lowest ns2 in mV and lowest en_late in V over every state and temperature."""
+    tables = [runs] if nominal is None else [runs, nominal]
+    ns2_min_mv = min(table[..., COLUMNS.index("ns2")].min() for table in tables) * 1e3
+    enl_min = min(table[..., COLUMNS.index("enl")].min() for table in tables)
+    return ns2_min_mv, enl_min
+
+
+def check_bias(ns2_min_mv, enl_min, vdd):
+    if ns2_min_mv < GOOD_STATE_MV:
+        raise BenchError(f"the ptat core is not in its good state (ns2 {ns2_min_mv:.1f} mV)")
+    if enl_min < vdd / 2:
+        raise BenchError(f"en_late is low ({enl_min:.2f} V), so the logic nets were not passed")
 
 
 def rotation_pairs(runs):
@@ -188,14 +206,10 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
     temps, runs, nominal = simulate(work, vdd)
-    ns2_min_mv = min(runs[:, :, COLUMNS.index("ns2")].min(), nominal[:, COLUMNS.index("ns2")].min()) * 1e3
-    enl_min = min(runs[:, :, COLUMNS.index("enl")].min(), nominal[:, COLUMNS.index("enl")].min())
+    ns2_min_mv, enl_min = bias_levels(runs, nominal)
     print(f"ns2_min_mv = {ns2_min_mv:.3f}")
     print(f"rotation_pairs = {rotation_pairs(runs)}")
-    if ns2_min_mv < GOOD_STATE_MV:
-        raise BenchError(f"the ptat core is not in its good state (ns2 {ns2_min_mv:.1f} mV)")
-    if enl_min < vdd / 2:
-        raise BenchError(f"en_late is low ({enl_min:.2f} V), so the logic nets were not passed")
+    check_bias(ns2_min_mv, enl_min, vdd)
 
     ix = runs[:, :, COLUMNS.index("ix")].T
     is_ = runs[:, :, COLUMNS.index("is")].T

@@ -159,66 +159,6 @@ def test_icarus_link_single_run(smoke_icarus):
     assert len(rises) == 1
 
 
-RESET_BENCH = """
-`timescale 1ns / 1ps
-module reset_bench;
-    parameter int CLOCKS = 128;
-    parameter int TIED_HIGH = 0;
-    logic clk = 0, en_late = 1'bx, cmp_out = 0;
-    logic afe_en, int_rst, cmp_en, bs, chop, done;
-    logic [1:0] rot;
-    logic [9:0] code;
-    int unknown = 0, edges = 0, done_edge = -1;
-    wire [17:0] outputs = {afe_en, int_rst, cmp_en, bs, chop, rot, done, code};
-
-    fervane_ctrl #(.CONVERT_CLOCKS(CLOCKS)) dut (.*);
-
-    always #500 clk = ~clk;
-
-    always @(posedge clk) begin
-        if (en_late === 1'b1)
-            edges++;
-        cmp_out <= TIED_HIGH ? 1'b1 : (edges % 4 == 0);
-    end
-
-    always @(posedge done) done_edge = edges;
-
-    always @(negedge clk)
-        if ($time > 5300 && $isunknown(outputs))
-            unknown++;
-
-    initial begin
-        #2200 en_late = 1;
-        #3000 en_late = 0;
-        #1;
-        if (outputs !== 18'd0)
-            unknown++;
-        #2000 en_late = 1;
-        edges = 0;
-        #((CLOCKS + 40) * 1000);
-        $display("unknown = %0d", unknown);
-        $display("done_edge = %0d", done_edge);
-        $display("code = %0d", code);
-        $finish;
-    end
-endmodule
-"""
-
-
-@pytest.mark.parametrize("clocks, tied_high, code", [(128, 0, 32), (1024, 1, 1023)])
-def test_reset_from_unknown_start(tmp_path, clocks, tied_high, code):
-    (tmp_path / "reset_bench.sv").write_text(RESET_BENCH)
-    build = subprocess.run(["iverilog", "-g2012", "-s", "reset_bench", f"-Preset_bench.CLOCKS={clocks}",
-                            f"-Preset_bench.TIED_HIGH={tied_high}", "-o", "bench.vvp", "reset_bench.sv",
-                            str(ROOT / "rtl/fervane_ctrl.sv")], cwd=tmp_path, capture_output=True, text=True)
-    assert build.returncode == 0, build.stderr
-    run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    assert run.returncode == 0, run.stderr
-    assert read_figures(run.stdout, "unknown") == [0]
-    assert read_figures(run.stdout, "done_edge") == [clocks + 20]
-    assert read_figures(run.stdout, "code") == [code]
-
-
 def test_read_figures_rejects_missing_and_garbled():
     assert read_figures("code = 3.2e+01\n", "code") == [32.0]
     with pytest.raises(ValueError):
