@@ -4,10 +4,10 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/fervane.toml
 
-.PHONY: all venv gmid netlists conversion signoff test clean
+.PHONY: all venv gmid netlists conversion signoff plots test clean
 .DELETE_ON_ERROR:
 
-all: netlists cosim model gmid layout
+all: netlists cosim gates model gmid layout
 
 # python packages in a project environment, so a bare machine needs only python3
 venv: $(VENV)/installed
@@ -44,6 +44,10 @@ conversion: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+
+# datasheet curves from the run folders of the last whole signoff run
+plots: | $(VENV)/installed
+	$(PYTHON) tools/plot_datasheet.py --runs build/signoff/fervane/spec --out doc/plots
 
 test: all
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

@@ -3,7 +3,12 @@ fervane 128-clock conversions at 0, 35 and 70 C, transistors with the logic in d
 .include ../cells/integrator.spice
 .include ../cells/fervane_afe.spice
 .include ctrl_link.spi
+.include ctrl_gates.spi
 .include fervane_chip.spi
+
+* conversion_logic.py runs a stretch with ctrl_gates in place of this link
+xlogic clk en_late cmp_out afe_en int_rst cmp_en bs chop rot1 rot0 done
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vddl 0 ctrl_link
 
 vsup vdda 0 pwl(0 0 10n {vdd})
 ven enp 0 pwl(0 0 1u 0 1.005u {vdd})
@@ -19,6 +24,7 @@ let lows = vector(3)
 let highs = vector(3)
 let units = vector(4)
 let excursions = vector(3)
+let wakes = vector(3)
 let run = 0
 foreach celsius 0 35 70
   * reset drops the save list, so it is given again for every run
@@ -45,6 +51,10 @@ foreach celsius 0 35 70
 
   meas tran iavg avg i(vsup) from=start_at to=done_at
   let currents[run] = -iavg
+  * from the en edge to the first window
+  meas tran wake_avg avg i(vsup) from=1u to=start_at
+  let wakes[run] = -wake_avg
+  let wake_us = (start_at - 1u)*1e6
   meas tran vint_low min v(xafe.vint) from=start_at to=done_at
   meas tran vint_high max v(xafe.vint) from=start_at to=done_at
   meas tran vcm_mean avg v(xafe.vcm) from=start_at to=done_at
@@ -110,8 +120,9 @@ let steps = vector(2)
 let steps[0] = code_35c - code_0c
 let steps[1] = code_70c - code_35c
 let code_step_min = vecmin(steps)
-let idd_uA = vecmax(currents)*1e6
-let energy_nJ = idd_uA*1e-6*v(vdda)[length(v(vdda))-1]*1.02e-3*1e9
+* idd_uA and energy_nJ add the logic's gates in conversion_logic.py
+let frontend_uA = vecmax(currents)*1e6
+let wake_uA = vecmax(wakes)*1e6
 let vint_min = vecmin(lows)
 let vint_max = vecmax(highs)
 
@@ -128,6 +139,7 @@ end
 let latch_excursion_mv = vecmax(excursions)*1000
 print latch_excursion_mv
 print ix_unit_q0 ix_unit_q1 ix_unit_q2 ix_unit_q3 rotation_units
-print code_0c code_35c code_70c code_step_min code_span idd_uA energy_nJ vint_min vint_max
+print code_0c code_35c code_70c code_step_min code_span frontend_uA vint_min vint_max
+print wake_uA wake_us
 .endc
 .end

@@ -1,6 +1,4 @@
-* the ip with its logic, and the host's loads on the output pins
-xlogic clk en_late cmp_out afe_en int_rst cmp_en bs chop rot1 rot0 done
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vddl 0 ctrl_link
+* the front end and the host's loads on the output pins, for a deck that adds its xlogic
 xafe en clk afe_en int_rst cmp_en bs chop rot0 rot1 done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + en_late cmp_out done_pin pin0 pin1 pin2 pin3 pin4 pin5 pin6 pin7 pin8 pin9 vddl vdda 0 fervane_afe
 * host loads on the output pins

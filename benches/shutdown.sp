@@ -2,8 +2,15 @@ fervane shut-down current with en low and the clock running
 .include ../cells/ptat_bias.spice
 .include ../cells/integrator.spice
 .include ../cells/fervane_afe.spice
-.include ctrl_link.spi
+.include ctrl_gates.spi
 .include fervane_chip.spi
+
+* the logic as the kit's standard cells, behind the header that en_late opens
+xlogic clk en_late cmp_out afe_en int_rst cmp_en bs chop rot1 rot0 done
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vddl 0 ctrl_gates
+
+* the flip-flops lose edges at the default trtol of 7
+.option trtol=1
 
 vsup vdda 0 pwl(0 0 10n {vdd})
 ven enp 0 0
@@ -13,13 +20,15 @@ rclk clkp clk 1k
 
 .control
 set num_threads=1
-save i(vsup) v(vddl) v(done_pin)
+save i(vsup) v(vddl) v(done_pin) i(v.xlogic.vgates)
 tran 10n 40u
 
 * whole clock periods, after the rail and the clamps have settled
 meas tran iavg avg i(vsup) from=20u to=40u
 let idd_nA = -iavg*1e9
 meas tran vddl_max max v(vddl) from=20u to=40u
-print idd_nA vddl_max
+meas tran gates_avg avg i(v.xlogic.vgates) from=20u to=40u
+let logic_nA = gates_avg*1e9
+print idd_nA vddl_max logic_nA
 .endc
 .end

@@ -65,6 +65,10 @@ meas tran ramp_edge when v(enr)=0.8 rise=1
 meas tran ramp_settled when error_ramp=0.01 cross=last
 let ramp_settle_us = (ramp_settled - ramp_edge)*1e6
 
+* transient for the datasheet's start-up plot
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(en) v(en_late) v(xafe.xbias.ns2)
 print settle_us en_late_us kick_current_nA short_low_settle_us ramp_settle_us
 .endc
 .end

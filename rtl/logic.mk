@@ -3,9 +3,18 @@ COSIM_VVP := $(COSIM_DIR)/fervane_cosim.vvp
 COSIM_SO := $(COSIM_DIR)/fervane_cosim.so
 COSIM_RTL := rtl/fervane_cosim.sv rtl/fervane_ctrl.sv
 
-.PHONY: cosim test-cosim
+.PHONY: cosim gates test-cosim
+
+GATES := build/gates/fervane_ctrl_128.spice
 
 cosim: $(COSIM_VVP) $(COSIM_SO)
+
+gates: $(GATES)
+
+# the 128-clock logic of the conversion deck, as the kit's standard cells
+$(GATES): rtl/gates.tcl rtl/fervane_ctrl.sv
+	@mkdir -p $(@D)
+	yosys -q -l $(@D)/yosys.log -c rtl/gates.tcl -- 128 $@
 
 $(COSIM_VVP): $(COSIM_RTL)
 	@mkdir -p $(@D)

@@ -1,0 +1,173 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import trim  # noqa: E402
+
+CORNERS = ["tt", "slow", "fast"]
+COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
+SIZE = (6.0, 3.4)
+DPI = 110
+
+
+class PlotError(Exception):
+    pass
+
+
+def read_codes(path):
+    """Temperature and 10-bit code of each model conversion, as model_trim writes them."""
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise PlotError(f"{path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 2:
+        raise PlotError(f"{path} is not a list of temperatures and codes")
+    if np.any(np.diff(data[:, 0]) <= 0) or np.any(data[:, 1] != np.round(data[:, 1])):
+        raise PlotError(f"{path} has falling temperatures or a code that is not whole")
+    return data[:, 0], data[:, 1].astype(int)
+
+
+def read_figure(path, name):
+    """A figure printed once as 'name = value' in a bench's log."""
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    values = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", path.read_text(), re.M)
+    if len(values) != 1:
+        raise PlotError(f"{path} prints {name} {len(values)} times")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise PlotError(f"{path}: {name} is {values[0]!r}") from None
+    if not np.isfinite(value):
+        raise PlotError(f"{path}: {name} is not finite")
+    return value
+
+
+def read_startup(path):
+    """Time from the en edge in us, and the PTAT voltage across RP normalised to its final value."""
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    with path.open() as handle:
+        names = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise PlotError(f"{path}: {error}") from None
+    wanted = ["time", "v(en)", "v(en_late)", "v(xafe.xbias.ns2)"]
+    if names != wanted or data.shape[1] != len(wanted) or len(data) < 10:
+        raise PlotError(f"{path} holds {names}, not {wanted}")
+    time, enable, _, ptat = data.T
+    rising = np.flatnonzero((enable[:-1] < 0.8) & (enable[1:] >= 0.8))
+    if len(rising) == 0:
+        raise PlotError(f"{path}: en never rises")
+    edge = time[rising[0]]
+    final = np.interp(99.9e-6, time, ptat)
+    if not final > 0:
+        raise PlotError(f"{path}: the PTAT voltage is not positive at 99.9 us")
+    keep = time < 100e-6
+    return (time[keep] - edge) * 1e6, ptat[keep] / final
+
+
+def finish(figure, axes, out, xlabel, ylabel, title):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(alpha=0.3)
+    if axes.get_legend_handles_labels()[0]:
+        axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def plot_codes(runs, out):
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    for corner in CORNERS:
+        temps, codes = read_codes(runs / "model_trim" / corner / "codes.txt")
+        axes.plot(temps, codes, color=COLOURS[corner], label=corner)
+    finish(figure, axes, out, "temperature (C)", "code", "1024-clock code before trim, model")
+
+
+def plot_error(runs, out):
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    for corner in CORNERS:
+        temps, codes = read_codes(runs / "model_trim" / corner / "codes.txt")
+        axes.plot(temps, trim.trimmed_errors(temps, codes), color=COLOURS[corner], label=corner)
+    axes.axhline(2, color="grey", linestyle="--")
+    axes.axhline(-2, color="grey", linestyle="--")
+    finish(figure, axes, out, "temperature (C)", "error (C)", "error after the two-point trim at 0 and 70 C, model")
+
+
+def plot_spread(runs, out):
+    samples = sorted((runs / "model_trim").glob("tt_sample_*"))
+    if len(samples) < 2:
+        raise PlotError(f"no mismatch samples under {runs / 'model_trim'}")
+    values = np.array([read_figure(sample / "command.log", "untrimmed_c") for sample in samples])
+    mean = values.mean()
+    sigma = values.std(ddof=1)
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    axes.hist(values, bins=12, color="tab:blue", alpha=0.8)
+    for bound in (mean - 3 * sigma, mean + 3 * sigma):
+        axes.axvline(bound, color="black", linestyle="--")
+    axes.axvline(-6, color="grey")
+    axes.axvline(6, color="grey")
+    finish(figure, axes, out, "reading at 35 C less the reading without mismatch (C)", "samples",
+           f"{len(values)} mismatch samples at tt before trim, model (3 sigma dashed)")
+
+
+def plot_startup(runs, out):
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    for corner in CORNERS:
+        for folder in sorted((runs / "startup").glob(f"{corner}_vdd_*")):
+            time, ptat = read_startup(folder / "startup.dat")
+            supply = folder.name.split("_vdd_")[1]
+            style = "-" if supply == "1.62" else ":"
+            axes.plot(time, ptat, style, color=COLOURS[corner], label=f"{corner}, {supply} V")
+    if not axes.lines:
+        raise PlotError(f"no start-up runs under {runs / 'startup'}")
+    axes.axhspan(0.99, 1.01, color="grey", alpha=0.3)
+    axes.set_xlim(-1, 8)
+    finish(figure, axes, out, "time from the en edge (us)", "PTAT voltage / final value",
+           "start-up from zero charge, extracted ptat_core")
+
+
+PLOTS = {
+    "codes": (plot_codes, "code_temperature.png"),
+    "error": (plot_error, "trimmed_error.png"),
+    "spread": (plot_spread, "untrimmed_spread.png"),
+    "startup": (plot_startup, "startup.png"),
+}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--runs", type=Path, default=ROOT / "build/signoff/fervane/spec")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc/plots")
+    parser.add_argument("plots", nargs="*", default=list(PLOTS))
+    args = parser.parse_args()
+    for name in args.plots:
+        if name not in PLOTS:
+            raise PlotError(f"no plot named {name}")
+        draw, file_name = PLOTS[name]
+        draw(args.runs, args.out / file_name)
+        print(f"{name}: {args.out / file_name}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (PlotError, ValueError, OSError) as error:
+        print(f"plot_datasheet: {error}", file=sys.stderr)
+        sys.exit(1)
