@@ -47,6 +47,6 @@ xnk3 kick kick_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 
 * logic rail header, on with en so that the rail is up before en_late ends the reset
 xhdr vddl en_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ hvt, 16 pA off at ff 70 C where pfet_01v8 w 20 leaks 0.5 uA
-xcdl vssa vddl vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 1.7 pF rail decoupling
+xcdl vssa vddl vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ 10.2 pF, the clock-edge dip of the gates is 46 mV at fast against 78 mV with 5.1 pF
 crc rc vssa 5f
 .ends wake_ctrl

@@ -87,3 +87,41 @@ Integrator step at the fast corner
 ----------------------------------
 
 With the rotation and the native vcm_ref follower in place, the 128-clock conversions at fast left vint within vcm - 0.153 V and vcm + 0.159 V (`signoff sim signoff/fervane.toml conversion`, Cint 4 pF), past the 0.15 V budget, because IS is 1.15 uA there and the MIM capacitance is 11% low. Cint is now 4.4 pF (two units of 33.2 by 33.2 um). The loop margin did not move (75.7 to 79.5 degrees).
+
+Standard-cell logic losing clock edges in ngspice
+-------------------------------------------------
+
+The first gate-level run of fervane_ctrl (Yosys netlist on the kit's sky130_fd_sc_hd SPICE, driving the front end for a whole 128-clock conversion at 35 C, tt) raised cmp_en 50 us late and then ended at once with code 1023, and the 70 C stretch of the conversion deck raised cmp_en 14.3 clocks after en_late instead of 20. The same netlist in Icarus with the kit's functional models counted 20 clocks to cmp_en and 148 to done. A logic-alone scratch deck on an ideal rail showed the wake counter holding or jumping back on some edges while its D input was settled: at ngspice's default trtol of 7 and a 10 ns step the flip-flops' internal nodes were not resolved at the clock edge. With trtol 1 the same deck counts 19.3 us from en_late to cmp_en (20 edges) at the same run time. Every deck that runs the standard-cell logic now sets trtol to 1.
+
+Gate-level logic over a stretch of the conversion
+-------------------------------------------------
+
+The standard-cell logic has 1483 transistors against about 340 in the front end, and a whole 128-clock conversion with it took 24 minutes of one core against 3.4 minutes with d_cosim, so three temperatures at three corners would not fit the CI budget. An idle copy of the gates beside the d_cosim link slowed the d_cosim runs as much, and ngspice's .if blocks, which could have swapped the link between runs, make ngspice evaluate every unused model card of the kit's combined models and stop on their undefined parameters. The conversion deck therefore keeps the d_cosim link for its three conversions, and its post script (benches/conversion_logic.py) runs the same circuit with ctrl_gates at 70 C from en through the first 32 windows and adds the gates' average current over those windows to the front end's.
+
+Logic rail dip at the clock edge
+--------------------------------
+
+With the standard-cell logic on vddl, the rail fell 116 mV below vdda at the clock edges of the stretch (conversion.logic_rail_drop_mv at tt, with the 1.7 pF decoupling capacitor of wake_ctrl), against the 50 mV budget of the header. The gates still counted 20 clocks from en_late to cmp_en, and the dip is the charge of one clock edge taken from the capacitor faster than the header replaces it. Three attempts, each a stretch of the conversion at fast in a copy of the sign-off run folder (schematic with the extracted core), gave the dip at fast:
+
+.. list-table::
+   :header-rows: 1
+
+   * - decoupling capacitor
+     - header (pfet_01v8_hvt)
+     - dip at fast
+   * - 5.1 pF (W 30, L 20)
+     - W 10
+     - 78 mV (61 mV at tt, 52 mV at slow)
+   * - 5.1 pF
+     - W 30
+     - 61 mV
+   * - 10.2 pF (W 60, L 20)
+     - W 10
+     - 46 mV
+
+The capacitor is now 10.2 pF with the W 10 header, which keeps the header's leakage where it was.
+
+en_late during the supply ramp
+------------------------------
+
+The first whole sign-off run with the logic stretch failed at slow, because the stretch read en_late rising 7 ns into the bench's 10 ns supply ramp, with en low, and so counted 21.5 clocks from en_late to the first window. The Schmitt trigger's output follows the rising supply for a few ns before its input pulls it down, while the logic rail is still off. The stretch now reads the en_late edge after the en edge, and gives 19.2 to 19.4 us (20 clock edges) at every corner.

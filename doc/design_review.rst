@@ -34,12 +34,12 @@ First review
      - Shut-down at fast, 70 C, 1.98 V with the clock running: a logic on its own always-on rail costs about 0.85 uA.
      - blocking
      - One supply. The logic sits behind a header in wake_ctrl that is off while en is low, and en_late forces every net from the logic in afe_io.
-     - shutdown.idd_nA at fast with the header, clamps, isolation and the kit buffers of the logic in the deck. The logic core's own leakage from its gate-level netlist waits for the flow.
+     - shutdown.idd_nA at fast with the header, clamps, isolation and the synthesised gate-level logic (ctrl_gates) on the switched rail. shutdown.logic_nA is the gates' own share.
    * - R5
      - Supply ramp with en already high, or en low for less than the kick's recharge: the kick capacitor is never emptied and registers start at random.
      - major
      - en_late comes from an RC delay that starts empty and is emptied at once while en is low. The kick capacitor is emptied while afe_on is low. The logic is reset by en_late. en must stay low until vdda has reached 1.62 V, and low for at least 2 us between conversions (see S3).
-     - startup.ramp_settle_us (supply ramp with en low, then en) and startup.short_low_settle_us (2 us gap) in the startup deck. The reset test of the logic from an unknown start is in tests/test_cosim.py.
+     - startup.ramp_settle_us (supply ramp with en low, then en) and startup.short_low_settle_us (2 us gap) in the startup deck. logic_bench.unknown_outputs, the reset test of the logic in Icarus from an unknown start.
    * - R6
      - CTAT loop: the crossover set at Mc's drain lies above the pole at Mc's gate, for about 30 degrees typical.
      - major
@@ -126,8 +126,8 @@ The first whole circuit was read as netlists and waveforms and run outside CI, w
    * - V3
      - conversion.idd_uA holds no current of the logic's own gates, because d_cosim draws none.
      - major
-     - The conversion and shutdown decks will run the synthesised gate-level logic on the kit's standard-cell SPICE, on the switched rail.
-     - Not built yet. Listed as logic_supply_current in signoff/pending.
+     - Yosys writes the synthesised logic as the kit's standard cells (rtl/gates.tcl, write_spice). The shutdown deck runs it in place of d_cosim. A whole conversion with it takes seven times as long, so the conversion bench runs it over a stretch (en to the end of the first 32 windows, at 70 C) and adds the gates' average current to the front end's (doc/design_notes.rst, Gate-level logic over a stretch of the conversion).
+     - conversion.idd_uA and conversion.energy_nJ (front end plus conversion.logic_uA), shutdown.idd_nA. The stretch also checks that the gates start converting 20 clocks after en_late (conversion.gates_wake_clocks).
    * - V4
      - The NAND latch after the StrongARM left its stack nodes (setp, resetp) to float, and resetp reached 8 V for about 100 ns after the operating point.
      - minor
@@ -160,7 +160,7 @@ Review of the rotation
      - rot[1] left unconnected (in the link, the gate-level netlist or the decode in afe_io) runs the states 0, 1, 0, 1. Without mismatch the units are equal and no conversion figure moves, so only the spread would show it (12.4 C at 3 sigma instead of about 3.3 C).
      - major
      - model_trim sets the states through afe_io's decode of the logic's rot nets, with en_late high, and counts the unit and position pairs that conducted in exactly one state. The conversion deck reports which unit feeds the IX position in each quarter.
-     - model_trim.rotation_pairs (16 expected), conversion.rotation_units (4 expected) and ix_unit_q0 to ix_unit_q3, and the rotation sequence check in tests/test_cosim.py at 128 clocks. The logic bench at 1024 clocks is not built yet (pending).
+     - model_trim.rotation_pairs (16 expected), conversion.rotation_units (4 expected) and ix_unit_q0 to ix_unit_q3, and logic_bench.failures, which counts the windows of each rot value at 1024 and at 128 clocks.
    * - W2
      - With four equal units IX = IX' = IP. An IP0 of 0.8 uA would give IS near 1.6 uA and an integrator step of 200 mV against 125 mV.
      - minor

@@ -1,0 +1,300 @@
+Fervane temperature-to-digital converter
+========================================
+
+Fervane is a temperature-to-digital converter IP on SKY130 for duty-cycled sensors. It wakes when en rises, converts for 1024 cycles of a 1 MHz clock, raises done with a 10-bit code, and sleeps until the next conversion. A weak-inversion beta-multiplier makes a PTAT current IX, started by a one-shot charge kick that leaves no current in the start-up path, and a VGS/R cell makes a CTAT current IC. A first-order charge-balancing loop integrates IX on a MIM capacitor and subtracts IS = IX + IC in every window that the comparator asks for, so the code is the ones count of a bitstream of density IX/(IX + IC). The four PTAT mirror units rotate through their four positions, a quarter of the conversion each, and the CTAT mirror and the IS sink are chopped at mid-conversion, so their mismatch averages out within one conversion. The control logic runs from a switched rail that is off while en is low.
+
+Block diagram
+-------------
+
+::
+
+   vdda --+-----------------------------------------------------------+
+   en ----+--> wake_ctrl --en_late, kick, header (vddl)-------+       |
+   clk ---+-------------------------------------+             |       |
+          |                                     v             v       |
+    +-----v------------+  IX, IX'   +--------------+   +-------------+ |
+    | ptat_bias        |----------->| current_     |   | fervane_ctrl| |
+    |  ptat_core       |            | switch       |   | (on vddl)   | |
+    |  ptat_rotate     |<-- sb0..3 -|  IX into vg  |   +-------------+ |
+    |  ptat_kick       |            |  while clk   |     |  ^   |      |
+    +------------------+            |  is high,    |     |  |   +--> afe_io --> code[9:0], done
+    | ctat_cell        |--- IC ---->|  IS by bs    |     |  |
+    +------------------+            +------+-------+     |  |
+    | vcm_ref, dump    |--vcm--> integrator <----+ vg    bs, chop, rot, int_rst, cmp_en, afe_en
+    +------------------+         ota5t + Cint --> strongarm + SR latch --> cmp_out
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - pin
+     - direction
+     - function
+   * - vdda, vssa
+     - supply
+     - the only supply, 1.62 to 1.98 V
+   * - en
+     - input
+     - enable, active high, asynchronous; must stay low until vdda has reached 1.62 V, and low for at least 2 us between conversions
+   * - clk
+     - input
+     - 1 MHz conversion clock
+   * - code[9:0]
+     - output
+     - ones count of the last conversion, valid while done is high, 0 while done is low
+   * - done
+     - output
+     - high from the end of a conversion until en falls
+
+Operation
+---------
+
+The host raises en and keeps the clock running. An RC delay in wake_ctrl turns en into en_late, which releases the logic's reset and opens the PTAT bias. The logic synchronises en_late in two clocks, waits 16 clocks for the bias, holds the integrator in reset for 2 clocks, and then converts for 1024 windows. Every register uses the rising edge of clk. While clk is high, IX flows into the integrator and IS joins it when bs is high. While clk is low, the comparator evaluates, and bs takes its decision at the next rising edge. The first window of a conversion integrates IX alone and is not counted, so the largest code is 1023.
+
+When the count is complete, done rises, the code is held, and afe_en falls so that the front end sleeps while done is high. The host reads the code and lowers en, which clears done and code and switches the logic rail off.
+
+.. list-table:: Wake-up and conversion timing at 1 MHz
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - event
+     - clock edges after en_late
+     - time after the en edge
+   * - en_late rises, bias starts from the kick
+     - 0
+     - 1.04 to 1.32 us (RC delay, over the three corners)
+   * - PTAT current within 1% of its final value
+     - within the wake
+     - 2.8 to 3.4 us (startup.settle_us)
+   * - integrator reset (int_rst) ends, first window (cmp_en rises)
+     - 20
+     - about 21.5 us
+   * - chop rises
+     - 532
+     - about 533 us
+   * - done rises, afe_en falls
+     - 1044
+     - about 1.045 ms
+
+The counts of edges are those of the RTL and are checked by logic_bench at 1024 and at 128 clocks (clocks_to_done_1024 = 1044, clocks_to_done_128 = 148). The gate-level logic on transistors starts its first window 19.3 us after en_late at tt (conversion.gates_wake_clocks, 20 edges).
+
+en must stay low until vdda has reached 1.62 V. The RC delay and the kick capacitor are discharged while en is low, and a supply ramp with en already high would spend the kick before the core can run. Between conversions en must be low for at least 2 us, which empties the RC delay and recharges the kick. The start-up deck shows the same settling after a 2 us gap and after a 100 us supply ramp with en low (startup.short_low_settle_us, startup.ramp_settle_us).
+
+Transfer and trim
+-----------------
+
+The ones density of a conversion is the mean of IX/IS over its four rotation states, and the code is the count of ones in 1023 windows. The nominal transfer, from the 1024-clock model at tt without mismatch (codes 488 at 0 C and 596 at 70 C), is
+
+   T = 0.6481 code - 316.3 (C)
+
+The host applies a two-point trim. It reads the code c0 at a known temperature T0 (0 C) and c1 at T1 (70 C), and then converts every code as
+
+   T = T0 + (T1 - T0) (code - c0) / (c1 - c0)
+
+One count is about 0.65 C. The trim removes the process shift of the nominal transfer (model_trim.reading_35c without mismatch: 27.2 C at slow and 42.8 C at fast for 35 C) and the gain and offset that mismatch leaves.
+
+Electrical characteristics
+--------------------------
+
+Unless noted otherwise, the figures come from one whole `signoff run signoff/fervane.toml` on the schematics with the C-only extracted layout of ptat_core (working tree, 33 minutes on 8 cores). The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Model figures come from the real-number model fed by the same corner's transistor currents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 14 26
+
+   * - parameter
+     - tt
+     - slow
+     - fast
+     - limit
+     - source
+   * - supply current while converting, whole IP (conversion.idd_uA)
+     - 7.40 uA
+     - 6.62 uA
+     - 8.64 uA
+     - 20 uA at tt
+     - schematic with extracted core, logic gates over the stretch
+   * - of which the front end, largest of 0, 35 and 70 C (conversion.frontend_uA)
+     - 6.97 uA
+     - 6.27 uA
+     - 8.04 uA
+     -
+     - schematic with extracted core, d_cosim logic
+   * - of which the logic's gates (conversion.logic_uA)
+     - 0.43 uA
+     - 0.35 uA
+     - 0.60 uA
+     -
+     - standard-cell logic, 32 windows at 70 C
+   * - supply current during the wake, front end (conversion.wake_uA)
+     - 8.33 uA
+     - 7.24 uA
+     - 9.80 uA
+     -
+     - schematic with extracted core
+   * - shut-down current, en low, clk running (shutdown.idd_nA)
+     -
+     -
+     - 6.09 nA
+     - 100 nA at fast
+     - schematic with extracted core, standard-cell logic
+   * - en edge to PTAT current within 1%, worst of 1.62 and 1.98 V (startup.settle_us)
+     - 3.11 us
+     - 3.37 us
+     - 2.84 us
+     - 10 us
+     - extracted core
+   * - current in the start-up path once settled (startup.kick_current_nA)
+     - 9e-5 nA
+     - 7e-6 nA
+     - 0.002 nA
+     - 1 nA
+     - extracted core
+   * - en edge to en_late (startup.en_late_us, 1.62 and 1.98 V)
+     - 1.18, 1.20 us
+     - 1.28, 1.32 us
+     - 1.04, 1.09 us
+     -
+     - schematic
+   * - ratio shift from 1.62 to 1.98 V at 35 C, as temperature (supply.shift_c)
+     - 0.070 C
+     - 0.069 C
+     - 0.080 C
+     - 0.5 C
+     - schematic with extracted core
+   * - integrator loop phase margin, reset switch open (ota_loop.pm_deg)
+     - 77.8 deg
+     - 79.5 deg
+     - 75.7 deg
+     - 60 deg
+     - schematic
+   * - CTAT loop phase margin (ctat_loop.pm_deg)
+     - 80.7 deg
+     - 81.5 deg
+     - 79.4 deg
+     - 60 deg
+     - schematic
+   * - 128-clock codes at 0, 35 and 70 C, before trim (conversion.code_0c to code_70c)
+     - 61, 67, 75
+     - 60, 66, 72
+     - 63, 69, 76
+     - rising
+     - schematic with extracted core
+   * - smallest code step, 128 clocks (conversion.code_step_min)
+     - 6
+     - 6
+     - 6
+     - 1
+     - schematic with extracted core
+   * - model code against transistor code, 128 clocks (model_agreement.error_max_counts)
+     - 1
+     - 1
+     - 1
+     - 2
+     - model and transistors
+   * - largest error from 0 to 70 C after trim (model_trim.error_max_c)
+     - 0.55 C
+     - 0.49 C
+     - 0.44 C
+     - 2 C
+     - model, 1024 clocks
+   * - largest error from 30 to 45 C after trim (model_trim.error_mid_max_c)
+     - 0.36 C
+     - 0.49 C
+     - 0.44 C
+     - 0.5 C, stretch
+     - model, 1024 clocks
+   * - curvature of the ratio from its 0 to 70 C chord (model_trim.curvature_c)
+     - 0.21 C
+     - 0.16 C
+     - 0.23 C
+     -
+     - transistor currents
+   * - spread at 35 C before trim, 3 sigma about the mean of 30 samples (model_trim.untrimmed_c)
+     - -3.68, +3.07 C
+     -
+     -
+     - 6 C
+     - model fed by transistor mismatch
+   * - integrator output about vcm (conversion.vint_min, vint_max)
+     - -0.125, +0.134 V
+     - -0.115, +0.123 V
+     - -0.140, +0.147 V
+     -
+     - schematic with extracted core
+   * - logic rail dip at the clock edges (conversion.logic_rail_drop_mv)
+     - 61 mV
+     - 52 mV
+     - 78 mV
+     - 50 mV budget
+     - standard-cell logic, 32 windows at 70 C
+
+Energy per sample
+-----------------
+
+The conversion energy is the average supply current from the first window to done, times vdd, times 1.02 ms. It includes the logic's gates, whose average current is taken over the first 32 windows of a 128-clock conversion at 70 C with the standard-cell netlist and added to the front end's (conversion.logic_uA). With the wake, from the en edge to the first window, a sample costs a little more (conversion.energy_wake_nJ). Both are from the transistor circuit, with the 128-clock logic (three fewer counter flip-flops than the product's).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - energy per sample
+     - tt
+     - slow
+     - fast
+     - limit
+   * - conversion, first window to done (conversion.energy_nJ)
+     - 13.6 nJ
+     - 10.9 nJ
+     - 17.5 nJ
+     - 30 nJ at tt, stretch
+   * - with the wake, en edge to done (conversion.energy_wake_nJ)
+     - 13.9 nJ
+     - 11.2 nJ
+     - 17.9 nJ
+     -
+
+Control logic
+-------------
+
+fervane_ctrl is synthesisable SystemVerilog (rtl/fervane_ctrl.sv). The self-checking logic bench (benches/logic) runs it with the real-number model at ratios 0, 0.45, 0.55, 1 and 1.2, with en falling mid-conversion, the shortest en-low gaps, and a stopped clock, and checks the code, done, the rotation and chop sequence and the clock counts (633 checks, failures = 0). The reset test starts every register and en_late unknown and counts 0 unknown outputs after reset. flow/run_flow.py takes the logic through the stock OpenROAD flow for sky130hd at its slow (ss, 1.44 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% early and late derate: the routed block has no routing, antenna or DRC violation, its worst slack is 0.568 ns at the slow corner and 0.147 ns at the fast one (a hold check of the en_late synchroniser), and it holds 197 cells after synthesis, 33 of them flip-flops, on a 66.4 by 66.4 um die.
+
+Plots
+-----
+
+.. image:: plots/code_temperature.png
+
+Code against temperature before trim at the three corners, 1024-clock conversions of the model (model_trim).
+
+.. image:: plots/trimmed_error.png
+
+Error after the two-point trim at 0 and 70 C, model (model_trim).
+
+.. image:: plots/untrimmed_spread.png
+
+Reading at 35 C before trim, less the same corner's reading without mismatch, over the 30 mismatch samples at tt (model_trim.untrimmed_c, model fed by transistor mismatch).
+
+.. image:: plots/startup.png
+
+Start-up of the PTAT current from zero charge on the extracted ptat_core at the three corners and both supply ends (startup).
+
+.. image:: plots/ptat_core_layout.png
+
+Layout of ptat_core (56 by 54 um), drawn with Magic's device generators by tools/draw_ptat_core.tcl.
+
+Not met and not shown
+---------------------
+
+Every row of the specification is met in the run above, and signoff/pending lists no row. The following are not shown or fall short of an internal budget:
+
+* Only ptat_core is drawn. Every other block is simulated from its schematic with estimated junction areas, and the control logic's layout exists only as the flow's own routed design, which no transistor bench simulates.
+* The logic's own current is taken over 32 windows of a 128-clock conversion at 70 C, not over a whole conversion, and with the 128-clock logic, which has three counter flip-flops fewer than the 1024-clock product.
+* The logic rail dips 61 to 78 mV below vdda at the clock edges, against the header's budget of 50 mV. The logic still counts its 20 wake clocks at every corner.
+* The SR latch's internal nodes swing about 0.2 V beyond the rails (conversion.latch_excursion_mv, 200 to 208 mV).
+* The untrimmed spread is judged at tt only. 30 samples at slow and fast were run once outside CI on the circuit before the logic's gates were added (-3.95 to +2.95 C and -3.50 to +3.07 C at 3 sigma, model).
+* The crossings of the ranges (doc/crossings.rst) were run before the standard-cell logic and the 5.1 pF logic rail capacitor, and their converting current holds the front end alone.
+* No noise figure is given. ngspice devices are silent in transient, and the integrator's noise was not estimated.
+* The one-point trim that uses the known ln N of the PTAT slope is later work.

@@ -23,36 +23,46 @@ Fervane is a temperature-to-digital converter IP on SKY130 for a duty-cycled wea
 
 ## Results
 
-Figures are from one whole `signoff run signoff/fervane.toml` in the working tree (16 minutes on 6 cores, which ended SIGNOFF OPEN with every failure on the pending list), on the schematics with the C-only extracted layout of ptat_core. A .ci/run on a clean clone (18 minutes on 8 cores) gave the same figures. Model figures come from the real-number model fed by the same corner's transistor currents (model_trim). The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Codes are from 128-clock transistor conversions, before trim.
+Figures are from one whole `signoff run signoff/fervane.toml` in the working tree, on the schematics with the C-only extracted layout of ptat_core, before a clean-clone CI run of the same sources. Model figures come from the real-number model fed by the same corner's transistor currents. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Codes are from 128-clock transistor conversions, before trim. doc/datasheet.rst gives the timing, the transfer, the trim and the plots.
 
 | row | figure | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
-| startup_time | startup.settle_us, en pin to 1% of the PTAT current, worst of 1.62 and 1.98 V, extracted core | at most 10 us | 3.11 | 3.39 | 2.85 | met |
+| startup_time | startup.settle_us, en pin to 1% of the PTAT current, worst of 1.62 and 1.98 V, extracted core | at most 10 us | 3.11 | 3.37 | 2.84 | met |
 | startup_path_current | startup.kick_current_nA after settling | at most 1 nA | 9e-5 | 7e-6 | 0.002 | met |
-| converting_current | conversion.idd_uA, largest of 0, 35 and 70 C | at most 20 uA at tt | 6.97 | 6.27 | 8.04 | met (without the logic's own gates) |
-| shutdown_current | shutdown.idd_nA, en low, clk running | at most 100 nA at fast | | | 6.23 | met (without the logic's own gates) |
-| supply_sensitivity | supply.shift_c, 1.62 to 1.98 V at 35 C, four rotation states averaged | at most 0.5 C | 0.070 | 0.069 | 0.079 | met |
+| converting_current | conversion.idd_uA, front end at the largest of 0, 35 and 70 C plus the gate-level logic's own current | at most 20 uA at tt | 7.40 | 6.62 | 8.64 | met |
+| shutdown_current | shutdown.idd_nA, en low, clk running, gate-level logic behind the header | at most 100 nA at fast | | | 6.09 | met |
+| supply_sensitivity | supply.shift_c, 1.62 to 1.98 V at 35 C, four rotation states averaged | at most 0.5 C | 0.070 | 0.069 | 0.080 | met |
 | ota_phase_margin | ota_loop.pm_deg, reset switch open | at least 60 deg | 77.8 | 79.5 | 75.7 | met |
 | ctat_phase_margin | ctat_loop.pm_deg | at least 60 deg | 80.7 | 81.5 | 79.4 | met |
 | code_monotonic | conversion.code_step_min | at least 1 count | 6 | 6 | 6 | met |
 | code_span | conversion.code_span | at least 8 counts at tt | 14 | 12 | 13 | met |
 | trimmed_inaccuracy | model_trim.error_max_c, 0 to 70 C after the two-point trim, model | at most 2 C | 0.55 | 0.49 | 0.44 | met |
 | untrimmed_spread | model_trim.untrimmed_c, 3 sigma about the mean of 30 seeds at tt, before trim, model | at most 6 C | -3.68, +3.07 | | | met |
+| model_agreement | model_agreement.error_max_counts, model against transistor codes at 0, 35 and 70 C | at most 2 counts | 1 | 1 | 1 | met |
 | trimmed_inaccuracy_mid (stretch) | model_trim.error_mid_max_c, 30 to 45 C after trim, model | at most 0.5 C | 0.36 | 0.49 | 0.44 | met |
-| conversion_energy (stretch) | conversion.energy_nJ | at most 30 nJ at tt | 12.8 | 10.4 | 16.2 | met |
-| model_agreement, logic_bench, logic_reset, flow rows | model_agreement, logic_bench, flow | | | | | not built yet (pending) |
+| conversion_energy (stretch) | conversion.energy_nJ | at most 30 nJ at tt | 13.6 | 10.9 | 17.5 | met |
+| logic_bench | logic_bench.failures, self-checking bench around the model (633 checks) | 0 | 0 | | | met |
+| logic_reset | logic_bench.unknown_outputs, Icarus reset from an unknown start | 0 | 0 | | | met |
+| flow_violations | flow.violations, routing, antenna and KLayout DRC of the routed logic | 0 | 0 | | | met |
+| flow_slack_slow | flow.slack_slow_ns, worst setup or hold slack, ss 1.44 V -40 C Liberty | at least 0 ns | 0.568 | | | met |
+| flow_slack_fast | flow.slack_fast_ns, worst setup or hold slack, ff 1.95 V -40 C Liberty | at least 0 ns | 0.147 | | | met |
+| flow_derate | flow.derate_pct, early and late, read back from the final timing session | at least 5% | 5 | | | met |
 
-The 128-clock codes at 0, 35 and 70 C are 61, 67 and 75 at tt, 60, 66 and 72 at slow, and 63, 69 and 76 at fast, untrimmed. The integrator output stays within vcm - 0.140 V and vcm + 0.147 V at every corner (conversion.vint_min and vint_max). In each conversion the IX position is fed by units c, b, d and a in its four quarters (conversion.ix_unit_q0 to q3), and model_trim finds each of the 16 unit and position pairs conducting in exactly one state at every corner (rotation_pairs). From the en pin, en_late follows after 1.05 to 1.32 us over the corners, and the PTAT current is within 1% about 3 us after the en edge. The same settling holds after a supply ramp with en low (startup.ramp_settle_us) and after the shortest en-low gap of 2 us (startup.short_low_settle_us), each within 0.01 us of settle_us.
+Planted faults: small_kick (startup_time), short_ctat_resistor (trimmed_inaccuracy), ones_from_bs (logic_bench) and, in signoff/ptat_core.toml, pmos_gate_over_dummies (LVS). Each is caught.
 
-untrimmed_c is the reading at 35 C of a mismatch sample less the same corner's reading without mismatch, both through the nominal transfer T = 0.6481 code - 316.3 C of the typical corner (1024-clock codes 488 at 0 C and 596 at 70 C), so it holds the spread from pair, mirror and resistor mismatch alone. signoff draws its 30 seeds at tt. At tt the 30 seeds lie between -3.68 and +3.07 C at 3 sigma about their mean. Outside CI, 30 seeds at slow gave -3.95 to +2.95 C and at fast -3.50 to +3.07 C (`signoff sim signoff/fervane.toml model_trim --corner slow --samples 30`, and fast). Without mismatch, the 35 C reading through the typical transfer is 27.2 C at slow and 42.8 C at fast before trim (model_trim.reading_35c), which the two-point trim removes. Before the model, 30 seeds of the supply deck at tt gave a 3 sigma of 2.7 C for the ratio at 35 C averaged over the four states, against 12.9 C in the first circuit, which chopped only.
+The 128-clock codes at 0, 35 and 70 C are 61, 67 and 75 at tt, 60, 66 and 72 at slow, and 63, 69 and 76 at fast, untrimmed, and the model gives 61, 68 and 74, 60, 66 and 73, and 62, 69 and 76 from the same corners' block currents. The integrator output stays within vcm - 0.140 V and vcm + 0.147 V at every corner. In each conversion the IX position is fed by each of the four units in one quarter (conversion.rotation_units = 4), and model_trim finds each of the 16 unit and position pairs conducting in exactly one state at every corner (rotation_pairs). From the en pin, en_late follows after 1.04 to 1.32 us over the corners, and the PTAT current is within 1% about 3 us after the en edge, also after a supply ramp with en low and after the shortest en-low gap of 2 us.
 
-The crossings of the ranges (ss with low R and C at 0 C, ff with high and with low R and C at 70 C, sf and fs at 0 and 70 C, all at 1.62 V) are recorded in doc/crossings.rst (`make crossings`, 41 minutes on 3 cores, SIGNOFF PASS): every row held at every crossing.
+The converting current holds the front end (6.97, 6.27 and 8.04 uA at tt, slow and fast, d_cosim logic) and the standard-cell logic's own current (0.43, 0.35 and 0.60 uA), which the conversion bench takes from a stretch of the conversion at 70 C with the synthesised netlist on the kit's cells (doc/design_notes.rst, Gate-level logic over a stretch of the conversion). The shut-down current runs the same netlist behind the header, whose own share is 0.21 nA.
+
+untrimmed_c is the reading at 35 C of a mismatch sample less the same corner's reading without mismatch, both through the nominal transfer T = 0.6481 code - 316.3 C of the typical corner, so it holds the spread from pair, mirror and resistor mismatch alone. Outside CI, 30 seeds at slow gave -3.95 to +2.95 C and at fast -3.50 to +3.07 C (`signoff sim signoff/fervane.toml model_trim --corner slow --samples 30`, and fast, on the circuit before the 5.1 pF logic rail capacitor, which carries no current of the ratio).
+
+The crossings of the ranges (ss with low R and C at 0 C, ff with high and with low R and C at 70 C, sf and fs at 0 and 70 C, all at 1.62 V) are recorded in doc/crossings.rst (`make crossings`, 41 minutes on 3 cores, SIGNOFF PASS). They were run before the gate-level logic and the larger logic rail capacitor, and their conversion bench has no logic stretch, so their converting current is the front end's alone.
 
 ## Setting up
 
-The machine needs GNU make, ngspice 45 with its XSPICE code models, Icarus Verilog, Verilator, Magic, the sky130A kit under `$PDK_ROOT`, Python 3 with its venv module, and the sign-off command `signoff`. The Python packages of `requirements.txt` are installed by make into `build/venv`. `signoff` is the project's sign-off: only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is on the pending list.
+The machine needs GNU make, ngspice 45 with its XSPICE code models, Icarus Verilog, Verilator, Yosys with its built-in read_slang, Magic, KLayout, the OpenROAD flow scripts under `$FLOW_HOME` (sky130hd platform), the sky130A kit under `$PDK_ROOT`, Python 3 with its venv module, and the sign-off command `signoff`. The Python packages of `requirements.txt` are installed by make into `build/venv`. `signoff` is the project's sign-off: only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is on the pending list.
 
-Run a conversion at the typical corner (three 128-clock conversions at 0, 35 and 70 C, transistors with the logic in d_cosim):
+Run a conversion at the typical corner (three 128-clock conversions at 0, 35 and 70 C, transistors with the logic in d_cosim, then the stretch with the standard-cell logic that adds the logic's own current, about 20 minutes):
 
     make conversion
 
@@ -60,7 +70,7 @@ Run the tests:
 
     make test
 
-`make signoff` runs every check of `signoff/fervane.toml` at every corner, and CI (`.ci/run`) runs every configuration in `signoff/` whole. `make crossings` runs the benches once at the crossings of the ranges and rewrites `doc/crossings.rst`; CI does not run it.
+`make signoff` runs every check of `signoff/fervane.toml` at every corner, and CI (`.ci/run`) runs every configuration in `signoff/` whole. `make plots` redraws the datasheet's curves from the run folders of the last whole sign-off run. `make crossings` runs the benches once at the crossings of the ranges and rewrites `doc/crossings.rst`; CI does not run it.
 
 ## Ports
 
@@ -79,13 +89,14 @@ A conversion takes 1044 clocks from en_late (en delayed by 1 to 2 us) to done: 2
 | folder | contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit a block; afe_io.spice is typed out by afe_io.py |
-| benches | ngspice decks, one a bench, and the includes they share |
-| rtl | fervane_ctrl and its d_cosim wrapper |
+| benches | ngspice decks, one a bench, the includes they share, the conversion deck's logic stretch (conversion_logic.py) and the logic bench (benches/logic) |
+| rtl | fervane_ctrl, its d_cosim wrapper, and the Yosys script that writes it as the kit's standard cells |
 | model | the real-number model of the front end around fervane_ctrl, and the model_trim bench with its trim arithmetic |
-| tools | the gm/ID table tool, and the script that draws ptat_core with Magic's device generators |
+| tools | the gm/ID table tool, the script that draws ptat_core with Magic's device generators, and the plot scripts |
 | signoff | the configurations (fervane, ptat_core), the locked limits and the pending list |
+| flow | the OpenROAD flow configuration of fervane_ctrl and the script that runs it and reads its reports |
 | crossings | the configuration of the crossings runs and the writer of their record |
-| doc | design review, design notes, the crossings record and the plots |
+| doc | datasheet, design review, design notes, the crossings record and the plots |
 | tests | pytest tests, with their inputs in tests/cases and the planted faults in tests/faults |
 
 Devices are sized from gm/ID tables that `make gmid` builds in build/gmid by sweeping nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt over L, at tt, ss and ff and at 0, 27 and 70 C. `build/venv/bin/python tools/gmid.py lookup DEVICE --l L --corner tt --temp 27 --gmid X` reads them.
@@ -98,4 +109,4 @@ ptat_core is the only block drawn so far (`make layout`, build/gds/ptat_core.gds
 
 ## Known limits
 
-The d_cosim logic draws no supply current, so the converting and shut-down currents in the table hold the front end, the header and the kit buffers at the logic's pins, but not the current of the logic's own gates. The untrimmed reading at 35 C through the typical transfer moves by -7.8 C at slow and +7.8 C at fast (model_trim.reading_35c, model, without mismatch), which the two-point trim removes.
+The logic's own current enters the converting current from a stretch of the conversion (en to the 32nd window at 70 C) with the 128-clock logic, and a whole conversion with the standard-cell logic is not run, because it takes about seven times as long as the d_cosim conversion. The untrimmed reading at 35 C through the typical transfer moves by -7.8 C at slow and +7.8 C at fast (model_trim.reading_35c, model, without mismatch), which the two-point trim removes.
