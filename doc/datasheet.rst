@@ -38,7 +38,7 @@ Ports
      - the only supply, 1.62 to 1.98 V
    * - en
      - input
-     - enable, active high, asynchronous; must stay low until vdda has reached 1.62 V, and low for at least 2 us between conversions
+     - enable, active high and asynchronous. It must stay low until vdda has reached 1.62 V, and low for at least 2 us between conversions
    * - clk
      - input
      - 1 MHz conversion clock
@@ -79,7 +79,7 @@ When the count is complete, done rises, the code is held, and afe_en falls so th
      - 1044
      - about 1.045 ms
 
-The counts of edges are those of the RTL and are checked by logic_bench at 1024 and at 128 clocks (clocks_to_done_1024 = 1044, clocks_to_done_128 = 148). The gate-level logic on transistors starts its first window 19.3 us after en_late at tt (conversion.gates_wake_clocks, 20 edges).
+The counts of edges are those of the RTL and are checked by logic_bench at 1024 and at 128 clocks (clocks_to_done_1024 = 1044, clocks_to_done_128 = 148). The gate-level logic on transistors starts its first window 19.3 us after en_late at tt (conversion.gates_wake_clocks, 20 edges, and 19.2 and 19.4 us at slow and fast).
 
 en must stay low until vdda has reached 1.62 V. The RC delay and the kick capacitor are discharged while en is low, and a supply ramp with en already high would spend the kick before the core can run. Between conversions en must be low for at least 2 us, which empties the RC delay and recharges the kick. The start-up deck shows the same settling after a 2 us gap and after a 100 us supply ramp with en low (startup.short_low_settle_us, startup.ramp_settle_us).
 
@@ -99,7 +99,7 @@ One count is about 0.65 C. The trim removes the process shift of the nominal tra
 Electrical characteristics
 --------------------------
 
-Unless noted otherwise, the figures come from one whole `signoff run signoff/fervane.toml` on the schematics with the C-only extracted layout of ptat_core (working tree, 33 minutes on 8 cores). The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Model figures come from the real-number model fed by the same corner's transistor currents.
+Unless noted otherwise, the figures come from the whole `signoff run signoff/fervane.toml` of a .ci/run on a clean clone (SIGNOFF PASS, 32 minutes on 8 cores for the whole CI run), on the schematics with the C-only extracted layout of ptat_core. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Model figures come from the real-number model fed by the same corner's transistor currents.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +114,7 @@ Unless noted otherwise, the figures come from one whole `signoff run signoff/fer
    * - supply current while converting, whole IP (conversion.idd_uA)
      - 7.40 uA
      - 6.62 uA
-     - 8.64 uA
+     - 8.65 uA
      - 20 uA at tt
      - schematic with extracted core, logic gates over the stretch
    * - of which the front end, largest of 0, 35 and 70 C (conversion.frontend_uA)
@@ -126,25 +126,25 @@ Unless noted otherwise, the figures come from one whole `signoff run signoff/fer
    * - of which the logic's gates (conversion.logic_uA)
      - 0.43 uA
      - 0.35 uA
-     - 0.60 uA
+     - 0.61 uA
      -
      - standard-cell logic, 32 windows at 70 C
    * - supply current during the wake, front end (conversion.wake_uA)
-     - 8.33 uA
-     - 7.24 uA
-     - 9.80 uA
+     - 8.67 uA
+     - 7.54 uA
+     - 10.17 uA
      -
      - schematic with extracted core
    * - shut-down current, en low, clk running (shutdown.idd_nA)
      -
      -
-     - 6.09 nA
+     - 6.08 nA
      - 100 nA at fast
      - schematic with extracted core, standard-cell logic
    * - en edge to PTAT current within 1%, worst of 1.62 and 1.98 V (startup.settle_us)
      - 3.11 us
-     - 3.37 us
-     - 2.84 us
+     - 3.38 us
+     - 2.85 us
      - 10 us
      - extracted core
    * - current in the start-up path once settled (startup.kick_current_nA)
@@ -155,14 +155,14 @@ Unless noted otherwise, the figures come from one whole `signoff run signoff/fer
      - extracted core
    * - en edge to en_late (startup.en_late_us, 1.62 and 1.98 V)
      - 1.18, 1.20 us
-     - 1.28, 1.32 us
-     - 1.04, 1.09 us
+     - 1.29, 1.32 us
+     - 1.04, 1.08 us
      -
      - schematic
    * - ratio shift from 1.62 to 1.98 V at 35 C, as temperature (supply.shift_c)
      - 0.070 C
      - 0.069 C
-     - 0.080 C
+     - 0.079 C
      - 0.5 C
      - schematic with extracted core
    * - integrator loop phase margin, reset switch open (ota_loop.pm_deg)
@@ -226,9 +226,9 @@ Unless noted otherwise, the figures come from one whole `signoff run signoff/fer
      -
      - schematic with extracted core
    * - logic rail dip at the clock edges (conversion.logic_rail_drop_mv)
-     - 61 mV
-     - 52 mV
-     - 78 mV
+     - 35 mV
+     - 31 mV
+     - 46 mV
      - 50 mV budget
      - standard-cell logic, 32 windows at 70 C
 
@@ -288,12 +288,11 @@ Layout of ptat_core (56 by 54 um), drawn with Magic's device generators by tools
 Not met and not shown
 ---------------------
 
-Every row of the specification is met in the run above, and signoff/pending lists no row. The following are not shown or fall short of an internal budget:
+Every row of the specification is met in the run above, and signoff/pending lists no row. The following are not shown:
 
 * Only ptat_core is drawn. Every other block is simulated from its schematic with estimated junction areas, and the control logic's layout exists only as the flow's own routed design, which no transistor bench simulates.
 * The logic's own current is taken over 32 windows of a 128-clock conversion at 70 C, not over a whole conversion, and with the 128-clock logic, which has three counter flip-flops fewer than the 1024-clock product.
-* The logic rail dips 61 to 78 mV below vdda at the clock edges, against the header's budget of 50 mV. The logic still counts its 20 wake clocks at every corner.
-* The SR latch's internal nodes swing about 0.2 V beyond the rails (conversion.latch_excursion_mv, 200 to 208 mV).
+* The SR latch's internal nodes swing about 0.2 V beyond the rails (conversion.latch_excursion_mv, 201 to 209 mV).
 * The untrimmed spread is judged at tt only. 30 samples at slow and fast were run once outside CI on the circuit before the logic's gates were added (-3.95 to +2.95 C and -3.50 to +3.07 C at 3 sigma, model).
 * The crossings of the ranges (doc/crossings.rst) were run before the standard-cell logic and the 5.1 pF logic rail capacitor, and their converting current holds the front end alone.
 * No noise figure is given. ngspice devices are silent in transient, and the integrator's noise was not estimated.

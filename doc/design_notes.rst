@@ -119,7 +119,7 @@ With the standard-cell logic on vddl, the rail fell 116 mV below vdda at the clo
      - W 10
      - 46 mV
 
-The capacitor is now 10.2 pF with the W 10 header, which keeps the header's leakage where it was.
+The capacitor is now 10.2 pF with the W 10 header, which keeps the header's leakage where it was. The clean-clone CI run gives 35, 31 and 46 mV at tt, slow and fast.
 
 en_late during the supply ramp
 ------------------------------

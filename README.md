@@ -23,15 +23,15 @@ Fervane is a temperature-to-digital converter IP on SKY130 for a duty-cycled wea
 
 ## Results
 
-Figures are from one whole `signoff run signoff/fervane.toml` in the working tree, on the schematics with the C-only extracted layout of ptat_core, before a clean-clone CI run of the same sources. Model figures come from the real-number model fed by the same corner's transistor currents. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Codes are from 128-clock transistor conversions, before trim. doc/datasheet.rst gives the timing, the transfer, the trim and the plots.
+Figures are from the whole `signoff run signoff/fervane.toml` of a .ci/run on a clean clone (SIGNOFF PASS for fervane and ptat_core, 224 tests passed, 32 minutes on 8 cores), on the schematics with the C-only extracted layout of ptat_core. Model figures come from the real-number model fed by the same corner's transistor currents. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Codes are from 128-clock transistor conversions, before trim. doc/datasheet.rst gives the timing, the transfer, the trim and the plots.
 
 | row | figure | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
-| startup_time | startup.settle_us, en pin to 1% of the PTAT current, worst of 1.62 and 1.98 V, extracted core | at most 10 us | 3.11 | 3.37 | 2.84 | met |
+| startup_time | startup.settle_us, en pin to 1% of the PTAT current, worst of 1.62 and 1.98 V, extracted core | at most 10 us | 3.11 | 3.38 | 2.85 | met |
 | startup_path_current | startup.kick_current_nA after settling | at most 1 nA | 9e-5 | 7e-6 | 0.002 | met |
-| converting_current | conversion.idd_uA, front end at the largest of 0, 35 and 70 C plus the gate-level logic's own current | at most 20 uA at tt | 7.40 | 6.62 | 8.64 | met |
-| shutdown_current | shutdown.idd_nA, en low, clk running, gate-level logic behind the header | at most 100 nA at fast | | | 6.09 | met |
-| supply_sensitivity | supply.shift_c, 1.62 to 1.98 V at 35 C, four rotation states averaged | at most 0.5 C | 0.070 | 0.069 | 0.080 | met |
+| converting_current | conversion.idd_uA, front end at the largest of 0, 35 and 70 C plus the gate-level logic's own current | at most 20 uA at tt | 7.40 | 6.62 | 8.65 | met |
+| shutdown_current | shutdown.idd_nA, en low, clk running, gate-level logic behind the header | at most 100 nA at fast | | | 6.08 | met |
+| supply_sensitivity | supply.shift_c, 1.62 to 1.98 V at 35 C, four rotation states averaged | at most 0.5 C | 0.070 | 0.069 | 0.079 | met |
 | ota_phase_margin | ota_loop.pm_deg, reset switch open | at least 60 deg | 77.8 | 79.5 | 75.7 | met |
 | ctat_phase_margin | ctat_loop.pm_deg | at least 60 deg | 80.7 | 81.5 | 79.4 | met |
 | code_monotonic | conversion.code_step_min | at least 1 count | 6 | 6 | 6 | met |
@@ -52,11 +52,11 @@ Planted faults: small_kick (startup_time), short_ctat_resistor (trimmed_inaccura
 
 The 128-clock codes at 0, 35 and 70 C are 61, 67 and 75 at tt, 60, 66 and 72 at slow, and 63, 69 and 76 at fast, untrimmed, and the model gives 61, 68 and 74, 60, 66 and 73, and 62, 69 and 76 from the same corners' block currents. The integrator output stays within vcm - 0.140 V and vcm + 0.147 V at every corner. In each conversion the IX position is fed by each of the four units in one quarter (conversion.rotation_units = 4), and model_trim finds each of the 16 unit and position pairs conducting in exactly one state at every corner (rotation_pairs). From the en pin, en_late follows after 1.04 to 1.32 us over the corners, and the PTAT current is within 1% about 3 us after the en edge, also after a supply ramp with en low and after the shortest en-low gap of 2 us.
 
-The converting current holds the front end (6.97, 6.27 and 8.04 uA at tt, slow and fast, d_cosim logic) and the standard-cell logic's own current (0.43, 0.35 and 0.60 uA), which the conversion bench takes from a stretch of the conversion at 70 C with the synthesised netlist on the kit's cells (doc/design_notes.rst, Gate-level logic over a stretch of the conversion). The shut-down current runs the same netlist behind the header, whose own share is 0.21 nA.
+The converting current holds the front end (6.97, 6.27 and 8.04 uA at tt, slow and fast, d_cosim logic) and the standard-cell logic's own current (0.43, 0.35 and 0.61 uA), which the conversion bench takes from a stretch of the conversion at 70 C with the synthesised netlist on the kit's cells (doc/design_notes.rst, Gate-level logic over a stretch of the conversion). The shut-down current runs the same netlist behind the header, whose own share is 0.12 nA. The logic rail dips 35, 31 and 46 mV below vdda at the clock edges at tt, slow and fast (conversion.logic_rail_drop_mv), within the header's budget of 50 mV.
 
-untrimmed_c is the reading at 35 C of a mismatch sample less the same corner's reading without mismatch, both through the nominal transfer T = 0.6481 code - 316.3 C of the typical corner, so it holds the spread from pair, mirror and resistor mismatch alone. Outside CI, 30 seeds at slow gave -3.95 to +2.95 C and at fast -3.50 to +3.07 C (`signoff sim signoff/fervane.toml model_trim --corner slow --samples 30`, and fast, on the circuit before the 5.1 pF logic rail capacitor, which carries no current of the ratio).
+untrimmed_c is the reading at 35 C of a mismatch sample less the same corner's reading without mismatch, both through the nominal transfer T = 0.6481 code - 316.3 C of the typical corner, so it holds the spread from pair, mirror and resistor mismatch alone. Outside CI, 30 seeds at slow gave -3.95 to +2.95 C and at fast -3.50 to +3.07 C (`signoff sim signoff/fervane.toml model_trim --corner slow --samples 30`, and fast, on the circuit before the standard-cell logic and its larger rail capacitor were added, which carry no current of the ratio).
 
-The crossings of the ranges (ss with low R and C at 0 C, ff with high and with low R and C at 70 C, sf and fs at 0 and 70 C, all at 1.62 V) are recorded in doc/crossings.rst (`make crossings`, 41 minutes on 3 cores, SIGNOFF PASS). They were run before the gate-level logic and the larger logic rail capacitor, and their conversion bench has no logic stretch, so their converting current is the front end's alone.
+The crossings of the ranges (ss with low R and C at 0 C, ff with high and with low R and C at 70 C, sf and fs at 0 and 70 C, all at 1.62 V) are recorded in doc/crossings.rst (`make crossings`, 41 minutes on 3 cores, SIGNOFF PASS). They were run before the standard-cell logic and the larger logic rail capacitor, and their conversion bench has no logic stretch, so their converting current is the front end's alone.
 
 ## Setting up
 
