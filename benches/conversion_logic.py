@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import math
 import os
 import re
 import subprocess
@@ -9,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import model_agreement  # noqa: E402
-from model_trim import BenchError  # noqa: E402
+from model_trim import BenchError, read_figures  # noqa: E402
 
 CONVERSION_DECK = ROOT / "benches/conversion.sp"
 LINK = re.compile(r"\bctrl_link\s*$")
@@ -32,9 +31,9 @@ def gate_level_circuit(work):
     for index, line in enumerate(circuit):
         if LINK.search(line):
             opening = index
-            while not circuit[opening].lower().startswith("xlogic"):
+            while opening > 0 and circuit[opening].startswith("+"):
                 opening -= 1
-            if opening < index - 3:
+            if not circuit[opening].lower().startswith("xlogic"):
                 raise BenchError("the ctrl_link line of the conversion deck is not part of xlogic")
             swapped.append(index)
             circuit[index] = LINK.sub("ctrl_gates", line)
@@ -85,27 +84,6 @@ def deck_header(run_deck):
                 break
             return "\n".join(lines[1:index]) + "\n"
     raise BenchError(f"{run_deck.name} has no models ahead of its cell netlists")
-
-
-def read_figures(text, names, source):
-    """name = value lines, each name exactly once and finite."""
-    values = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if match and match[1].lower() in names:
-            name = match[1].lower()
-            if name in values:
-                raise BenchError(f"{source} gives {name} twice")
-            try:
-                values[name] = float(match[2])
-            except ValueError:
-                raise BenchError(f"{source}: {name} is {match[2]!r}") from None
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BenchError(f"{source} lacks {', '.join(missing)}")
-    if not all(math.isfinite(value) for value in values.values()):
-        raise BenchError(f"{source} holds a value that is not finite")
-    return values
 
 
 def logic_current(stretch):

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import math
 import os
 import re
 import subprocess
@@ -116,19 +115,7 @@ def read_pins(path, vdd):
     """Code on the pins once done is high, from the levels that the deck printed."""
     if not path.is_file() or path.stat().st_size == 0:
         raise BenchError(f"{path.name} was not written")
-    values = {}
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if match:
-            try:
-                values[match[1].lower()] = float(match[2])
-            except ValueError:
-                raise BenchError(f"{path.name}: {match[1]} is {match[2]!r}") from None
-    missing = [name for name in PIN_FIGURES if name not in values]
-    if missing:
-        raise BenchError(f"{path.name} lacks {', '.join(missing)}")
-    if not all(math.isfinite(values[name]) for name in PIN_FIGURES):
-        raise BenchError(f"{path.name} holds a value that is not finite")
+    values = model_trim.read_figures(path.read_text(), PIN_FIGURES, path.name)
 
     clocks = (values["done_at"] - values["start_at"]) / (CLOCK_US * 1e-6)
     if abs(clocks - CONVERT_CLOCKS) > 0.5:

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
+import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -187,6 +189,27 @@ def run_model(image, table, codes, extra=()):
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise BenchError(f"model failed: {result.stdout}{result.stderr}")
     return read_codes(codes)
+
+
+def read_figures(text, names, source):
+    """name = value lines, each name exactly once and finite."""
+    values = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match and match[1].lower() in names:
+            name = match[1].lower()
+            if name in values:
+                raise BenchError(f"{source} gives {name} twice")
+            try:
+                values[name] = float(match[2])
+            except ValueError:
+                raise BenchError(f"{source}: {name} is {match[2]!r}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{source} lacks {', '.join(missing)}")
+    if not all(math.isfinite(value) for value in values.values()):
+        raise BenchError(f"{source} holds a value that is not finite")
+    return values
 
 
 def read_codes(path):

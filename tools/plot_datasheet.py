@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+import model_trim  # noqa: E402
 import trim  # noqa: E402
 
 CORNERS = ["tt", "slow", "fast"]
@@ -26,33 +26,23 @@ class PlotError(Exception):
 
 def read_codes(path):
     """Temperature and 10-bit code of each model conversion, as model_trim writes them."""
-    if not path.is_file():
-        raise PlotError(f"{path} is missing")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise PlotError(f"{path}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != 2:
-        raise PlotError(f"{path} is not a list of temperatures and codes")
-    if np.any(np.diff(data[:, 0]) <= 0) or np.any(data[:, 1] != np.round(data[:, 1])):
-        raise PlotError(f"{path} has falling temperatures or a code that is not whole")
-    return data[:, 0], data[:, 1].astype(int)
+        temps, codes = model_trim.read_codes(path)
+    except (model_trim.BenchError, ValueError) as error:
+        raise PlotError(str(error)) from None
+    if len(temps) < 2 or np.any(np.diff(temps) <= 0):
+        raise PlotError(f"{path} holds fewer than two conversions or falling temperatures")
+    return temps, codes
 
 
 def read_figure(path, name):
     """A figure printed once as 'name = value' in a bench's log."""
     if not path.is_file():
         raise PlotError(f"{path} is missing")
-    values = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", path.read_text(), re.M)
-    if len(values) != 1:
-        raise PlotError(f"{path} prints {name} {len(values)} times")
     try:
-        value = float(values[0])
-    except ValueError:
-        raise PlotError(f"{path}: {name} is {values[0]!r}") from None
-    if not np.isfinite(value):
-        raise PlotError(f"{path}: {name} is not finite")
-    return value
+        return model_trim.read_figures(path.read_text(), [name], str(path))[name]
+    except model_trim.BenchError as error:
+        raise PlotError(str(error)) from None
 
 
 def read_startup(path):
