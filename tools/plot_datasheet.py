@@ -10,9 +10,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
 import model_trim  # noqa: E402
 import trim  # noqa: E402
+from tools.decks import BenchError, read_figures  # noqa: E402
 
 CORNERS = ["tt", "slow", "fast"]
 COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
@@ -28,7 +30,7 @@ def read_codes(path):
     """Temperature and 10-bit code of each model conversion, as model_trim writes them."""
     try:
         temps, codes = model_trim.read_codes(path)
-    except (model_trim.BenchError, ValueError) as error:
+    except (BenchError, ValueError) as error:
         raise PlotError(str(error)) from None
     if len(temps) < 2 or np.any(np.diff(temps) <= 0):
         raise PlotError(f"{path} holds fewer than two conversions or falling temperatures")
@@ -40,8 +42,8 @@ def read_figure(path, name):
     if not path.is_file():
         raise PlotError(f"{path} is missing")
     try:
-        return model_trim.read_figures(path.read_text(), [name], str(path))[name]
-    except model_trim.BenchError as error:
+        return read_figures(path.read_text(), [name], str(path))[name]
+    except BenchError as error:
         raise PlotError(str(error)) from None
 
 
