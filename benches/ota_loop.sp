@@ -1,6 +1,5 @@
 fervane integrator loop gain, tian probe between vg and the ota input
 .include ../cells/ptat_bias.spice
-.include ../cells/integrator.spice
 
 vsup vdda 0 dc {vdd}
 
@@ -16,8 +15,8 @@ rrstb rstbp int_rst_b 1k
 vclkc clkcp 0 dc 0
 rclkc clkcp clkc 1k
 
-xbias vbp vbpc vbn vbnc kx ky afe_on afe_on_b kick kick_b sb0 sb1 sb2 sb3 vdda 0 ptat_bias
-xctat ic vcg cd cd vbp vbpc afe_on chop chop_b vdda 0 ctat_cell
+xbias vbp vbpc vbn vbnc kx ky g afe_on afe_on_b kick kick_b sb0 sb1 sb2 sb3 vdda 0 ptat_bias
+xctat ic vcg cd cd g vbp vbpc afe_on chop chop_b vdda 0 ctat_cell
 xsw probe_a dump ic kx ky vbpc vbnc ph1 ph1_b phs phs_b chop chop_b vdda 0 current_switch
 xvcm vcm dump vbp vbpc vbn vdda 0 vcm_ref
 xint probe_a ota_in vint vcm int_rst int_rst_b vbn vdda 0 integrator
@@ -35,7 +34,7 @@ iprobe 0 probe_a dc 0 ac 0
 
 * good state of the self-biased core
 .nodeset v(vbp)={vdd-0.6} v(vbpc)={vdd-0.84} v(vbnc)=1.1 v(vbn)=0.63 v(xbias.vgn)=0.47 v(xbias.nd2)=0.47
-+ v(xbias.ns2)=0.065 v(cd)=0.9 v(xctat.g)=0.38 v(vcg)={vdd-0.6} v(ic)=0.72 v(vcm)=0.87 v(dump)=0.84
++ v(xbias.ns2)=0.065 v(cd)=0.9 v(g)=0.38 v(vcg)={vdd-0.6} v(ic)=0.72 v(vcm)=0.87 v(dump)=0.84
 
 .control
 set num_threads=1

@@ -1,6 +1,5 @@
 fervane shut-down current with en low and the clock running
 .include ../cells/ptat_bias.spice
-.include ../cells/integrator.spice
 .include ../cells/fervane_afe.spice
 .include ctrl_gates.spi
 .include fervane_chip.spi

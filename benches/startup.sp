@@ -1,6 +1,5 @@
 fervane start-up from zero charge, en pin to ptat current
 .include ../cells/ptat_bias.spice
-.include ../cells/integrator.spice
 .include ../cells/fervane_afe.spice
 
 * a: en at 1 us, final value at 100 us, then the shortest en-low gap of 2 us

@@ -1,6 +1,5 @@
 fervane supply sensitivity of the current ratio at 35 C
 .include ../cells/ptat_bias.spice
-.include ../cells/integrator.spice
 .include ../cells/fervane_afe.spice
 
 .param vsup={vdd}

@@ -4,8 +4,8 @@ xio en_late clk afe_en_l int_rst_l cmp_en_l bs_l chop_l rot0_l rot1_l done_l cod
 + afe_on afe_on_b int_rst int_rst_b ph1 ph1_b phs phs_b clkc chop chop_b sb0 sb1 sb2 sb3 done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vdda vssa afe_io
 
 * bias and currents
-xbias vbp vbpc vbn vbnc kx ky afe_on afe_on_b kick kick_b sb0 sb1 sb2 sb3 vdda vssa ptat_bias
-xctat ic vcg cd cd vbp vbpc afe_on chop chop_b vdda vssa ctat_cell
+xbias vbp vbpc vbn vbnc kx ky g afe_on afe_on_b kick kick_b sb0 sb1 sb2 sb3 vdda vssa ptat_bias
+xctat ic vcg cd cd g vbp vbpc afe_on chop chop_b vdda vssa ctat_cell
 xsw vg dump ic kx ky vbpc vbnc ph1 ph1_b phs phs_b chop chop_b vdda vssa current_switch
 xvcm vcm dump vbp vbpc vbn vdda vssa vcm_ref
 
@@ -19,5 +19,6 @@ cwbn vbn vssa 20f
 cwvg vg vssa 10f
 cwint vint vssa 10f
 cwkx kx vdda 10f
+cwg g vssa 5f
 cwky ky vdda 10f
 .ends fervane_afe

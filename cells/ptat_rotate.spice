@@ -19,10 +19,4 @@ xd1 ud sb1 c1 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.6
 xd2 ud sb2 c2 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ switch
 xd3 ud sb3 kx vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ switch
 xd4 ud sb0 ky vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ switch
-
-* wire loads from the core to the cascodes
-cwa ua vdda 5f
-cwb ub vdda 5f
-cwc uc vdda 5f
-cwd ud vdda 5f
 .ends ptat_rotate

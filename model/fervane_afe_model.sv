@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module fervane_afe_model #(
-    parameter real CINT = 4.0e-12,
+    parameter real CINT = 4.4e-12,
     parameter real VCM = 0.85
 ) (
     input  logic       clk,

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import math
 import os
 import re
 import subprocess
@@ -8,16 +7,21 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import trim  # noqa: E402
-
 ROOT = Path(__file__).resolve().parents[1]
-PARENTS = ["cells/ptat_bias.spice", "cells/integrator.spice", "cells/fervane_afe.spice"]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "model"))
+import trim  # noqa: E402
+from tools.decks import BenchError  # noqa: E402
+
+PARENTS = ["cells/ptat_bias.spice", "cells/fervane_afe.spice"]
 MODEL_SOURCES = ["model/fervane_model_top.sv", "model/fervane_afe_model.sv", "rtl/fervane_ctrl.sv"]
 
 # conversion states in the order the logic runs them, as (rot, chop)
 STATES = [(0, 0), (1, 0), (3, 1), (2, 1)]
-SWITCHES = [f"{unit}{position}" for unit in "abcd" for position in range(1, 5)]
+UNITS = ["ua", "ub", "uc", "ud"]
+POSITIONS = ["c1", "c2", "kx", "ky"]
+SWITCHES = [f"{unit[1]}{position}" for unit in UNITS for position in range(1, 5)]
+ROTATE_CELL = "ptat_rotate"
 COLUMNS = ["ix", "is", "ns2", "enl", *SWITCHES]
 NOMINAL_COLUMNS = COLUMNS[:4]
 READ_C = trim.READ_C
@@ -29,11 +33,44 @@ CONDUCTING = 0.5
 CONVERT_CLOCKS = 1024
 
 
-class BenchError(Exception):
-    pass
+def switch_devices(netlist):
+    """Devices of ptat_rotate by the switch they make, read from the netlist that the bench simulates.
+
+    An extracted cell numbers its devices anew, so each switch is found by the unit and the
+    position that its drain and source join."""
+    lines = re.sub(r"\n\+", " ", netlist).splitlines()
+    opening = [index for index, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{ROTATE_CELL}\s", line)]
+    if len(opening) != 1:
+        raise BenchError(f"the netlist defines {ROTATE_CELL} {len(opening)} times, not once")
+    switches = {name: [] for name in SWITCHES}
+    for line in lines[opening[0] + 1:]:
+        if re.match(r"(?i)\.ends\b", line):
+            break
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith(("x", "m")):
+            continue
+        if len(fields) < 6 or "pfet" not in fields[5].lower():
+            raise BenchError(f"{ROTATE_CELL} holds a device that is no switch: {line.strip()[:80]}")
+        drain, source = fields[1].lower(), fields[3].lower()
+        if drain == source:
+            continue
+        ends = {drain, source}
+        unit = ends & set(UNITS)
+        position = ends & set(POSITIONS)
+        if len(unit) != 1 or len(position) != 1:
+            raise BenchError(f"{ROTATE_CELL} device {fields[0]} joins {drain} and {source}")
+        switches[f"{unit.pop()[1]}{POSITIONS.index(position.pop()) + 1}"].append(fields[0].lower())
+    missing = [name for name, devices in switches.items() if not devices]
+    if missing:
+        raise BenchError(f"{ROTATE_CELL} has no switch {', '.join(missing)}")
+    return switches
 
 
-def deck(header, netlist, vdd, step_c=SPICE_STEP_C, nominal=True):
+def switch_current(devices):
+    return " + ".join(f"abs(@m.xafe.xbias.xrot.{device}.msky130_fd_pr__pfet_01v8_lvt[id])" for device in devices)
+
+
+def deck(header, netlist, vdd, switches, step_c=SPICE_STEP_C, nominal=True):
     includes = "\n".join(f".include {ROOT / parent}" for parent in PARENTS)
     lines = [
         "fervane model_trim current table, four conversion states, 0 to 70 C",
@@ -60,7 +97,7 @@ def deck(header, netlist, vdd, step_c=SPICE_STEP_C, nominal=True):
         "* good state of the self-biased core",
         ".nodeset v(xafe.vbp)={vdd-0.6} v(xafe.vbpc)={vdd-0.84} v(xafe.vbnc)=1.1 v(xafe.vbn)=0.63",
         "+ v(xafe.xbias.vgn)=0.47 v(xafe.xbias.nd2)=0.47 v(xafe.xbias.ns2)=0.065 v(xafe.cd)=0.9",
-        "+ v(xafe.xctat.g)=0.38 v(xafe.vcg)={vdd-0.6} v(xafe.ic)=0.72 v(xafe.vcm)=0.87 v(xafe.dump)=0.84",
+        "+ v(xafe.g)=0.38 v(xafe.vcg)={vdd-0.6} v(xafe.ic)=0.72 v(xafe.vcm)=0.87 v(xafe.dump)=0.84",
         "",
         ".control",
         "set num_threads=1",
@@ -71,9 +108,10 @@ def deck(header, netlist, vdd, step_c=SPICE_STEP_C, nominal=True):
         "option reltol=1e-6",
     ]
 
-    switch = "@m.xafe.xbias.xrot.x{0}.msky130_fd_pr__pfet_01v8_lvt[id]"
     saved = ["@m.xafe.xsw.xtxg.msky130_fd_pr__pfet_01v8_lvt[id]", "@m.xafe.xsw.xtsd.msky130_fd_pr__nfet_01v8_lvt[id]",
-             "v(xafe.xbias.ns2)", "v(en_late)", *(switch.format(name) for name in SWITCHES)]
+             "v(xafe.xbias.ns2)", "v(en_late)",
+             *(f"@m.xafe.xbias.xrot.{device}.msky130_fd_pr__pfet_01v8_lvt[id]"
+               for name in SWITCHES for device in switches[name])]
     lines.append("save " + " ".join(saved))
 
     def measure(rot, chop, sweep):
@@ -91,7 +129,7 @@ def deck(header, netlist, vdd, step_c=SPICE_STEP_C, nominal=True):
     for state, (rot, chop) in enumerate(STATES):
         lines.append(f"* state {state}: rot {rot}, chop {chop}")
         lines += measure(rot, chop, f"dc temp 0 70 {step_c}")
-        lines += [f"let {name} = abs({switch.format(name)})" for name in SWITCHES]
+        lines += [f"let {name} = {switch_current(switches[name])}" for name in SWITCHES]
         lines.append(f"wrdata state{state}.dat {' '.join(COLUMNS)}")
 
     # mismatch switched off for the same corner's own reading
@@ -123,7 +161,8 @@ def simulate(work, vdd, step_c=SPICE_STEP_C, nominal=True):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    (work / "currents.sp").write_text(deck(header, netlist, vdd, step_c, nominal))
+    switches = switch_devices(Path(netlist).read_text())
+    (work / "currents.sp").write_text(deck(header, netlist, vdd, switches, step_c, nominal))
     for state in range(len(STATES)):
         (work / f"state{state}.dat").unlink(missing_ok=True)
         (work / f"nominal{state}.dat").unlink(missing_ok=True)
@@ -189,27 +228,6 @@ def run_model(image, table, codes, extra=()):
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise BenchError(f"model failed: {result.stdout}{result.stderr}")
     return read_codes(codes)
-
-
-def read_figures(text, names, source):
-    """name = value lines, each name exactly once and finite."""
-    values = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if match and match[1].lower() in names:
-            name = match[1].lower()
-            if name in values:
-                raise BenchError(f"{source} gives {name} twice")
-            try:
-                values[name] = float(match[2])
-            except ValueError:
-                raise BenchError(f"{source}: {name} is {match[2]!r}") from None
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BenchError(f"{source} lacks {', '.join(missing)}")
-    if not all(math.isfinite(value) for value in values.values()):
-        raise BenchError(f"{source} holds a value that is not finite")
-    return values
 
 
 def read_codes(path):

@@ -106,7 +106,7 @@ module fervane_ctrl #(
     assign afe_en  = en_late & ~done;
     assign int_rst = en_late & ~started;
 
-    // saturate at 1023 and show zero until done
+    // zero until done; ones stays under 1024 at 1024 windows, and the clamp holds longer conversions at 1023
     assign code = done ? (ones[10] ? 10'h3ff : ones[9:0]) : 10'd0;
 
 endmodule

@@ -70,11 +70,11 @@ def test_short_conversion_matches_a_reference_loop(images, tmp_path, ratio):
     assert np.all(codes == reference_count(ratio, 128, 0))
 
 
-# 100 mV on 4 pF is 0.8 of the charge that 1 uA carries in a 500 ns window
+# 100 mV on 4.4 pF is 0.88 of the charge that 1 uA carries in a 500 ns window
 @pytest.mark.parametrize("plusarg, charge, threshold", [
-    ("+reset_offset_mv=200", -1.6, 0.0),
-    ("+reset_offset_mv=-200", 1.6, 0.0),
-    ("+comparator_offset_mv=100", 0.0, -0.8),
+    ("+reset_offset_mv=200", -1.76, 0.0),
+    ("+reset_offset_mv=-200", 1.76, 0.0),
+    ("+comparator_offset_mv=100", 0.0, -0.88),
 ])
 def test_offsets_move_the_start_of_the_loop(images, tmp_path, plusarg, charge, threshold):
     _, codes = convert(images[128], tmp_path, [0.3137] * 4, extra=[plusarg])
@@ -224,8 +224,68 @@ def test_rotation_pairs_one_state_lost():
     assert model_trim.rotation_pairs(runs_for([0, 1, 3, 3])) == 8
 
 
+SCHEMATIC_ROTATE = (ROOT / "cells/ptat_rotate.spice").read_text()
+
+
+def extracted_rotate(swap=None, drop=None):
+    """ptat_rotate as an extraction writes it: renumbered devices, a dummy, switches in halves."""
+    lines = [".subckt ptat_rotate ua ub uc ud c1 c2 kx ky sb0 sb1 sb2 sb3 vdda",
+             "X0 vdda vdda vdda vdda sky130_fd_pr__pfet_01v8_lvt ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.35"]
+    count = 1
+    for unit in range(4):
+        for state in range(4):
+            position = ["c1", "c2", "kx", "ky"][(unit + state) % 4]
+            name = f"u{'abcd'[unit]}"
+            if (unit, state) == swap:
+                position = "c1" if position != "c1" else "c2"
+            if (unit, state) == drop:
+                continue
+            for _ in range(2):
+                ends = [position, name] if count % 2 else [name, position]
+                lines.append(f"X{count} {ends[0]} sb{state} {ends[1]} vdda sky130_fd_pr__pfet_01v8_lvt "
+                             "ad=0.15 pd=1.6 as=0.15 ps=1.6 w=0.5 l=0.35")
+                count += 1
+    return "\n".join([*lines, ".ends", ""])
+
+
+def test_switches_of_the_schematic():
+    switches = model_trim.switch_devices(SCHEMATIC_ROTATE)
+    assert switches["a3"] == ["xa3"] and switches["d1"] == ["xd1"] and switches["b4"] == ["xb4"]
+    assert len(switches) == 16
+
+
+def test_switches_of_an_extraction_found_by_their_ends():
+    switches = model_trim.switch_devices("* other cells\n.subckt ptat_core a b\nX0 a b c d nfet\n.ends\n"
+                                         + extracted_rotate())
+    assert all(len(devices) == 2 for devices in switches.values())
+    # unit a is in the ix position (kx) in state 2, and its devices follow the dummy
+    assert switches["a3"] == ["x5", "x6"]
+    assert "x0" not in [device for devices in switches.values() for device in devices]
+
+
+@pytest.mark.parametrize("text", [
+    extracted_rotate(drop=(1, 2)),
+    extracted_rotate().replace("kx", "ky"),
+    extracted_rotate() + extracted_rotate(),
+    SCHEMATIC_ROTATE.replace(".subckt ptat_rotate", ".subckt ptat_other"),
+    SCHEMATIC_ROTATE.replace("xa1 ua sb0 c1 vdda", "xa1 ua sb0 ub vdda"),
+    SCHEMATIC_ROTATE.replace("sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ switch, 3 mV",
+                             "sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ switch, 3 mV"),
+])
+def test_switches_missing_or_miswired_fail(text):
+    with pytest.raises(model_trim.BenchError):
+        model_trim.switch_devices(text)
+
+
+def test_deck_sums_the_devices_of_a_switch():
+    switches = model_trim.switch_devices(extracted_rotate())
+    text = model_trim.deck("header.spice", "cells.spice", 1.8, switches)
+    assert ("let a3 = abs(@m.xafe.xbias.xrot.x5.msky130_fd_pr__pfet_01v8_lvt[id])"
+            " + abs(@m.xafe.xbias.xrot.x6.msky130_fd_pr__pfet_01v8_lvt[id])") in text
+
+
 def test_deck_sets_states_through_the_logic_nets():
-    text = model_trim.deck("header.spice", "cells.spice", 1.8)
+    text = model_trim.deck("header.spice", "cells.spice", 1.8, model_trim.switch_devices(SCHEMATIC_ROTATE))
     assert "sb0" not in text and "sb3" not in text
     assert "set num_threads=1" in text
     levels = [line.split("=")[1] for line in text.splitlines() if line.startswith("alter vrot")]
