@@ -22,7 +22,7 @@ GMID_TABLES := build/gmid/nfet_01v8_tt_27c.csv
 GMID_PLOTS := doc/plots/gmid_temperature.png
 
 include rtl/logic.mk
-include tools/layout.mk
+include layout/layout.mk
 include model/model.mk
 include crossings/crossings.mk
 

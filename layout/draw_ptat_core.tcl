@@ -1,4 +1,4 @@
-# run from the project root by tools/layout.mk, sizes in um, origin at the centre of m1
+# run from the project root by layout/layout.mk, sizes in um, origin at the centre of m1
 
 set out build/gds/ptat_core.gds
 
