@@ -4,24 +4,15 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+import conversion  # noqa: E402
 import conversion_logic  # noqa: E402
-from conversion_logic import BenchError  # noqa: E402
+from tools.decks import BenchError  # noqa: E402
 
 
 def stretch(en_late_us=2.3, start_us=22.3, avg_a=1.5e-6, rail=1.79):
     return {"en_late_at": en_late_us * 1e-6, "gates_start_at": start_us * 1e-6, "gates_avg": avg_a, "rail_min": rail}
-
-
-def test_figures_known_answer():
-    text = "frontend_ua = 6.9700960000e+00\nvint_min = -1.2e-01\n"
-    assert conversion_logic.read_figures(text, ["frontend_ua"], "run.log") == {"frontend_ua": pytest.approx(6.970096)}
-
-
-@pytest.mark.parametrize("text", ["", "frontend_ua = x\n", "frontend_ua = 1\nfrontend_ua = 2\n", "frontend_ua = nan\n"])
-def test_figures_reject_missing_and_garbled(text):
-    with pytest.raises(BenchError):
-        conversion_logic.read_figures(text, ["frontend_ua"], "run.log")
 
 
 def test_logic_current_in_microamps():
@@ -47,28 +38,26 @@ def test_logic_current_rejects_a_stretch_past_the_run():
         conversion_logic.logic_current(stretch(en_late_us=9.0, start_us=29.0))
 
 
-def test_header_is_the_part_ahead_of_the_cells(tmp_path):
-    deck = tmp_path / "run.sp"
-    deck.write_text("* run at tt\n.include models.spice\n.param vdd=1.8\n.include cells.spice\nxdut a b cell\n")
-    assert conversion_logic.deck_header(deck) == ".include models.spice\n.param vdd=1.8\n"
-
-
-@pytest.mark.parametrize("text", ["* run\n.include models.spice\n", "* run\n.include cells.spice\n"])
-def test_header_rejects_a_deck_without_models(tmp_path, text):
-    deck = tmp_path / "run.sp"
-    deck.write_text(text)
-    with pytest.raises(BenchError):
-        conversion_logic.deck_header(deck)
-
-
-def test_header_rejects_a_missing_deck(tmp_path):
-    with pytest.raises(BenchError):
-        conversion_logic.deck_header(tmp_path / "run.sp")
-
-
 def test_gate_level_circuit_swaps_the_link_once(tmp_path):
-    circuit = conversion_logic.gate_level_circuit(tmp_path)
+    circuit = conversion_logic.gate_level_circuit(conversion.circuit_lines(conversion.CIRCUIT, tmp_path))
     logic = [index for index, line in enumerate(circuit) if line.lower().startswith("xlogic")]
     assert len(logic) == 1
     assert circuit[logic[0] + 1].rstrip().endswith("ctrl_gates")
     assert not any(line.rstrip().endswith("ctrl_link") for line in circuit)
+
+
+@pytest.mark.parametrize("circuit", [
+    ["xchip a b chip"],
+    ["xlogic a b ctrl_link", "xother a b ctrl_link"],
+    ["vsup a 0 1", "+ b ctrl_link"],
+])
+def test_gate_level_circuit_needs_one_logic_link(circuit):
+    with pytest.raises(BenchError):
+        conversion_logic.gate_level_circuit(circuit)
+
+
+def test_stretch_deck_prints_its_figures_to_a_file():
+    text = conversion_logic.stretch_deck("header.spice", "cells.spice", "kit.spice", ["xlogic a ctrl_gates"], 1.8)
+    assert "set num_threads=1" in text and ".option trtol=1" in text
+    assert f"print {' '.join(conversion_logic.STRETCH_FIGURES)} > {conversion_logic.FIGURES}" in text
+    assert "meas tran en_late_at when v(en_late)=0.9 rise=1 td=1u" in text

@@ -1,0 +1,238 @@
+#!/usr/bin/env python3
+import fcntl
+import hashlib
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import conversion_logic  # noqa: E402
+from tools.decks import BenchError, circuit_lines, read_figures, run_ngspice  # noqa: E402
+
+CIRCUIT = ROOT / "benches/conversion.spi"
+MEASURES = ROOT / "benches/conversion_run.spi"
+# ctrl_link buffers the logic's nets with kit cells. $SIGNOFF_NETLIST holds only the
+# bench's leaf blocks, so the deck includes the kit's cell netlists itself.
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+TEMPS_C = (0, 35, 70)
+CONVERT_CLOCKS = 128
+CLOCK_US = 1.0
+READ_US = 155
+BITS = 10
+LEVELS = [f"level{bit}" for bit in range(BITS)]
+PIN_FIGURES = ["start_at", "done_at", "done_level", *LEVELS]
+RUN_FIGURES = ["frontend_ua", "wake_ua", "wake_us", "vint_low_v", "vint_high_v", "excursion_mv"]
+QUARTERS = 4
+SELECT_FIGURES = [f"sbq{quarter}{line}" for quarter in range(QUARTERS) for line in range(4)]
+LOW = 0.2
+HIGH = 0.8
+# position of ix among c1, c2, kx, ky; unit u sits in position (u + s) mod 4 in state s
+IX_POSITION = 2
+CONVERSION_MS = 1.02
+FIGURES = conversion_logic.FIGURES
+# the conversion and model_agreement benches of one corner run the same three decks once
+SHARED = "shared_conversions"
+COMPLETE = "complete"
+
+
+def conversion_name(temp_c):
+    return f"conversion_{temp_c}c"
+
+
+def conversion_deck(header, netlist, kit_cells, circuit, temp_c):
+    lines = [
+        f"fervane 128-clock conversion at {temp_c} C, transistors with the logic in d_cosim",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {kit_cells}",
+        *circuit,
+        "",
+        ".control",
+        "set num_threads=1",
+        f"set celsius={temp_c}",
+        f".include {MEASURES}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def setting():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not header or not netlist or not pdk_root:
+        raise BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST and PDK_ROOT must be set")
+    kit_cells = Path(pdk_root) / KIT_CELLS
+    if not kit_cells.is_file():
+        raise BenchError(f"{kit_cells} is missing")
+    return Path(header).resolve(), Path(netlist).resolve(), kit_cells
+
+
+def write_deck(work, name, text):
+    """A deck in a run folder of its own, so that parallel runs keep their files apart."""
+    folder = work / name
+    folder.mkdir(exist_ok=True)
+    (folder / FIGURES).unlink(missing_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    return name
+
+
+def write_conversions(work, temps=TEMPS_C):
+    """One deck a temperature, each to run as its own ngspice process."""
+    header, netlist, kit_cells = setting()
+    circuit = circuit_lines(CIRCUIT, work)
+    return [write_deck(work, conversion_name(temp), conversion_deck(header, netlist, kit_cells, circuit, temp))
+            for temp in temps]
+
+
+def run_parallel(work, names):
+    """Every deck at once, one thread each, and then the figures that each wrote."""
+    with ThreadPoolExecutor(max_workers=len(names)) as pool:
+        for run in [pool.submit(run_ngspice, work / name, name) for name in names]:
+            run.result()
+    return {name: read_written(work / name) for name in names}
+
+
+def shared_folder(work, header, netlist, vdd):
+    """Folder beside the bench folders of the run (signoff runs a bench at a corner in
+    spec/BENCH/CORNER of a run folder that it empties first), named by the corner's header,
+    the netlist, the supply and the conversion decks, so that only identical runs are shared."""
+    key = hashlib.sha256()
+    for part in (header.read_bytes(), netlist.read_bytes(), f"{vdd:.6g}".encode(),
+                 CIRCUIT.read_bytes(), MEASURES.read_bytes()):
+        key.update(hashlib.sha256(part).digest())
+    folder = Path(work).resolve().parents[1] / SHARED / key.hexdigest()[:16]
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def transistor_conversions(work, vdd):
+    """The three conversions' figures. The first of the two benches to lock the shared folder
+    runs them there; the other waits on the lock and reads what they wrote."""
+    header, netlist, _ = setting()
+    shared = shared_folder(work, header, netlist, vdd)
+    (Path(work) / "conversions.txt").write_text(f"the three conversions run in {shared}\n")
+    names = [conversion_name(temp) for temp in TEMPS_C]
+    with open(shared / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (shared / COMPLETE).is_file():
+            written = {name: read_written(shared / name) for name in names}
+        else:
+            written = run_parallel(shared, write_conversions(shared))
+            (shared / COMPLETE).write_text("\n".join(names) + "\n")
+    return conversion_figures(written, vdd)
+
+
+def read_written(folder):
+    path = folder / FIGURES
+    if not path.is_file() or path.stat().st_size == 0:
+        raise BenchError(f"{folder.name}/{FIGURES} was not written")
+    return path.read_text()
+
+
+def read_code(values, vdd, source):
+    """Code on the pins once done is high, from the levels that the deck printed."""
+    clocks = (values["done_at"] - values["start_at"]) / (CLOCK_US * 1e-6)
+    if abs(clocks - CONVERT_CLOCKS) > 0.5:
+        raise BenchError(f"{source}: done came {clocks:.2f} clocks after cmp_en, not {CONVERT_CLOCKS}")
+    if values["done_at"] >= READ_US * 1e-6 or values["done_level"] < HIGH * vdd:
+        raise BenchError(f"{source}: done is not high at {READ_US} us")
+    code = 0
+    for bit, name in enumerate(LEVELS):
+        level = values[name]
+        if level > HIGH * vdd:
+            code += 1 << bit
+        elif level > LOW * vdd:
+            raise BenchError(f"{source}: pin{bit} is at {level:.3f} V, neither low nor high")
+    return code
+
+
+def ix_units(values, vdd, source):
+    """Unit in the ix position in each quarter, from the one select line that is low."""
+    units = []
+    for quarter in range(QUARTERS):
+        levels = [values[f"sbq{quarter}{line}"] for line in range(4)]
+        low = [line for line, level in enumerate(levels) if level < LOW * vdd]
+        if len(low) != 1 or any(HIGH * vdd >= level for line, level in enumerate(levels) if line not in low):
+            raise BenchError(f"{source}: select lines of quarter {quarter} are {levels}, not one low")
+        units.append((IX_POSITION - low[0]) % 4)
+    return units
+
+
+def conversion_figures(written, vdd):
+    """Each temperature's figures from what its run wrote, keyed by temperature."""
+    results = {}
+    for temp in TEMPS_C:
+        name = f"{conversion_name(temp)}/{FIGURES}"
+        values = read_figures(written[conversion_name(temp)], [*PIN_FIGURES, *RUN_FIGURES, *SELECT_FIGURES], name)
+        values["code"] = read_code(values, vdd, name)
+        values["units"] = ix_units(values, vdd, name)
+        results[temp] = values
+    return results
+
+
+def summary(results):
+    codes = [results[temp]["code"] for temp in TEMPS_C]
+    steps = [high - low for low, high in zip(codes, codes[1:])]
+    units = results[TEMPS_C[1]]["units"]
+    figures = {f"code_{temp}c": results[temp]["code"] for temp in TEMPS_C}
+    figures |= {
+        "code_step_min": min(steps),
+        "code_span": codes[-1] - codes[0],
+        "frontend_uA": max(results[temp]["frontend_ua"] for temp in TEMPS_C),
+        "wake_uA": max(results[temp]["wake_ua"] for temp in TEMPS_C),
+        "wake_us": max(results[temp]["wake_us"] for temp in TEMPS_C),
+        "vint_min": min(results[temp]["vint_low_v"] for temp in TEMPS_C),
+        "vint_max": max(results[temp]["vint_high_v"] for temp in TEMPS_C),
+        "latch_excursion_mv": max(results[temp]["excursion_mv"] for temp in TEMPS_C),
+    }
+    figures |= {f"ix_unit_q{quarter}": unit for quarter, unit in enumerate(units)}
+    figures["rotation_units"] = len(set(units))
+    return figures
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not work.is_dir() or "SIGNOFF_VDD" not in os.environ:
+        raise BenchError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    header, netlist, kit_cells = setting()
+    circuit = conversion_logic.gate_level_circuit(circuit_lines(CIRCUIT, work))
+    stretch_name = write_deck(work, conversion_logic.STRETCH,
+                              conversion_logic.stretch_deck(header, netlist, kit_cells, circuit, vdd))
+    # the gate-level stretch runs beside the three conversions
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        stretch_run = pool.submit(run_parallel, work, [stretch_name])
+        figures = summary(transistor_conversions(work, vdd))
+        written = stretch_run.result()
+    stretch = read_figures(written[stretch_name], conversion_logic.STRETCH_FIGURES, f"{stretch_name}/{FIGURES}")
+    logic_ua, clocks = conversion_logic.logic_current(stretch)
+    idd_ua = figures["frontend_uA"] + logic_ua
+    energy_nj = idd_ua * vdd * CONVERSION_MS
+    wake_nj = (figures["wake_uA"] + stretch["gates_wake_avg"] * 1e6) * vdd * figures["wake_us"] * 1e-3
+    figures |= {
+        "gates_wake_clocks": clocks,
+        "logic_rail_drop_mv": (vdd - stretch["rail_min"]) * 1e3,
+        "logic_uA": logic_ua,
+        "idd_uA": idd_ua,
+        "energy_nJ": energy_nj,
+        "energy_wake_nJ": energy_nj + wake_nj,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError, OSError) as error:
+        print(f"conversion: {error}", file=sys.stderr)
+        sys.exit(1)
