@@ -81,7 +81,7 @@ gr sat one replica VGS (0.57 to 0.61 V with body effect) above vcm, which left t
 Layout of the PTAT core
 -----------------------
 
-ptat_core is drawn by tools/draw_ptat_core.tcl with Magic's device generators: the nfet_01v8 pair as a 3x3 array of W 40 units (four fingers of W 10) with M1 in the centre, and the four pfet_01v8_lvt units as one row of halves in the order A B C D D C B A, with a dummy at each end of every row and guard rings around both. Magic's full rules need every n-diffusion within 15 um of a p-tap (LU.2), and the middle NMOS row failed with the ring alone, so two p+ tap strips run between the NMOS rows. The vbp line of the extracted core is 0.26 to 0.29 pF with its devices, a tenth of the gate-line budget.
+ptat_core is drawn by layout/draw_ptat_core.tcl with Magic's device generators: the nfet_01v8 pair as a 3x3 array of W 40 units (four fingers of W 10) with M1 in the centre, and the four pfet_01v8_lvt units as one row of halves in the order A B C D D C B A, with a dummy at each end of every row and guard rings around both. Magic's full rules need every n-diffusion within 15 um of a p-tap (LU.2), and the middle NMOS row failed with the ring alone, so two p+ tap strips run between the NMOS rows. The vbp line of the extracted core is 0.26 to 0.29 pF with its devices, a tenth of the gate-line budget.
 
 Integrator step at the fast corner
 ----------------------------------
@@ -125,3 +125,36 @@ en_late during the supply ramp
 ------------------------------
 
 The first whole sign-off run with the logic stretch failed at slow, because the stretch read en_late rising 7 ns into the bench's 10 ns supply ramp, with en low, and so counted 21.5 clocks from en_late to the first window. The Schmitt trigger's output follows the rising supply for a few ns before its input pulls it down, while the logic rail is still off. The stretch now reads the en_late edge after the en edge, and gives 19.2 to 19.4 us (20 clock edges) at every corner.
+
+Resistor array from one unit
+----------------------------
+
+RP and RC were two res_high_po devices of w 0.35 (l 480 and l 800) in ptat_bias and ctat_cell. Drawn from one w 0.35 unit, RP would lose area and gain heads, and the ratio RC / RP would mismatch by about 0.35% at 1 sigma against 0.20% before, which would take the untrimmed 3 sigma over its 4 C budget at slow. res_array now builds both from one res_high_po unit of w 0.69 and l 66.7 (31.9 kOhm at tt): RP is four units in series (128 kOhm) and RC 25 (0.80 MOhm), in one column of 29 slots with RP in slots 3, 11, 17 and 25, symmetric about the middle, and a dummy unit at each end (layout/draw_res_array.tcl, 38.6 by 73.7 um). res_array.ratio_mismatch, 30 mismatch samples at tt on the extracted leaf, gives 0.16% at 1 sigma, and RC / RP is 6.25 at every corner (RP 127.8, 141.3 and 113.3 kOhm at tt, slow and fast).
+
+The first GDS of the array had no resistor implant. Magic's full rule check, run before the GDS was written, drops the rpm layer (86/20) from any later GDS write, so LVS found no resistor. The scripts of res_array and ptat_mirror now write the GDS first and delete it when the rule check fails.
+
+Switches of the extracted ptat_rotate
+-------------------------------------
+
+model_trim sets each rotation state by closing the four switches of that state in ptat_rotate, and found them by their instance names (xa1 to xd4). The extracted leaf renumbers its devices (X0 to X23, with the row-end dummies), so the first run with the drawn leaf found no switch. model_trim now reads the ptat_rotate subcircuit of the netlist that signoff hands it and takes each switch by its two ends, a unit line (ua to ud) and a position (c1, c2, kx, ky), whatever its name; the row-end dummies, whose ends are both on vdda, are left out, and fingers of one switch add up. tests/test_trim.py covers both the schematic and an extracted netlist.
+
+Layout of the mirror, the rotation and the CTAT cell
+----------------------------------------------------
+
+ptat_mirror (layout/draw_ptat_mirror.tcl, 42.5 by 36.4 um) has the three PMOS cascodes in one row between dummies, the mirror unit and the off clamp in a second PMOS row, the NMOS cascode pair between dummies, the reference device and the NMOS clamps in a p-ring, and RCP as 24 units of w 0.35 and l 20 in series in a ring of its own. The vbp line of the extracted leaf is 0.085 to 0.088 pF (ptat_mirror.vbp_line) and the vbpc line 0.054 to 0.058 pF, against a kick capacitor of 3.3 pF.
+
+ptat_rotate (layout/draw_ptat_rotate.tcl, 18.6 by 28.7 um) is a 4 by 4 matrix of its switches: a row for each position and a column for each select line, with unit (p - k) mod 4 in row p and column k, a dummy at each row end, and every unit and position track of the same length. The largest node capacitance of the extracted leaf is 0.023 pF (ptat_rotate.switch_nodes, unit uc), a fifth of the row's bound.
+
+ctat_cell (layout/draw_ctat_cell.tcl, 42.7 by 31.6 um) has Mc in five fingers between dummies, with the follower and the compensation device in the same NMOS row, and the PMOS mirror halves as a b b a on a shared gate. The lower PMOS row is flipped so that its gates face down and its stripes rise into the track band; the mirror's end dummies are drawn at l 1, not 8, since they only give the end fingers their neighbours. The drain areas of the two mirror halves differ by their place in the row, which the chop at mid-conversion averages out. The CTAT loop margin with the extracted leaf alone is 79.9, 80.6 and 78.7 degrees at tt, slow and fast (ctat_cell.ctat_loop_margin).
+
+Conversion bench as parallel runs
+---------------------------------
+
+The conversion bench ran its three 128-clock conversions one after another in one ngspice process, then the gate-level stretch, and model_agreement ran the same three conversions again at each corner. benches/conversion.py now writes each conversion and the stretch as a deck of its own in a run folder of its own, and runs them as ngspice processes of one thread each at the same time. The three conversions run once for each corner, in a folder beside the bench folders of the run that both conversion and model_agreement use: the first of the two to lock it runs them, the other waits and reads the figures they wrote. The folder is named by a hash of the corner's header, the netlist, the supply and the conversion decks, so only identical runs are shared, and a run that ended without its figures is run again by the other bench. At tt, with the four extracted leaves and the extracted core, one conversion took 5.7 minutes of one core alone (4.6 minutes on the schematics) and about 10 minutes when the four runs shared the machine, and the stretch 22 minutes, so the bench took 22.4 minutes of wall time (`signoff sim signoff/fervane.toml conversion --corner tt`).
+
+The bench reads which unit feeds the IX position in each quarter from the four select lines sb0 to sb3, in the middle of each quarter: exactly one line must be low, and the unit in the IX position in state s is (2 - s) mod 4.
+
+Trimmed error from 30 to 45 C at slow
+--------------------------------------
+
+While the leaves were drawn one by one, the stretch figure model_trim.error_mid_max_c (at most 0.5 C) went at tt from 0.36 C to 0.61 C with res_array and ctat_cell extracted, and back to 0.41 C with all four leaves, and at slow from 0.49 C to 0.54 C, while error_max_c stayed between 0.54 and 0.59 C (`signoff sim signoff/fervane.toml model_trim`, model fed by the extracted current path, after trim). One count of a 1024-clock conversion is 0.65 C, so the figure follows where the codes fall against the trim points. The model's CINT, raised from 4.0 to 4.4 pF to match the integrator at the same time, was set back to 4.0 pF in a scratch run at tt and gave the same 0.61 C, so it is not the cause. Nothing was tuned for the figure. The fine conversion length of the modes is the remedy, and the miss at slow is on the pending list.
