@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/fervane.toml
 
-.PHONY: all venv gmid netlists conversion signoff plots test clean
+.PHONY: all venv gmid netlists conversion stretch-corners signoff plots test clean
 .DELETE_ON_ERROR:
 
 all: netlists cosim gates model gmid layout
@@ -41,6 +41,10 @@ $(GMID_PLOTS): $(GMID_TABLES)
 
 conversion: all
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
+
+# the gate-level stretch of the conversion at slow and fast too, which CI runs at tt only
+stretch-corners: all
+	FERVANE_STRETCH=all $(SIGNOFF) sim $(CONFIG) conversion --corner slow,fast --out build/stretch_corners
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

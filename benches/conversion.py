@@ -34,6 +34,11 @@ HIGH = 0.8
 IX_POSITION = 2
 CONVERSION_MS = 1.02
 FIGURES = conversion_logic.FIGURES
+# the rows that take the logic's own current from the gate-level stretch (converting_current and
+# conversion_energy) are judged at tt, so CI runs the stretch there; `make stretch-corners` sets
+# FERVANE_STRETCH=all and runs it at slow and fast too, outside CI
+STRETCH_CORNERS = ("tt",)
+STRETCH_ALL = "FERVANE_STRETCH"
 # the conversion and model_agreement benches of one corner run the same three decks once
 SHARED = "shared_conversions"
 COMPLETE = "complete"
@@ -99,13 +104,18 @@ def run_parallel(work, names):
     return {name: read_written(work / name) for name in names}
 
 
+def without_comments(text):
+    """Netlist lines that ngspice reads; signoff names the bench in a comment of each netlist."""
+    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*")).encode()
+
+
 def shared_folder(work, header, netlist, vdd):
     """Folder beside the bench folders of the run (signoff runs a bench at a corner in
     spec/BENCH/CORNER of a run folder that it empties first), named by the corner's header,
     the netlist, the supply and the conversion decks, so that only identical runs are shared."""
     key = hashlib.sha256()
-    for part in (header.read_bytes(), netlist.read_bytes(), f"{vdd:.6g}".encode(),
-                 CIRCUIT.read_bytes(), MEASURES.read_bytes()):
+    for part in (without_comments(header.read_text()), without_comments(netlist.read_text()),
+                 f"{vdd:.6g}".encode(), CIRCUIT.read_bytes(), MEASURES.read_bytes()):
         key.update(hashlib.sha256(part).digest())
     folder = Path(work).resolve().parents[1] / SHARED / key.hexdigest()[:16]
     folder.mkdir(parents=True, exist_ok=True)
@@ -197,27 +207,29 @@ def summary(results):
     return figures
 
 
-def main():
-    work = Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not work.is_dir() or "SIGNOFF_VDD" not in os.environ:
-        raise BenchError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def stretch_wanted(corner, environment):
+    setting = environment.get(STRETCH_ALL, "")
+    if setting not in ("", "all"):
+        raise BenchError(f"{STRETCH_ALL} is {setting!r}, not all")
+    return setting == "all" or corner in STRETCH_CORNERS
 
-    header, netlist, kit_cells = setting()
+
+def stretch_figures(work, header, netlist, kit_cells, vdd, conversions):
+    """The gate-level stretch beside the three conversions, and the figures that add the logic's own
+    current to the front end's."""
     circuit = conversion_logic.gate_level_circuit(circuit_lines(CIRCUIT, work))
     stretch_name = write_deck(work, conversion_logic.STRETCH,
                               conversion_logic.stretch_deck(header, netlist, kit_cells, circuit, vdd))
-    # the gate-level stretch runs beside the three conversions
     with ThreadPoolExecutor(max_workers=1) as pool:
         stretch_run = pool.submit(run_parallel, work, [stretch_name])
-        figures = summary(transistor_conversions(work, vdd))
+        figures = summary(conversions())
         written = stretch_run.result()
     stretch = read_figures(written[stretch_name], conversion_logic.STRETCH_FIGURES, f"{stretch_name}/{FIGURES}")
     logic_ua, clocks = conversion_logic.logic_current(stretch)
     idd_ua = figures["frontend_uA"] + logic_ua
     energy_nj = idd_ua * vdd * CONVERSION_MS
     wake_nj = (figures["wake_uA"] + stretch["gates_wake_avg"] * 1e6) * vdd * figures["wake_us"] * 1e-3
-    figures |= {
+    return figures | {
         "gates_wake_clocks": clocks,
         "logic_rail_drop_mv": (vdd - stretch["rail_min"]) * 1e3,
         "logic_uA": logic_ua,
@@ -225,6 +237,22 @@ def main():
         "energy_nJ": energy_nj,
         "energy_wake_nJ": energy_nj + wake_nj,
     }
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not work.is_dir() or "SIGNOFF_VDD" not in os.environ or not os.environ.get("SIGNOFF_CORNER"):
+        raise BenchError("SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_CORNER must be set")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ["SIGNOFF_CORNER"]
+
+    header, netlist, kit_cells = setting()
+    if stretch_wanted(corner, os.environ):
+        figures = stretch_figures(work, header, netlist, kit_cells, vdd, lambda: transistor_conversions(work, vdd))
+    else:
+        print(f"conversion: no gate-level stretch at {corner}; its rows are judged at "
+              f"{', '.join(STRETCH_CORNERS)}, and make stretch-corners runs it at every corner")
+        figures = summary(transistor_conversions(work, vdd))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -31,7 +31,9 @@ set num_threads=1
 save v(xafe.xbias.ns2) v(xafer.xbias.ns2) v(en) v(enr) v(en_late)
 + @m.xafe.xbias.xkick.xmkn.msky130_fd_pr__nfet_01v8[id] @m.xafe.xbias.xkick.xmkp.msky130_fd_pr__pfet_01v8[id]
 + @m.xafe.xbias.xkick.xmclr.msky130_fd_pr__nfet_01v8[id]
-tran 10n 200u
+* steps of at most 50 ns: the circuit is quiet for most of the 200 us, and the 1% crossings
+* move by under 0.05 us against steps of at most 10 ns, in a quarter of the run time
+tran 10n 200u 0 50n
 
 * settle_us: last time the ptat voltage across rp is 1% away from its final value
 let ip = v(xafe.xbias.ns2)

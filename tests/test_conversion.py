@@ -145,7 +145,7 @@ def test_figures_are_read_from_each_run_folder(tmp_path):
 
 # the three conversions shared by the conversion and model_agreement benches of a corner
 
-def shared_setting(tmp_path, monkeypatch, header_text="* tt\n", netlist_text=".subckt a\n.ends\n"):
+def shared_setting(tmp_path, monkeypatch, header_text=".lib corner tt\n", netlist_text=".subckt a\n.ends\n"):
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
     header.write_text(header_text)
@@ -169,12 +169,21 @@ def test_shared_folder_beside_the_bench_folders(tmp_path, monkeypatch):
     assert conversion.shared_folder(first.parents[1] / "conversion" / "tt", header, netlist, 1.62) != first
 
 
+def test_shared_folder_ignores_the_bench_named_in_a_comment(tmp_path, monkeypatch):
+    header, netlist = shared_setting(tmp_path, monkeypatch, netlist_text="* The cells of bench conversion\n.subckt a\n.ends\n")
+    first = conversion.shared_folder(bench_folder(tmp_path, "conversion"), header, netlist, 1.8)
+    netlist.write_text("* The cells of bench model_agreement\n.subckt a\n.ends\n")
+    assert conversion.shared_folder(bench_folder(tmp_path, "model_agreement"), header, netlist, 1.8) == first
+    netlist.write_text("* The cells of bench model_agreement\n.subckt b\n.ends\n")
+    assert conversion.shared_folder(tmp_path / "run" / "spec" / "model_agreement" / "tt", header, netlist, 1.8) != first
+
+
 @pytest.mark.parametrize("change", ["header", "netlist"])
 def test_shared_folder_differs_with_its_inputs(tmp_path, monkeypatch, change):
     header, netlist = shared_setting(tmp_path, monkeypatch)
     work = bench_folder(tmp_path, "conversion")
     before = conversion.shared_folder(work, header, netlist, 1.8)
-    (header if change == "header" else netlist).write_text("* ss\n")
+    (header if change == "header" else netlist).write_text(".lib corner ss\n")
     assert conversion.shared_folder(work, header, netlist, 1.8) != before
 
 
@@ -213,3 +222,19 @@ def test_an_unfinished_shared_run_is_run_again(tmp_path, monkeypatch):
         with pytest.raises(BenchError):
             conversion.transistor_conversions(bench_folder(tmp_path, bench), VDD)
     assert len(calls) == 2
+
+
+# the gate-level stretch runs where its rows are judged, or everywhere when asked
+
+@pytest.mark.parametrize("corner, environment, wanted", [
+    ("tt", {}, True), ("slow", {}, False), ("fast", {}, False),
+    ("slow", {"FERVANE_STRETCH": "all"}, True), ("tt", {"FERVANE_STRETCH": ""}, True),
+])
+def test_stretch_corners(corner, environment, wanted):
+    assert conversion.stretch_wanted(corner, environment) is wanted
+
+
+@pytest.mark.parametrize("value", ["slow", "1", "ALL"])
+def test_a_garbled_stretch_setting_fails(value):
+    with pytest.raises(BenchError):
+        conversion.stretch_wanted("tt", {"FERVANE_STRETCH": value})
