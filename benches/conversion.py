@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import conversion_logic  # noqa: E402
-from tools.decks import BenchError, circuit_lines, read_figures, run_ngspice  # noqa: E402
+from tools.decks import BESIDE_LONGEST, BenchError, circuit_lines, read_figures, run_ngspice  # noqa: E402
 
 CIRCUIT = ROOT / "benches/conversion.spi"
 MEASURES = ROOT / "benches/conversion_run.spi"
@@ -96,10 +96,10 @@ def write_conversions(work, temps=TEMPS_C):
             for temp in temps]
 
 
-def run_parallel(work, names):
+def run_parallel(work, names, nice=0):
     """Every deck at once, one thread each, and then the figures that each wrote."""
     with ThreadPoolExecutor(max_workers=len(names)) as pool:
-        for run in [pool.submit(run_ngspice, work / name, name) for name in names]:
+        for run in [pool.submit(run_ngspice, work / name, name, nice) for name in names]:
             run.result()
     return {name: read_written(work / name) for name in names}
 
@@ -134,7 +134,7 @@ def transistor_conversions(work, vdd):
         if (shared / COMPLETE).is_file():
             written = {name: read_written(shared / name) for name in names}
         else:
-            written = run_parallel(shared, write_conversions(shared))
+            written = run_parallel(shared, write_conversions(shared), BESIDE_LONGEST)
             (shared / COMPLETE).write_text("\n".join(names) + "\n")
     return conversion_figures(written, vdd)
 

@@ -7,8 +7,8 @@ LINK = re.compile(r"\bctrl_link\s*$")
 # the stretch: en, wake and reset, then the first quarter of a 128-clock conversion
 STRETCH = "stretch"
 STRETCH_TEMP_C = 70
-STRETCH_WINDOWS = 32
-STOP_US = 58
+STRETCH_WINDOWS = 16
+STOP_US = 42
 CLOCK_US = 1.0
 WAKE_CLOCKS = 20
 EN_EDGE_US = 1

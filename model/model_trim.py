@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
 import trim  # noqa: E402
-from tools.decks import BenchError  # noqa: E402
+from tools.decks import BESIDE_LONGEST, BenchError, run_ngspice  # noqa: E402
 
 PARENTS = ["cells/ptat_bias.spice", "cells/fervane_afe.spice"]
 MODEL_SOURCES = ["model/fervane_model_top.sv", "model/fervane_afe_model.sv", "rtl/fervane_ctrl.sv"]
@@ -166,10 +166,7 @@ def simulate(work, vdd, step_c=SPICE_STEP_C, nominal=True):
     for state in range(len(STATES)):
         (work / f"state{state}.dat").unlink(missing_ok=True)
         (work / f"nominal{state}.dat").unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "currents.sp"], cwd=work, capture_output=True, text=True)
-    (work / "currents.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}, see currents.log")
+    run_ngspice(work, "currents", BESIDE_LONGEST)
 
     temps = np.arange(0, 70 + step_c / 2, step_c, dtype=float)
     runs = np.stack([read_state(work / f"state{state}.dat", temps) for state in range(len(STATES))])

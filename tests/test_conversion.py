@@ -191,7 +191,7 @@ def test_conversions_run_once_for_both_benches(tmp_path, monkeypatch):
     shared_setting(tmp_path, monkeypatch)
     runs = []
 
-    def run_parallel(work, names):
+    def run_parallel(work, names, nice=0):
         runs.append(work)
         texts = {name: written(61 + temp // 10, temp) for name, temp in zip(names, conversion.TEMPS_C)}
         for name, text in texts.items():
@@ -212,7 +212,7 @@ def test_an_unfinished_shared_run_is_run_again(tmp_path, monkeypatch):
     shared_setting(tmp_path, monkeypatch)
     calls = []
 
-    def run_parallel(work, names):
+    def run_parallel(work, names, nice=0):
         calls.append(work)
         raise BenchError("ngspice exited with 1")
 

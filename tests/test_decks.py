@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -101,6 +102,21 @@ def test_run_ngspice_fails_on_a_missing_vector(tmp_path, body):
     (tmp_path / "broken.sp").write_text(f"broken\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n{body}\n.endc\n.end\n")
     with pytest.raises(BenchError):
         decks.run_ngspice(tmp_path, "broken")
+
+
+def test_run_ngspice_lowers_the_priority_it_is_given(tmp_path, monkeypatch):
+    # a stand-in ngspice on PATH that prints its own niceness
+    stand_in = tmp_path / "bin" / "ngspice"
+    stand_in.parent.mkdir()
+    stand_in.write_text("#!/bin/sh\necho niceness = $(nice)\n")
+    stand_in.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{stand_in.parent}:{os.environ['PATH']}")
+    (tmp_path / "deck.sp").write_text("deck\n.end\n")
+    base = os.nice(0)
+    assert f"niceness = {base}" in decks.run_ngspice(tmp_path, "deck")
+    assert f"niceness = {base + decks.BESIDE_LONGEST}" in decks.run_ngspice(tmp_path, "deck", decks.BESIDE_LONGEST)
+    with pytest.raises(BenchError):
+        decks.run_ngspice(tmp_path, "deck", -5)
 
 
 def test_run_ngspice_fails_without_a_deck(tmp_path):

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -77,9 +78,17 @@ def circuit_lines(source, work):
     return circuit
 
 
-def run_ngspice(work, name):
-    """Runs work/name.sp on one thread and keeps its log as name.log."""
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
+# niceness of the runs that stand beside the longest one of a sign-off run, the gate-level stretch,
+# so that it keeps a core of its own while the shorter runs share the rest
+BESIDE_LONGEST = 10
+
+
+def run_ngspice(work, name, nice=0):
+    """Runs work/name.sp on one thread, nice raised by nice, and keeps its log as name.log."""
+    if nice < 0:
+        raise BenchError(f"{name}: a run may only lower its priority, not raise it by {-nice}")
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True,
+                            preexec_fn=(lambda: os.nice(nice)) if nice else None)
     log = result.stdout + result.stderr
     (work / f"{name}.log").write_text(log)
     if result.returncode != 0:
