@@ -4,7 +4,7 @@ from tools.decks import BenchError
 
 LINK = re.compile(r"\bctrl_link\s*$")
 
-# the stretch: en, wake and reset, then the first quarter of a 128-clock conversion
+# the stretch: en, wake and reset, then the first 16 windows of a 128-clock conversion
 STRETCH = "stretch"
 STRETCH_TEMP_C = 70
 STRETCH_WINDOWS = 16
