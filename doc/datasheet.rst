@@ -15,13 +15,16 @@ Block diagram
     +-----v------------+  IX, IX'   +--------------+   +-------------+ |
     | ptat_bias        |----------->| current_     |   | fervane_ctrl| |
     |  ptat_core       |            | switch       |   | (on vddl)   | |
-    |  ptat_rotate     |<-- sb0..3 -|  IX into vg  |   +-------------+ |
-    |  ptat_kick       |            |  while clk   |     |  ^   |      |
-    +------------------+            |  is high,    |     |  |   +--> afe_io --> code[9:0], done
-    | ctat_cell        |--- IC ---->|  IS by bs    |     |  |
-    +------------------+            +------+-------+     |  |
-    | vcm_ref, dump    |--vcm--> integrator <----+ vg    bs, chop, rot, int_rst, cmp_en, afe_en
-    +------------------+         ota5t + Cint --> strongarm + SR latch --> cmp_out
+    |  res_array (RP)  |            |  IX into vg  |   +-------------+ |
+    |  ptat_mirror     |            |  while clk   |     |  ^   |      |
+    |  ptat_rotate     |<-- sb0..3 -|  is high,    |     |  |   +--> afe_io --> code[9:0], done
+    |  ptat_kick       |            |  IS by bs    |     |  |
+    +------------------+            |              |     |  |
+    | ctat_cell        |--- IC ---->|              |     |  |
+    |  (RC: res_array) |            +------+-------+     |  |
+    +------------------+                   | vg         bs, chop, rot, int_rst, cmp_en, afe_en
+    | vcm_ref, dump    |--vcm--> integrator <----+
+    +------------------+         OTA + Cint --> strongarm + SR latch --> cmp_out
 
 Ports
 -----
@@ -65,7 +68,7 @@ When the count is complete, done rises, the code is held, and afe_en falls so th
      - time after the en edge
    * - en_late rises, bias starts from the kick
      - 0
-     - 1.04 to 1.32 us (RC delay, over the three corners)
+     - 1.02 to 1.30 us (RC delay, over the three corners)
    * - PTAT current within 1% of its final value
      - within the wake
      - 2.8 to 3.4 us (startup.settle_us)
@@ -79,7 +82,7 @@ When the count is complete, done rises, the code is held, and afe_en falls so th
      - 1044
      - about 1.045 ms
 
-The counts of edges are those of the RTL and are checked by logic_bench at 1024 and at 128 clocks (clocks_to_done_1024 = 1044, clocks_to_done_128 = 148). The gate-level logic on transistors starts its first window 19.3 us after en_late at tt (conversion.gates_wake_clocks, 20 edges, and 19.2 and 19.4 us at slow and fast).
+The counts of edges are those of the RTL and are checked by logic_bench at 1024 and at 128 clocks (clocks_to_done_1024 = 1044, clocks_to_done_128 = 148). The gate-level logic on transistors starts its first window 19.3 us after en_late at tt (conversion.gates_wake_clocks, 20 edges, in the CI run below, and 19.2 and 19.4 us at slow and fast in `make stretch-corners`).
 
 en must stay low until vdda has reached 1.62 V. The RC delay and the kick capacitor are discharged while en is low, and a supply ramp with en already high would spend the kick before the core can run. Between conversions en must be low for at least 2 us, which empties the RC delay and recharges the kick. The start-up deck shows the same settling after a 2 us gap and after a 100 us supply ramp with en low (startup.short_low_settle_us, startup.ramp_settle_us).
 
@@ -94,12 +97,12 @@ The host applies a two-point trim. It reads the code c0 at a known temperature T
 
    T = T0 + (T1 - T0) (code - c0) / (c1 - c0)
 
-One count is about 0.65 C. The trim removes the process shift of the nominal transfer (model_trim.reading_35c without mismatch: 27.2 C at slow and 42.8 C at fast for 35 C) and the gain and offset that mismatch leaves.
+One count is about 0.65 C. The trim removes the process shift of the nominal transfer (model_trim.reading_35c without mismatch: 29.8 C at slow and 40.2 C at fast for 35 C, in the CI run below) and the gain and offset that mismatch leaves.
 
 Electrical characteristics
 --------------------------
 
-Unless noted otherwise, the figures come from the whole `signoff run signoff/fervane.toml` of a .ci/run on a clean clone (SIGNOFF PASS, 32 minutes on 8 cores for the whole CI run), on the schematics with the C-only extracted layout of ptat_core. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Model figures come from the real-number model fed by the same corner's transistor currents.
+Unless noted otherwise, the figures come from the whole `signoff run signoff/fervane.toml` of a .ci/run on a clean clone (SIGNOFF PASS for fervane (18 of 18 items, faults 3 of 3) and for the five leaf configurations, 269 tests passed, 2124 s on 8 cores), on the schematics with the C-only extracted layouts of the drawn leaves of the current path (ptat_core, res_array, ptat_mirror, ptat_rotate and ctat_cell); the other blocks are schematics with estimated junction areas and wire loads. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Model figures come from the real-number model fed by the same corner's transistor currents. Figures in brackets are from `make stretch-corners` (`FERVANE_STRETCH=all signoff sim signoff/fervane.toml conversion --corner slow,fast`, outside CI, on the same circuit, 21.5 minutes), since CI runs the gate-level stretch at tt only. The integrator output exceeds its 0.15 V budget at fast by 4 mV, which signoff/pending lists.
 
 .. list-table::
    :header-rows: 1
@@ -112,130 +115,130 @@ Unless noted otherwise, the figures come from the whole `signoff run signoff/fer
      - limit
      - source
    * - supply current while converting, whole IP (conversion.idd_uA)
-     - 7.40 uA
-     - 6.62 uA
-     - 8.65 uA
+     - 7.39 uA
+     - (6.59 uA)
+     - (8.66 uA)
      - 20 uA at tt
-     - schematic with extracted core, logic gates over the stretch
+     - schematic with extracted current path, logic gates over the stretch
    * - of which the front end, largest of 0, 35 and 70 C (conversion.frontend_uA)
      - 6.97 uA
-     - 6.27 uA
-     - 8.04 uA
-     -
-     - schematic with extracted core, d_cosim logic
+     - 6.25 uA
+     - 8.06 uA
+     - 
+     - schematic with extracted current path, d_cosim logic
    * - of which the logic's gates (conversion.logic_uA)
-     - 0.43 uA
-     - 0.35 uA
-     - 0.61 uA
-     -
-     - standard-cell logic, 32 windows at 70 C
+     - 0.42 uA
+     - (0.34 uA)
+     - (0.60 uA)
+     - 
+     - standard-cell logic, 16 windows at 70 C
    * - supply current during the wake, front end (conversion.wake_uA)
-     - 8.67 uA
-     - 7.54 uA
-     - 10.17 uA
-     -
-     - schematic with extracted core
+     - 8.65 uA
+     - 7.51 uA
+     - 10.19 uA
+     - 
+     - schematic with extracted current path
    * - shut-down current, en low, clk running (shutdown.idd_nA)
-     -
-     -
-     - 6.08 nA
+     - 
+     - 
+     - 6.87 nA
      - 100 nA at fast
-     - schematic with extracted core, standard-cell logic
+     - schematic with extracted current path, standard-cell logic
    * - en edge to PTAT current within 1%, worst of 1.62 and 1.98 V (startup.settle_us)
-     - 3.11 us
-     - 3.38 us
-     - 2.85 us
+     - 3.14 us
+     - 3.43 us
+     - 2.88 us
      - 10 us
-     - extracted core
+     - schematic with extracted current path
    * - current in the start-up path once settled (startup.kick_current_nA)
      - 9e-5 nA
      - 7e-6 nA
      - 0.002 nA
      - 1 nA
-     - extracted core
+     - schematic with extracted current path
    * - en edge to en_late (startup.en_late_us, 1.62 and 1.98 V)
-     - 1.18, 1.20 us
-     - 1.29, 1.32 us
-     - 1.04, 1.08 us
-     -
-     - schematic
+     - 1.15, 1.19 us
+     - 1.28, 1.30 us
+     - 1.02, 1.07 us
+     - 
+     - schematic with extracted current path
    * - ratio shift from 1.62 to 1.98 V at 35 C, as temperature (supply.shift_c)
-     - 0.070 C
-     - 0.069 C
-     - 0.079 C
+     - 0.084 C
+     - 0.086 C
+     - 0.096 C
      - 0.5 C
-     - schematic with extracted core
+     - schematic with extracted current path
    * - integrator loop phase margin, reset switch open (ota_loop.pm_deg)
      - 77.8 deg
-     - 79.5 deg
+     - 79.6 deg
      - 75.7 deg
      - 60 deg
-     - schematic
+     - schematic with extracted current path
    * - CTAT loop phase margin (ctat_loop.pm_deg)
-     - 80.7 deg
-     - 81.5 deg
-     - 79.4 deg
+     - 79.7 deg
+     - 80.4 deg
+     - 78.4 deg
      - 60 deg
-     - schematic
+     - schematic with extracted current path
    * - 128-clock codes at 0, 35 and 70 C, before trim (conversion.code_0c to code_70c)
      - 61, 67, 75
-     - 60, 66, 72
-     - 63, 69, 76
+     - 60, 66, 73
+     - 62, 69, 75
      - rising
-     - schematic with extracted core
+     - schematic with extracted current path
    * - smallest code step, 128 clocks (conversion.code_step_min)
      - 6
      - 6
      - 6
      - 1
-     - schematic with extracted core
+     - schematic with extracted current path
    * - model code against transistor code, 128 clocks (model_agreement.error_max_counts)
      - 1
      - 1
-     - 1
+     - 0
      - 2
      - model and transistors
    * - largest error from 0 to 70 C after trim (model_trim.error_max_c)
+     - 0.59 C
+     - 0.54 C
      - 0.55 C
-     - 0.49 C
-     - 0.44 C
      - 2 C
      - model, 1024 clocks
    * - largest error from 30 to 45 C after trim (model_trim.error_mid_max_c)
-     - 0.36 C
-     - 0.49 C
-     - 0.44 C
+     - 0.41 C
+     - 0.54 C
+     - 0.34 C
      - 0.5 C, stretch
      - model, 1024 clocks
    * - curvature of the ratio from its 0 to 70 C chord (model_trim.curvature_c)
      - 0.21 C
-     - 0.16 C
-     - 0.23 C
-     -
+     - 0.20 C
+     - 0.19 C
+     - 
      - transistor currents
    * - spread at 35 C before trim, 3 sigma about the mean of 30 samples (model_trim.untrimmed_c)
-     - -3.68, +3.07 C
-     -
-     -
-     - 6 C
-     - model fed by transistor mismatch
+     - -2.24, +2.45 C
+     - -2.57, +2.40 C
+     - -2.40, +2.40 C
+     - 6 C at tt
+     - model fed by transistor mismatch; slow and fast from 30-seed runs outside CI
    * - integrator output about vcm (conversion.vint_min, vint_max)
      - -0.125, +0.134 V
-     - -0.115, +0.123 V
-     - -0.140, +0.147 V
-     -
-     - schematic with extracted core
+     - -0.117, +0.120 V
+     - -0.154, +0.152 V
+     - 0.15 V budget
+     - schematic with extracted current path
    * - logic rail dip at the clock edges (conversion.logic_rail_drop_mv)
-     - 35 mV
-     - 31 mV
-     - 46 mV
+     - 33.8 mV
+     - (26.0 mV)
+     - (45.1 mV)
      - 50 mV budget
-     - standard-cell logic, 32 windows at 70 C
+     - standard-cell logic, 16 windows at 70 C
 
 Energy per sample
 -----------------
 
-The conversion energy is the average supply current from the first window to done, times vdd, times 1.02 ms. It includes the logic's gates, whose average current is taken over the first 32 windows of a 128-clock conversion at 70 C with the standard-cell netlist and added to the front end's (conversion.logic_uA). With the wake, from the en edge to the first window, a sample costs a little more (conversion.energy_wake_nJ). Both are from the transistor circuit, with the 128-clock logic (three fewer counter flip-flops than the product's).
+The conversion energy is the average supply current from the first window to done, times vdd, times 1.02 ms. It includes the logic's gates, whose average current is taken over the first 16 windows of a 128-clock conversion at 70 C with the standard-cell netlist and added to the front end's (conversion.logic_uA). With the wake, from the en edge to the first window, a sample costs a little more (conversion.energy_wake_nJ). Both are from the transistor circuit, with the 128-clock logic (three fewer counter flip-flops than the product's).
 
 .. list-table::
    :header-rows: 1
@@ -248,13 +251,13 @@ The conversion energy is the average supply current from the first window to don
      - limit
    * - conversion, first window to done (conversion.energy_nJ)
      - 13.6 nJ
-     - 10.9 nJ
-     - 17.5 nJ
+     - (10.9 nJ)
+     - (17.5 nJ)
      - 30 nJ at tt, stretch
    * - with the wake, en edge to done (conversion.energy_wake_nJ)
      - 13.9 nJ
-     - 11.2 nJ
-     - 17.9 nJ
+     - (11.2 nJ)
+     - (17.9 nJ)
      -
 
 Control logic
@@ -264,6 +267,8 @@ fervane_ctrl is synthesisable SystemVerilog (rtl/fervane_ctrl.sv). The self-chec
 
 Plots
 -----
+
+The curves are drawn by tools/plot_datasheet.py (`make plots`) from the run folders of the clean-clone CI run above; the layout plot by tools/plot_layout.py (`make layout-plot`) from the GDS files that the scripts in layout/ write.
 
 .. image:: plots/code_temperature.png
 
@@ -279,21 +284,21 @@ Reading at 35 C before trim, less the same corner's reading without mismatch, ov
 
 .. image:: plots/startup.png
 
-Start-up of the PTAT current from zero charge on the extracted ptat_core at the three corners and both supply ends (startup).
+Start-up of the PTAT current from zero charge, with the current path extracted, at the three corners and both supply ends (startup).
 
-.. image:: plots/ptat_core_layout.png
+.. image:: plots/layout.png
 
-Layout of ptat_core (56 by 54 um), drawn with Magic's device generators by tools/draw_ptat_core.tcl.
+The drawn leaves at one scale, from the left: ptat_core (56 by 54 um), res_array (39 by 74 um), ptat_mirror (42 by 36 um, RCP on its right), ptat_rotate (19 by 29 um) and ctat_cell (43 by 32 um), each drawn with Magic's device generators by its script in layout/.
 
 Not met and not shown
 ---------------------
 
-Every row of the specification is met in the run above, and signoff/pending lists no row. The following are not shown:
+Every binding row of the specification is met in the run above. signoff/pending lists what is not: the stretch row trimmed_inaccuracy_mid at slow (0.54 C against 0.5 C), the integrator output at fast (4 mV past its 0.15 V budget), and the leaves not drawn yet. The following are not shown:
 
-* Only ptat_core is drawn. Every other block is simulated from its schematic with estimated junction areas, and the control logic's layout exists only as the flow's own routed design, which no transistor bench simulates.
-* The logic's own current is taken over 32 windows of a 128-clock conversion at 70 C, not over a whole conversion, and with the 128-clock logic, which has three counter flip-flops fewer than the 1024-clock product.
+* Only the current path is drawn (ptat_core, res_array, ptat_mirror, ptat_rotate, ctat_cell). current_switch, integrator, strongarm, vcm_ref, ptat_kick, wake_ctrl and afe_io are simulated from their schematics with estimated junction areas, the wires between leaves are estimated capacitors, and the control logic's layout exists only as the flow's own routed design, which no transistor bench simulates.
+* The logic's own current is taken over 16 windows of a 128-clock conversion at 70 C, not over a whole conversion, and with the 128-clock logic, which has three counter flip-flops fewer than the 1024-clock product. CI runs it at tt only.
 * The SR latch's internal nodes swing about 0.2 V beyond the rails (conversion.latch_excursion_mv, 201 to 209 mV).
-* The untrimmed spread is judged at tt only. 30 samples at slow and fast were run once outside CI on the circuit before the logic's gates were added (-3.95 to +2.95 C and -3.50 to +3.07 C at 3 sigma, model).
-* The crossings of the ranges (doc/crossings.rst) were run before the standard-cell logic and the 5.1 pF logic rail capacitor, and their converting current holds the front end alone.
+* The untrimmed spread is judged at tt in CI. 30 samples at slow and at fast were run once outside CI on the same circuit (`signoff sim signoff/fervane.toml model_trim --corner slow --samples 30`, and fast; -2.57 to +2.40 C and -2.40 to +2.40 C at 3 sigma, model).
+* The crossings of the ranges (doc/crossings.rst) were run before the standard-cell logic, the 10.2 pF logic rail capacitor and the drawn leaves other than ptat_core, and their converting current holds the front end alone.
 * No noise figure is given. ngspice devices are silent in transient, and the integrator's noise was not estimated.
-* The one-point trim that uses the known ln N of the PTAT slope is later work.
+* The one-point trim that uses the known PTAT slope is later work.

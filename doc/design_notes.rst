@@ -96,7 +96,7 @@ The first gate-level run of fervane_ctrl (Yosys netlist on the kit's sky130_fd_s
 Gate-level logic over a stretch of the conversion
 -------------------------------------------------
 
-The standard-cell logic has 1483 transistors against about 340 in the front end, and a whole 128-clock conversion with it took 24 minutes of one core against 3.4 minutes with d_cosim, so three temperatures at three corners would not fit the CI budget. An idle copy of the gates beside the d_cosim link slowed the d_cosim runs as much, and ngspice's .if blocks, which could have swapped the link between runs, make ngspice evaluate every unused model card of the kit's combined models and stop on their undefined parameters. The conversion deck therefore keeps the d_cosim link for its three conversions, and its post script (benches/conversion_logic.py) runs the same circuit with ctrl_gates at 70 C from en through the first 32 windows and adds the gates' average current over those windows to the front end's.
+The standard-cell logic has 1483 transistors against about 340 in the front end, and a whole 128-clock conversion with it took 24 minutes of one core against 3.4 minutes with d_cosim, so three temperatures at three corners would not fit the CI budget. An idle copy of the gates beside the d_cosim link slowed the d_cosim runs as much, and ngspice's .if blocks, which could have swapped the link between runs, make ngspice evaluate every unused model card of the kit's combined models and stop on their undefined parameters. The conversion deck therefore keeps the d_cosim link for its three conversions, and its post script (benches/conversion_logic.py) runs the same circuit with ctrl_gates at 70 C from en through the first 32 windows and adds the gates' average current over those windows to the front end's. The stretch now covers the first 16 windows (see Conversion bench as parallel runs, and CI time).
 
 Logic rail dip at the clock edge
 --------------------------------
@@ -147,12 +147,23 @@ ptat_rotate (layout/draw_ptat_rotate.tcl, 18.6 by 28.7 um) is a 4 by 4 matrix of
 
 ctat_cell (layout/draw_ctat_cell.tcl, 42.7 by 31.6 um) has Mc in five fingers between dummies, with the follower and the compensation device in the same NMOS row, and the PMOS mirror halves as a b b a on a shared gate. The lower PMOS row is flipped so that its gates face down and its stripes rise into the track band; the mirror's end dummies are drawn at l 1, not 8, since they only give the end fingers their neighbours. The drain areas of the two mirror halves differ by their place in the row, which the chop at mid-conversion averages out. The CTAT loop margin with the extracted leaf alone is 79.9, 80.6 and 78.7 degrees at tt, slow and fast (ctat_cell.ctat_loop_margin).
 
-Conversion bench as parallel runs
----------------------------------
+Conversion bench as parallel runs, and CI time
+----------------------------------------------
 
-The conversion bench ran its three 128-clock conversions one after another in one ngspice process, then the gate-level stretch, and model_agreement ran the same three conversions again at each corner. benches/conversion.py now writes each conversion and the stretch as a deck of its own in a run folder of its own, and runs them as ngspice processes of one thread each at the same time. The three conversions run once for each corner, in a folder beside the bench folders of the run that both conversion and model_agreement use: the first of the two to lock it runs them, the other waits and reads the figures they wrote. The folder is named by a hash of the corner's header, the netlist, the supply and the conversion decks, so only identical runs are shared, and a run that ended without its figures is run again by the other bench. At tt, with the four extracted leaves and the extracted core, one conversion took 5.7 minutes of one core alone (4.6 minutes on the schematics) and about 10 minutes when the four runs shared the machine, and the stretch 22 minutes, so the bench took 22.4 minutes of wall time (`signoff sim signoff/fervane.toml conversion --corner tt`).
+The conversion bench ran its three 128-clock conversions one after another in one ngspice process, then the gate-level stretch, and model_agreement ran the same three conversions again at each corner. benches/conversion.py now writes each conversion and the stretch as a deck of its own in a run folder of its own, and runs them as ngspice processes of one thread each at the same time. The three conversions run once for each corner, in a folder beside the bench folders of the run that both conversion and model_agreement use: the first of the two to lock it runs them, the other waits and reads the figures they wrote. The folder is named by a hash of the corner's header, the netlist (without its comment lines), the supply and the conversion decks, so only identical runs are shared, and a run that ended without its figures is run again by the other bench.
+
+At tt, with the four extracted leaves and the extracted core, one conversion took 5.7 minutes of one core alone (4.6 minutes on the schematics) and about 10 minutes when the four runs shared an otherwise quiet machine, and the stretch 22 minutes, so the bench took 22.4 minutes of wall time (`signoff sim signoff/fervane.toml conversion --corner tt`). Parallel runs slow each other down on this machine: a model_trim sample whose ngspice run takes 20 s alone took about 150 s in the whole sign-off run, beside 16 other processes.
+
+The first clean-clone CI run with these benches took 3595 s, and signoff ended FAIL: the conversion bench at tt had not finished after its 30 minutes, with the stretch still running. signoff names the bench in a comment line of each netlist, so the shared folders of conversion and model_agreement differed and model_agreement ran the nine conversions again. Three changes followed: the folder's name ignores comment lines; the stretch runs in CI only at tt, where the two rows that use it (converting_current and conversion_energy) are judged, and `make stretch-corners` runs it at slow and fast outside CI; and the startup deck limits its steps to 50 ns, which cut its run time to a quarter (1.7 minutes for both supplies at slow, against 6.8) and moved its 1% crossings by under 0.05 us (3.431 against 3.447 us at slow, 1.62 V). The second clean-clone CI run with these changes ended green in 2787 s (fervane 2553 s, of which the faults 277 s): the stretch at tt was the last run of the sign-off run to end, after 38 minutes, 10 minutes after every other run, because beside 14 other processes it had made little progress.
+
+A third attempt gave the stretch a core of its own: the project's other ngspice runs (the shared conversions and model_trim's current sweeps) start at nice 10, and the stretch covers the first 16 windows instead of 32. With 16 windows the logic's current at tt was 0.4206 uA against 0.4267 uA with 32 (-1.4%), the rail dip 33.8 mV against 35.4 mV, and the gates still counted 19.3 us from en_late to the first window (a scratch copy of the tt stretch deck, extracted current path). The third clean-clone CI run ended green in 2124 s (fervane 1903 s, its faults 238 s, the tests 121 s), still over the 30 minutes: the nine conversions, now at nice 10, ended last, beside the stretch. The CI time stays on the pending list with this figure.
 
 The bench reads which unit feeds the IX position in each quarter from the four select lines sb0 to sb3, in the middle of each quarter: exactly one line must be low, and the unit in the IX position in state s is (2 - s) mod 4.
+
+Integrator output at the fast corner
+------------------------------------
+
+With the current path extracted, the 128-clock conversions at fast left vint within vcm - 0.154 V and vcm + 0.152 V (conversion.vint_min and vint_max in the clean-clone CI run), past the 0.15 V budget by 4 mV, against -0.140 and +0.147 V with only ptat_core extracted; tt and slow stay within -0.125 and +0.134 V. IS at 35 C is 1.143 uA at fast (model_trim.is_35c_ua), and one IS window moves vint by IS x 0.5 us / 4.4 pF = 0.13 V, so the budget has about 20 mV for the OTA's error and the comparator's delay; which part of the extracted path took the extra 4 to 7 mV was not isolated. Cint was left at 4.4 pF: the integrator is drawn with the loop, and its capacitance and the IS step are set again there on the drawn leaf. The miss is on the pending list.
 
 Trimmed error from 30 to 45 C at slow
 --------------------------------------

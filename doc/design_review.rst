@@ -171,3 +171,83 @@ Review of the rotation
      - minor
      - The budget is a charge per change of rot, under 0.1 count of a 128-clock conversion. The arithmetic is in doc/design_notes.rst (Settling after a change of rot).
      - The arithmetic, and model_trim.untrimmed_c.
+
+Review of the specification as built
+------------------------------------
+
+The whole specification stood on a clean-clone CI run (SIGNOFF PASS for fervane, 18 of 18 items, faults 3 of 3, and for ptat_core). The circuit was then read as netlists, layout and plots and run outside CI at more corners, supply ends and temperatures. These findings go with the step that builds the part each names; a row marked open is not closed: its fix is not built yet, or its figure is not met yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - Y1 (open)
+     - CI took 31 to 32 minutes on a quiet 8-core machine and 41 on a loaded one. The conversion bench ran its three temperatures in series in one ngspice process, then the gate-level stretch, at each corner.
+     - major
+     - benches/conversion.py runs the three 128-clock conversions and the gate-level stretch as ngspice processes of one thread each, each in a run folder of its own. conversion and model_agreement share the three conversions of a corner. The stretch runs in CI at tt, where its rows are judged, and at slow and fast in `make stretch-corners`. The startup and shutdown decks limit their steps to 50 ns (doc/design_notes.rst, Conversion bench as parallel runs, and CI time).
+     - The wall time that .ci/run prints per configuration and whole: 3595 s (unshared conversions, a time-out), 2787 s and 2124 s in three clean-clone runs, over the 30-minute aim; open, on the pending list.
+   * - Y2 (open)
+     - The crossings and the 30-seed spreads at slow and fast were run before the standard-cell logic and the 10.2 pF logic rail capacitor, so no record covers the circuit as built.
+     - minor
+     - Open: to be run again on the drawn signal path (current path and loop), after the loop's leaves are drawn.
+     - Open: make crossings and model_trim with 30 samples at slow and fast, outside CI. The 30-seed spreads of the drawn current path are under X2 below.
+   * - Y3
+     - Stale or wrong words: the model's CINT was 4.0 pF where the integrator has 4.4 pF, the comment "saturate at 1023" in fervane_ctrl guarded a branch that cannot run at 1024 windows, the README said the code is 0 while en is low where the logic follows done, the datasheet named a 5.1 pF logic rail capacitor where wake_ctrl has 10.2 pF, and gmid_ft.png and gmid_gain.png were linked by no document.
+     - minor
+     - Each corrected: CINT is 4.4e-12 in model/model_trim.py and model/fervane_afe_model.sv, the comment says that the branch guards shorter or longer lengths, the README and the datasheet say 0 while done is low, the datasheet names 10.2 pF, and the README links both gm/ID plots.
+     - Read against the cells and the RTL. The saturation of the count at every length is tested with the conversion lengths (open, step 2).
+   * - Y4
+     - benches/conversion_logic.py imported model/model_agreement.py to read the conversion deck, so a bench depended on the model's folder.
+     - minor
+     - tools/decks.py reads the benches' circuits and printed figures and runs ngspice in a run folder; benches/conversion.py, benches/conversion_logic.py, model/model_agreement.py, model/model_trim.py and tools/plot_datasheet.py use it.
+     - tests/test_decks.py (known answers, missing and garbled figures, logs with errors, includes that cannot be resolved).
+   * - Y5 (open)
+     - The loop's own ratio from a 128-clock transistor conversion at tt is 0.56 to 0.61% above the model's DC current ratio at 0, 35 and 70 C (about 2 C of the untrimmed reading), and moves by 0.21 C from 1.62 to 1.98 V at 35 C against 0.07 C for the DC ratio.
+     - major
+     - Open: belongs to the drawn loop (current_switch, integrator, strongarm).
+     - Open: model_agreement is to print the difference in mu as temperature at 0, 35 and 70 C at every corner.
+
+Review of the steps beyond the specification
+--------------------------------------------
+
+The plan of the two steps beyond the specification (the signal path drawn; modes and trims) was worked through with the current deck at tt, slow and fast, the model and the logic at 1024 and 8192 clocks. X1, X3 and X5 belong to the modes and trims, and are open until those are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - X1 (open)
+     - A one-point trim at 35 C through T = (T0 + 273.15) code / c0 - 273.15 reads about 4 to 5 C off at 0 and 70 C, because IX carries the resistor's tempco and mu extrapolates to zero near -44 K.
+     - blocking
+     - Open: belongs to the modes and trims (step 2), with T = (T0 + TI) code / c0 - TI and TI from the typical model.
+     - Open: model_trim is to print the one-point error at every corner and over the 30 samples.
+   * - X2
+     - res_array from one w 0.35 unit mismatches RC / RP by about 0.35% at 1 sigma against 0.20% before, which would take the untrimmed 3 sigma over 4 C at slow.
+     - major
+     - One res_high_po unit of w 0.69, l 66.7 (127.8 kOhm at tt): RP is four units in series and RC 25, interleaved in one column with a dummy at each end (doc/design_notes.rst, Resistor array).
+     - res_array.ratio_mismatch (30 samples at tt on the extracted leaf): 0.16% at 1 sigma. model_trim.untrimmed_c at tt in CI: -2.24 and +2.45 C at 3 sigma about the mean, before trim, model; 30 seeds at slow and fast outside CI: -2.57 and +2.40 C at slow and -2.40 and +2.40 C at fast (`signoff sim signoff/fervane.toml model_trim --corner slow --samples 30`, and fast). ctat_loop.pm_deg with the extracted res_array and ctat_cell: 79.7, 80.4 and 78.4 degrees at tt, slow and fast in CI.
+   * - X3 (open)
+     - A logic that samples the length input on the en_late edge reads the 00 that afe_io still forces, so the fine and fast modes would run 1024 windows.
+     - major
+     - Open: belongs to the conversion lengths (step 2).
+     - Open: logic_bench with the length driven as en_late rises, and a planted fault that samples it on that edge.
+   * - X4
+     - ptat_mirror given ptat_bias's line capacitors (cbp, cgn, cbn), ideal capacitors that no layout holds, could not match its layout.
+     - minor
+     - They stay in ptat_bias as wire estimates; the drawn leaves hold no capacitor of their own.
+     - LVS in signoff/ptat_mirror.toml, and in every analog configuration of a drawn leaf: SIGNOFF PASS in each of three clean-clone CI runs.
+   * - X5 (open)
+     - An 8192-clock model sweep of 281 temperatures costs about 14 s of one core, so the fine mode on all 90 mismatch samples would add about 21 core-minutes to CI.
+     - minor
+     - Open: belongs to the modes (step 2); the fine mode is to run only on each corner's table without mismatch.
+     - Open: the wall time that .ci/run prints.

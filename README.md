@@ -9,38 +9,41 @@ Fervane is a temperature-to-digital converter IP on SKY130 for a duty-cycled wea
          |                                      v             v        |
    +-----v------------+  IX, IX'   +--------------+   +-------------+  |
    | ptat_bias        |----------->| current_     |   | fervane_ctrl|  |
-   |  ptat_core (CC)  |            | switch       |   | (SV, on the |  |
-   |  ptat_rotate     |<-- sb0..3 -|  IX into vg  |   |  vddl rail) |  |
-   |  ptat_kick       |            |  while clk   |   +-------------+  |
-   +------------------+            |  is high     |     |  ^   |       |
-   | ctat_cell        |--- IC ---->|  IS steered  |     |  |   +--> afe_io --> code[9:0], done
+   |  ptat_core  (CC) |            | switch       |   | (SV, on the |  |
+   |  res_array  (RP) |            |  IX into vg  |   |  vddl rail) |  |
+   |  ptat_mirror     |            |  while clk   |   +-------------+  |
+   |  ptat_rotate     |<-- sb0..3 -|  is high     |     |  ^   |       |
+   |  ptat_kick       |            |  IS steered  |     |  |   +--> afe_io --> code[9:0], done
    +------------------+            |  by bs       |     |  |        (rot decoded to sb0..3)
-   +------------+                  +------+-------+     |  |
-   | vcm_ref    |--vcm--> integrator <----+ vg       bs, chop, rot, int_rst, cmp_en, afe_en
-   | dump node  |         ota5t + Cint --> strongarm + SR latch --> cmp_out
+   | ctat_cell        |--- IC ---->|              |     |  |
+   |  RC in res_array |            +------+-------+     |  |
+   +------------------+                   |             |  |
+   +------------+                         | vg       bs, chop, rot, int_rst, cmp_en, afe_en
+   | vcm_ref    |--vcm--> integrator <----+             |
+   | dump node  |         OTA + Cint --> strongarm + SR latch --> cmp_out
    +------------+
 ```
 
 ## Results
 
-Figures are from the whole `signoff run signoff/fervane.toml` of a .ci/run on a clean clone (SIGNOFF PASS for fervane and ptat_core, 224 tests passed, 32 minutes on 8 cores), on the schematics with the C-only extracted layout of ptat_core. Model figures come from the real-number model fed by the same corner's transistor currents. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Codes are from 128-clock transistor conversions, before trim. doc/datasheet.rst gives the timing, the transfer, the trim and the plots.
+Figures are from the whole `signoff run` of each configuration in a .ci/run on a clean clone (SIGNOFF PASS for fervane (18 of 18 items, faults 3 of 3) and for the five leaf configurations, 269 tests passed, 2124 s on 8 cores), on the schematics with the C-only extracted layouts of the five drawn leaves of the current path: ptat_core, res_array, ptat_mirror, ptat_rotate and ctat_cell. Model figures come from the real-number model fed by the same corner's transistor currents. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Codes are from 128-clock transistor conversions, before trim; errors are after the two-point trim unless a row says before trim. doc/datasheet.rst gives the timing, the transfer, the trim and the plots.
 
 | row | figure | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
-| startup_time | startup.settle_us, en pin to 1% of the PTAT current, worst of 1.62 and 1.98 V, extracted core | at most 10 us | 3.11 | 3.38 | 2.85 | met |
+| startup_time | startup.settle_us, en pin to 1% of the PTAT current, worst of 1.62 and 1.98 V | at most 10 us | 3.14 | 3.43 | 2.88 | met |
 | startup_path_current | startup.kick_current_nA after settling | at most 1 nA | 9e-5 | 7e-6 | 0.002 | met |
-| converting_current | conversion.idd_uA, front end at the largest of 0, 35 and 70 C plus the gate-level logic's own current | at most 20 uA at tt | 7.40 | 6.62 | 8.65 | met |
-| shutdown_current | shutdown.idd_nA, en low, clk running, gate-level logic behind the header | at most 100 nA at fast | | | 6.08 | met |
-| supply_sensitivity | supply.shift_c, 1.62 to 1.98 V at 35 C, four rotation states averaged | at most 0.5 C | 0.070 | 0.069 | 0.079 | met |
-| ota_phase_margin | ota_loop.pm_deg, reset switch open | at least 60 deg | 77.8 | 79.5 | 75.7 | met |
-| ctat_phase_margin | ctat_loop.pm_deg | at least 60 deg | 80.7 | 81.5 | 79.4 | met |
+| converting_current | conversion.idd_uA, front end at the largest of 0, 35 and 70 C plus the gate-level logic's own current | at most 20 uA at tt | 7.39 | (6.59) | (8.66) | met |
+| shutdown_current | shutdown.idd_nA, en low, clk running, gate-level logic behind the header | at most 100 nA at fast | | | 6.87 | met |
+| supply_sensitivity | supply.shift_c, 1.62 to 1.98 V at 35 C, four rotation states averaged | at most 0.5 C | 0.084 | 0.086 | 0.096 | met |
+| ota_phase_margin | ota_loop.pm_deg, reset switch open | at least 60 deg | 77.8 | 79.6 | 75.7 | met |
+| ctat_phase_margin | ctat_loop.pm_deg | at least 60 deg | 79.7 | 80.4 | 78.4 | met |
 | code_monotonic | conversion.code_step_min | at least 1 count | 6 | 6 | 6 | met |
-| code_span | conversion.code_span | at least 8 counts at tt | 14 | 12 | 13 | met |
-| trimmed_inaccuracy | model_trim.error_max_c, 0 to 70 C after the two-point trim, model | at most 2 C | 0.55 | 0.49 | 0.44 | met |
-| untrimmed_spread | model_trim.untrimmed_c, 3 sigma about the mean of 30 seeds at tt, before trim, model | at most 6 C | -3.68, +3.07 | | | met |
-| model_agreement | model_agreement.error_max_counts, model against transistor codes at 0, 35 and 70 C | at most 2 counts | 1 | 1 | 1 | met |
-| trimmed_inaccuracy_mid (stretch) | model_trim.error_mid_max_c, 30 to 45 C after trim, model | at most 0.5 C | 0.36 | 0.49 | 0.44 | met |
-| conversion_energy (stretch) | conversion.energy_nJ | at most 30 nJ at tt | 13.6 | 10.9 | 17.5 | met |
+| code_span | conversion.code_span | at least 8 counts at tt | 14 | 13 | 13 | met |
+| trimmed_inaccuracy | model_trim.error_max_c, 0 to 70 C after the two-point trim, model | at most 2 C | 0.59 | 0.54 | 0.55 | met |
+| untrimmed_spread | model_trim.untrimmed_c, 3 sigma about the mean of 30 seeds at tt, before trim, model | at most 6 C | -2.24, +2.45 | | | met |
+| model_agreement | model_agreement.error_max_counts, model against transistor codes at 0, 35 and 70 C | at most 2 counts | 1 | 1 | 0 | met |
+| trimmed_inaccuracy_mid (stretch) | model_trim.error_mid_max_c, 30 to 45 C after trim, model | at most 0.5 C | 0.41 | 0.54 | 0.34 | not met at slow (pending) |
+| conversion_energy (stretch) | conversion.energy_nJ | at most 30 nJ at tt | 13.6 | (10.9) | (17.5) | met |
 | logic_bench | logic_bench.failures, self-checking bench around the model (633 checks) | 0 | 0 | | | met |
 | logic_reset | logic_bench.unknown_outputs, Icarus reset from an unknown start | 0 | 0 | | | met |
 | flow_violations | flow.violations, routing, antenna and KLayout DRC of the routed logic | 0 | 0 | | | met |
@@ -48,21 +51,35 @@ Figures are from the whole `signoff run signoff/fervane.toml` of a .ci/run on a 
 | flow_slack_fast | flow.slack_fast_ns, worst setup or hold slack, ff 1.95 V -40 C Liberty | at least 0 ns | 0.147 | | | met |
 | flow_derate | flow.derate_pct, early and late, read back from the final timing session | at least 5% | 5 | | | met |
 
-Planted faults: small_kick (startup_time), short_ctat_resistor (trimmed_inaccuracy), ones_from_bs (logic_bench) and, in signoff/ptat_core.toml, pmos_gate_over_dummies (LVS). Each is caught.
+CI runs the gate-level stretch that gives the logic's own current at tt only, where converting_current and conversion_energy are judged; the slow and fast figures in brackets are from `make stretch-corners` (`FERVANE_STRETCH=all signoff sim signoff/fervane.toml conversion --corner slow,fast`, outside CI, on the same circuit, 21.5 minutes).
 
-The 128-clock codes at 0, 35 and 70 C are 61, 67 and 75 at tt, 60, 66 and 72 at slow, and 63, 69 and 76 at fast, untrimmed, and the model gives 61, 68 and 74, 60, 66 and 73, and 62, 69 and 76 from the same corners' block currents. The integrator output stays within vcm - 0.140 V and vcm + 0.147 V at every corner. In each conversion the IX position is fed by each of the four units in one quarter (conversion.rotation_units = 4), and model_trim finds each of the 16 unit and position pairs conducting in exactly one state at every corner (rotation_pairs). From the en pin, en_late follows after 1.04 to 1.32 us over the corners, and the PTAT current is within 1% about 3 us after the en edge, also after a supply ramp with en low and after the shortest en-low gap of 2 us.
+Planted faults: small_kick (startup_time), swapped_resistor_ports (trimmed_inaccuracy: RP and RC swapped at the instance of res_array, 6.5 C at tt), ones_from_bs (logic_bench) and, in signoff/ptat_core.toml, pmos_gate_over_dummies (LVS). Each is caught.
 
-The converting current holds the front end (6.97, 6.27 and 8.04 uA at tt, slow and fast, d_cosim logic) and the standard-cell logic's own current (0.43, 0.35 and 0.61 uA), which the conversion bench takes from a stretch of the conversion at 70 C with the synthesised netlist on the kit's cells (doc/design_notes.rst, Gate-level logic over a stretch of the conversion). The shut-down current runs the same netlist behind the header, whose own share is 0.12 nA. The logic rail dips 35, 31 and 46 mV below vdda at the clock edges at tt, slow and fast (conversion.logic_rail_drop_mv), within the header's budget of 50 mV.
+Budgets of the drawn current path, from the same run unless named:
 
-untrimmed_c is the reading at 35 C of a mismatch sample less the same corner's reading without mismatch, both through the nominal transfer T = 0.6481 code - 316.3 C of the typical corner, so it holds the spread from pair, mirror and resistor mismatch alone. Outside CI, 30 seeds at slow gave -3.95 to +2.95 C and at fast -3.50 to +3.07 C (`signoff sim signoff/fervane.toml model_trim --corner slow --samples 30`, and fast, on the circuit before the standard-cell logic and its larger rail capacitor were added, which carry no current of the ratio).
+| budget | figure | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| start-up within 5 us at slow | startup.settle_us | 3.14 | 3.43 | 2.88 | met |
+| converting current within 10 uA with the logic | conversion.idd_uA | 7.39 | (6.59) | (8.66) | met |
+| both phase margins at least 70 deg | ota_loop.pm_deg, ctat_loop.pm_deg | 77.8, 79.7 | 79.6, 80.4 | 75.7, 78.4 | met |
+| untrimmed 3 sigma within 4 C, 30 seeds, model | model_trim.untrimmed_c | -2.24, +2.45 | -2.57, +2.40 | -2.40, +2.40 | met; slow and fast from `signoff sim signoff/fervane.toml model_trim --corner slow --samples 30` (and fast), outside CI |
+| integrator output within vcm +/- 0.15 V | conversion.vint_min, vint_max | -0.125, +0.134 | -0.117, +0.120 | -0.154, +0.152 | not met at fast (pending) |
 
-The crossings of the ranges (ss with low R and C at 0 C, ff with high and with low R and C at 70 C, sf and fs at 0 and 70 C, all at 1.62 V) are recorded in doc/crossings.rst (`make crossings`, 41 minutes on 3 cores, SIGNOFF PASS). They were run before the standard-cell logic and the larger logic rail capacitor, and their conversion bench has no logic stretch, so their converting current is the front end's alone.
+The 128-clock codes at 0, 35 and 70 C are 61, 67 and 75 at tt, 60, 66 and 73 at slow, and 62, 69 and 75 at fast, untrimmed, and the model gives 61, 68 and 74, 60, 67 and 73, and 62, 69 and 75 from the same corners' block currents. In each conversion the IX position is fed by each of the four units in one quarter (conversion.rotation_units = 4), and model_trim finds each of the 16 unit and position pairs conducting in exactly one state at every corner (rotation_pairs). From the en pin, en_late follows after 1.02 to 1.30 us over the corners, and the PTAT current is within 1% about 3 us after the en edge, also after a supply ramp with en low and after the shortest en-low gap of 2 us.
+
+The converting current holds the front end (6.97, 6.25 and 8.06 uA at tt, slow and fast, d_cosim logic) and the standard-cell logic's own current (0.42 uA at tt), which the conversion bench takes from a stretch of the conversion at 70 C with the synthesised netlist on the kit's cells (doc/design_notes.rst, Gate-level logic over a stretch of the conversion). The shut-down current runs the same netlist behind the header, whose own share is 0.12 nA. The logic rail dips 33.8 mV below vdda at the clock edges at tt (conversion.logic_rail_drop_mv), within the header's budget of 50 mV, and 26.0 and 45.1 mV at slow and fast in `make stretch-corners`.
+
+untrimmed_c is the reading at 35 C of a mismatch sample less the same corner's reading without mismatch, both through the nominal transfer T = 0.6481 code - 316.3 C of the typical corner, so it holds the spread from pair, mirror and resistor mismatch alone, before trim. RC / RP mismatches by 0.16% at 1 sigma in the extracted res_array (res_array.ratio_mismatch, 30 samples at tt).
+
+The crossings of the ranges (ss with low R and C at 0 C, ff with high and with low R and C at 70 C, sf and fs at 0 and 70 C, all at 1.62 V) are recorded in doc/crossings.rst (`make crossings`, 41 minutes on 3 cores, SIGNOFF PASS). They were run before the standard-cell logic, the larger logic rail capacitor and the drawn leaves other than ptat_core, and their conversion bench had no logic stretch, so their converting current is the front end's alone.
+
+CI time: the clean-clone .ci/run above took 2124 s (35.4 minutes) on 8 cores, over the 30-minute aim, of which fervane's sign-off run took 1903 s (its faults 238 s) and the tests 121 s. Parallel ngspice runs slow each other down several times on this machine, and the nine 128-clock transistor conversions, the gate-level stretch and the 30 model_trim samples set the length; the three attempts are in doc/design_notes.rst (Conversion bench as parallel runs, and CI time), and the miss is on the pending list.
 
 ## Setting up
 
 The machine needs GNU make, ngspice 45 with its XSPICE code models, Icarus Verilog, Verilator, Yosys with its built-in read_slang, Magic, KLayout, the OpenROAD flow scripts under `$FLOW_HOME` (sky130hd platform), the sky130A kit under `$PDK_ROOT`, Python 3 with its venv module, and the sign-off command `signoff`. The Python packages of `requirements.txt` are installed by make into `build/venv`. `signoff` is the project's sign-off: only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is on the pending list.
 
-Run a conversion at the typical corner (three 128-clock conversions at 0, 35 and 70 C, transistors with the logic in d_cosim, then the stretch with the standard-cell logic that adds the logic's own current, about 20 minutes):
+Run a conversion at the typical corner (three 128-clock conversions at 0, 35 and 70 C, transistors with the logic in d_cosim, beside a 16-window stretch with the standard-cell logic that adds the logic's own current, as four ngspice processes of one thread each; 22 minutes on a quiet machine with the earlier 32-window stretch, and the stretch sets the length):
 
     make conversion
 
@@ -70,7 +87,7 @@ Run the tests:
 
     make test
 
-`make signoff` runs every check of `signoff/fervane.toml` at every corner, and CI (`.ci/run`) runs every configuration in `signoff/` whole. `make plots` redraws the datasheet's curves from the run folders of the last whole sign-off run. `make crossings` runs the benches once at the crossings of the ranges and rewrites `doc/crossings.rst`; CI does not run it.
+`make signoff` runs every check of `signoff/fervane.toml` at every corner, and CI (`.ci/run`) runs every configuration in `signoff/` whole. `make stretch-corners` runs the conversion bench with its gate-level stretch at slow and fast, which CI runs at tt only. `make plots` redraws the datasheet's curves from the run folders of the last whole sign-off run. `make crossings` runs the benches once at the crossings of the ranges and rewrites `doc/crossings.rst`; CI does not run it.
 
 ## Ports
 
@@ -79,7 +96,7 @@ Run the tests:
 | vdda, vssa | supply | the only supply, 1.62 to 1.98 V; the logic runs from vdda through a header |
 | en | input | enable, active high; must stay low until vdda has reached 1.62 V, and low for at least 2 us between conversions |
 | clk | input | 1 MHz conversion clock |
-| code[9:0] | output | ones count of the last conversion, valid while done is high, 0 while en is low |
+| code[9:0] | output | ones count of the last conversion, valid while done is high, 0 while done is low |
 | done | output | high from the end of a conversion until en falls |
 
 A conversion takes 1044 clocks from en_late (en delayed by 1 to 2 us) to done: 2 to synchronise, 16 of wake, 2 of integrator reset and 1024 of conversion.
@@ -88,12 +105,13 @@ A conversion takes 1044 clocks from en_late (en delayed by 1 to 2 us) to done: 2
 
 | folder | contents |
 |---|---|
-| cells | one hand-written SPICE subcircuit a block; afe_io.spice is typed out by afe_io.py |
-| benches | ngspice decks, one a bench, the includes they share, the conversion deck's logic stretch (conversion_logic.py) and the logic bench (benches/logic) |
+| cells | one hand-written SPICE subcircuit a block; afe_io.spice is typed out by afe_io.py. ptat_bias and fervane_afe hold only instances and estimated wire loads |
+| benches | ngspice decks, one a bench, the includes they share, the conversion bench (conversion.py, with its logic stretch in conversion_logic.py), the decks of the drawn leaves' own configurations, and the logic bench (benches/logic) |
 | rtl | fervane_ctrl, its d_cosim wrapper, and the Yosys script that writes it as the kit's standard cells |
 | model | the real-number model of the front end around fervane_ctrl, and the model_trim bench with its trim arithmetic |
-| tools | the gm/ID table tool, the script that draws ptat_core with Magic's device generators, and the plot scripts |
-| signoff | the configurations (fervane, ptat_core), the locked limits and the pending list |
+| layout | one Magic script a drawn leaf (ptat_core, res_array, ptat_mirror, ptat_rotate, ctat_cell) and their make rules |
+| tools | the gm/ID table tool, the reader of decks and printed figures (decks.py), and the plot scripts |
+| signoff | the configurations (fervane and one for each drawn leaf), the locked limits and the pending list |
 | flow | the OpenROAD flow configuration of fervane_ctrl and the script that runs it and reads its reports |
 | crossings | the configuration of the crossings runs and the writer of their record |
 | doc | datasheet, design review, design notes, the crossings record and the plots |
@@ -103,10 +121,30 @@ Devices are sized from gm/ID tables that `make gmid` builds in build/gmid by swe
 
 ![gm/ID against current density](doc/plots/gmid_temperature.png)
 
-ptat_core is the only block drawn so far (`make layout`, build/gds/ptat_core.gds, 56 by 54 um): the 3x3 nfet_01v8 array with M1 in the centre, the row of PTAT unit halves A B C D D C B A with dummies, and guard rings. signoff/ptat_core.toml checks it with DRC, LVS and C-only extraction, and every bench of signoff/fervane.toml simulates its extracted netlist.
+The transit frequency and the intrinsic gain gm ro against gm/ID of the four device types, from the same tables (tt, 27 C, L 2 um, |VDS| 0.6 V):
 
-![ptat_core layout](doc/plots/ptat_core_layout.png)
+![transit frequency against gm/ID](doc/plots/gmid_ft.png)
+
+![intrinsic gain against gm/ID](doc/plots/gmid_gain.png)
+
+## Layout
+
+Five leaves of the current path are drawn, each by one Magic script in layout/ with the kit's device generators (`make layout` writes build/gds/LEAF.gds): ptat_core, res_array, ptat_mirror, ptat_rotate and ctat_cell. Each has a configuration of kind analog in signoff/ that runs DRC, LVS and C-only extraction and one row on the extracted leaf alone, and in signoff/fervane.toml every bench simulates them from their extraction. current_switch, integrator, strongarm, vcm_ref, ptat_kick, wake_ctrl and afe_io are simulated from their schematics, and the wires between leaves are estimated capacitors in ptat_bias and fervane_afe.
+
+| leaf | size | matching | row of its own configuration | limit | tt | slow | fast |
+|---|---|---|---|---|---|---|---|
+| ptat_core | 56.2 x 54.1 um | 3x3 NMOS pair with M1 in the centre, PMOS units A B C D D C B A, dummies, guard rings | gate_line, vbp line of the extracted core | at most 3 pF | 0.277 | 0.264 | 0.289 |
+| res_array | 38.6 x 73.7 um | RP and RC from one w 0.69 unit, RP in slots 3, 11, 17 and 25 of 29, a dummy at each end | ratio_mismatch, RC / RP at 1 sigma, 30 samples | at most 0.2% | 0.16% | | |
+| ptat_mirror | 42.5 x 36.4 um | cascodes in one row between dummies, NMOS cascode pair between dummies, RCP as 24 units | vbp_line | at most 0.15 pF | 0.086 | 0.085 | 0.088 |
+| ptat_rotate | 18.6 x 28.7 um | 4 x 4 switch matrix, unit (p - k) mod 4 in row p and column k, dummies at the row ends | switch_nodes, largest unit or position node | at most 0.1 pF | 0.023 | 0.023 | 0.023 |
+| ctat_cell | 42.7 x 31.6 um | Mc in five fingers between dummies, mirror halves a b b a | ctat_loop_margin, CTAT loop with this leaf extracted | at least 70 deg | 79.9 | 80.6 | 78.7 |
+
+Each row comes from the configuration's whole `signoff run` in the same CI run, on the extracted leaf (SIGNOFF PASS for each, with zero DRC errors and an LVS match).
+
+From the left: ptat_core, res_array, ptat_mirror (RCP on its right), ptat_rotate and ctat_cell, at one scale (`make layout-plot`, which writes doc/plots/layout.png from the GDS files with tools/plot_layout.py).
+
+![drawn leaves](doc/plots/layout.png)
 
 ## Known limits
 
-The logic's own current enters the converting current from a stretch of the conversion (en to the 32nd window at 70 C) with the 128-clock logic, and a whole conversion with the standard-cell logic is not run, because it takes about seven times as long as the d_cosim conversion. The untrimmed reading at 35 C through the typical transfer moves by -7.8 C at slow and +7.8 C at fast (model_trim.reading_35c, model, without mismatch), which the two-point trim removes.
+The logic's own current enters the converting current from a stretch of the conversion (en to the 16th window at 70 C) with the 128-clock logic, and a whole conversion with the standard-cell logic is not run, because it takes about seven times as long as the d_cosim conversion; CI runs the stretch at tt only. Only the current path is drawn: current_switch, integrator, strongarm, vcm_ref, ptat_kick, wake_ctrl and afe_io are simulated from their schematics, and signoff/pending lists them. The untrimmed reading at 35 C through the typical transfer moves by -5.2 C at slow and +5.2 C at fast (model_trim.reading_35c, model, without mismatch), which the two-point trim removes.
