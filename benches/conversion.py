@@ -88,12 +88,12 @@ def write_deck(work, name, text):
     return name
 
 
-def write_conversions(work, temps=TEMPS_C):
+def write_conversions(work):
     """One deck a temperature, each to run as its own ngspice process."""
     header, netlist, kit_cells = setting()
     circuit = circuit_lines(CIRCUIT, work)
     return [write_deck(work, conversion_name(temp), conversion_deck(header, netlist, kit_cells, circuit, temp))
-            for temp in temps]
+            for temp in TEMPS_C]
 
 
 def run_parallel(work, names, nice=0):
