@@ -21,7 +21,7 @@ vc2 c2 positions dc 0 ac 0
 vkx kx positions dc 0 ac 0
 vky ky positions dc 0 ac 0
 
-xdut ua ub uc ud c1 c2 kx ky sb0 sb1 sb2 sb3 vdda ptat_rotate
+xdut ua ub uc ud c1 c2 kx ky sb0 sb1 sb2 sb3 vdda 0 ptat_rotate
 
 .control
 set num_threads=1

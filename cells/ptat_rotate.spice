@@ -1,5 +1,6 @@
-.subckt ptat_rotate ua ub uc ud c1 c2 kx ky sb0 sb1 sb2 sb3 vdda
+.subckt ptat_rotate ua ub uc ud c1 c2 kx ky sb0 sb1 sb2 sb3 vdda vssa
 * unit u sits in position (u + s) mod 4 in state s; positions c1 (m1 side), c2 (m2 side), kx (ix), ky (ix')
+* the switches sit in an n-well on vdda inside a p-tap ring on vssa
 xa1 ua sb0 c1 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ switch, 3 mV at 0.53 uA with its source 0.25 V below vdda
 xa2 ua sb1 c2 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ switch
 xa3 ua sb2 kx vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ switch

@@ -1,61 +1,6 @@
 # run from the project root by layout/layout.mk, sizes in um, origin on the mirror's axis at mc's centre line
 
-set out build/gds/ctat_cell.gds
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
-
-proc device {type parameters} {
-    box 0um 0um 0um 0um
-    set instance [magic::gencell_create $type sky130 $parameters]
-    set def [instance list celldef $instance]
-    select cell $instance
-    delete
-    return $def
-}
-
-proc place {def x y} {
-    box 0um 0um 0um 0um
-    getcell $def child 0 0 parent ${x}um ${y}um
-}
-
-# tap ring: diffusion, li and met1 with contact rows in the middle
-proc ring {diffusion contact x1 y1 x2 y2 width} {
-    set half [expr {$width / 2.0}]
-    set sides [list \
-        [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
-        [list $x1 [expr {$y2 - $width}] $x2 $y2] \
-        [list $x1 $y1 [expr {$x1 + $width}] $y2] \
-        [list [expr {$x2 - $width}] $y1 $x2 $y2]]
-    foreach side $sides {
-        lassign $side a b c d
-        rect $diffusion $a $b $c $d
-        rect locali $a $b $c $d
-        rect metal1 $a $b $c $d
-    }
-    set inset [expr {$half - 0.17}]
-    foreach side $sides {
-        lassign $side a b c d
-        set a [expr {$a + $inset}]; set b [expr {$b + $inset}]
-        set c [expr {$c - $inset}]; set d [expr {$d - $inset}]
-        rect $contact $a $b $c $d
-        rect viali $a $b $c $d
-    }
-}
+source layout/primitives.tcl
 
 # met1 strap from a source or drain stripe (or a gate pad) to its met2 track
 proc riser {x from to} {
@@ -68,9 +13,7 @@ proc track {y x1 x2} {
     rect metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
 }
 
-snap internal
-cellname create ctat_cell
-load ctat_cell
+start ctat_cell
 
 # nmos row: xcc, dummy, mc in five fingers, dummy, xmf
 set mc [device sky130_fd_pr__nfet_01v8 {w 10 l 1 nf 5 guard 0 topc 1 botc 0 full_metal 1}]
@@ -137,8 +80,7 @@ set switch_dummy [device sky130_fd_pr__pfet_01v8_lvt {w 1 l 0.35 nf 1 guard 0 to
 set cascode [device sky130_fd_pr__pfet_01v8_lvt {w 2 l 1 nf 2 guard 0 topc 0 botc 1 full_metal 1}]
 set cascode_dummy [device sky130_fd_pr__pfet_01v8_lvt {w 2 l 1 nf 1 guard 0 topc 0 botc 1 full_metal 1}]
 set clamp [device sky130_fd_pr__pfet_01v8 {w 0.42 l 0.5 nf 1 guard 0 topc 0 botc 1 full_metal 1}]
-set mirror [device sky130_fd_pr__pfet_01v8_lvt {w 2 l 8 nf 4 guard 0 topc 1 botc 0 full_metal 1}]
-set mirror_dummy [device sky130_fd_pr__pfet_01v8_lvt {w 2 l 1 nf 1 guard 0 topc 1 botc 0 full_metal 1}]
+set mirror [device sky130_fd_pr__pfet_01v8_lvt {w 2 l 8 nf 6 guard 0 topc 1 botc 0 full_metal 1}]
 
 # every lower device has its diffusion bottom at 12.8 and its gate pad at 12.365 to 12.595
 set pad_low 12.365
@@ -146,8 +88,8 @@ set pad_high 12.595
 set y_wide 13.62
 set y_narrow 13.12
 set y_clamp 12.83
-set y_mirror 21.48
-set tracks [dict create vcg 15.4 ic 16.1 k2 16.8 k1 17.5 vdda 18.2 hb 18.9 ha 19.6]
+set y_mirror 22.88
+set tracks [dict create vcg 15.4 ic 16.1 vdda 16.8 k2 17.5 k1 18.2 vdda_mid 18.9 hb 19.6 ha 20.3 vdda_top 21.0]
 proc level {net} {
     dict get $::tracks $net
 }
@@ -159,10 +101,12 @@ via1 $x_md 13.8
 riser [expr {$x_pbias + 4.145}] $y_wide [level vdda]
 rect metal2 [expr {$x_md - 0.2}] [expr {$y_md - 0.2}] [expr {$x_md + 0.2}] 14.0
 
-# chop switches in one diffusion: k1 ha k2 hb k1, gates chop chop_b chop chop_b
+# chop switches in one diffusion: hb k2 ha k1 hb, gates chop chop_b chop chop_b.
+# hb takes the end stripes beside the dummies, as ha does in the mirror, so that
+# both halves and both cascode sources carry the same wiring.
 set x_switch -4.15
 place $switch $x_switch $y_narrow
-foreach stripe {-1.28 -0.64 0 0.64 1.28} net {k1 ha k2 hb k1} {
+foreach stripe {-1.28 -0.64 0 0.64 1.28} net {hb k2 ha k1 hb} {
     riser [expr {$x_switch + $stripe}] $y_narrow [level $net]
 }
 set y_chop 11.85
@@ -210,49 +154,45 @@ riser [expr {$x_clamp - 0.395}] 12.98 [level vdda]
 riser [expr {$x_clamp + 0.395}] 12.98 [level vcg]
 rect metal1 [expr {$x_clamp - 0.2}] 11.6 [expr {$x_clamp + 0.2}] $pad_high
 
-# mirror halves a b b a on a shared gate, stripes ha vdda hb vdda ha. Its dummies are
-# drawn at l 1, not 8, to save width; they only give the end fingers their neighbours.
+# mirror a b b a with end dummies of l 8 in one diffusion, stripes vdda ha vdda hb vdda ha vdda
 place $mirror 0 $y_mirror
-foreach stripe {-16.58 -8.29 0 8.29 16.58} net {ha vdda hb vdda ha} {
+foreach stripe {-24.87 -16.58 -8.29 0 8.29 16.58 24.87} net {vdda_top ha vdda_top hb vdda_top ha vdda_top} {
     riser $stripe $y_mirror [level $net]
 }
-rect metal1 -16.415 22.505 16.415 22.935
+rect metal1 -16.415 23.905 16.415 24.335
 
-foreach side {-1 1} {
-    set xc [expr {$side * 18.115}]
-    place $mirror_dummy $xc $y_mirror
-    riser [expr {$xc - 0.645}] $y_mirror [level vdda]
-    riser [expr {$xc + 0.645}] $y_mirror [level vdda]
-    set inner [expr {$xc + $side * 0.4}]
-    set outer [expr {$xc + $side * 0.76}]
-    rect metal1 [expr {min($inner, $outer)}] 22.1 [expr {max($inner, $outer)}] 22.735
-}
+# dummy gates tied to the end stripes
+rect metal1 -24.985 23.5 -24.625 24.135
+rect metal1 24.625 23.5 24.985 24.135
 
 # vcg: mirror gate over the right dummy, down the side to its track, then down to the follower
-via1 16.2 22.72
-rect metal2 16.0 22.56 19.8 22.88
-via1 19.6 22.72
-rect metal1 19.45 15.2 19.75 22.92
-via1 19.6 [level vcg]
+via1 16.2 24.12
+rect metal2 16.0 23.96 25.8 24.28
+via1 25.6 24.12
+rect metal1 25.45 15.2 25.75 24.32
+via1 25.6 [level vcg]
 rect metal2 [expr {$x_vcg - 0.2}] 2.8 [expr {$x_vcg + 0.2}] [expr {[level vcg] + 0.2}]
 
-# band tracks
+# band tracks. hb and k1 run further than their taps need, so that each pair
+# lies side by side at equal length between two vdda tracks.
 track [level ha] -16.78 16.78
-track [level hb] [expr {$x_switch + 0.44}] 0.2
-track [level vdda] -20.8 21.1
-track [level k1] [expr {$x_switch - 1.48}] [expr {$x_kd + 1.49}]
-track [level k2] [expr {$x_switch - 0.2}] [expr {$x_ko + 1.49}]
+track [level hb] -16.78 16.78
+track [level k1] [expr {$x_switch - 1.48}] [expr {$x_ko + 1.49}]
+track [level k2] [expr {$x_switch - 1.48}] [expr {$x_ko + 1.49}]
 track [level ic] 7.6 9.0
-track [level vcg] [expr {$x_vcg - 0.2}] 19.8
-via1 -20.4 [level vdda]
-via1 20.7 [level vdda]
+track [level vcg] [expr {$x_vcg - 0.2}] 25.8
+foreach net {vdda vdda_mid vdda_top} {
+    track [level $net] -26.9 27.2
+    via1 -26.5 [level $net]
+    via1 26.8 [level $net]
+}
 
-ring nsd nsc -20.8 9.7 21.1 24.4 0.8
-rect nwell -21.2 9.3 21.5 24.8
+ring nsd nsc -26.9 9.7 27.2 25.8 0.8
+rect nwell -27.3 9.3 27.6 26.2
 
 # ports
 pin vssa metal1 -20.8 0 -20.0 0.6
-pin vdda metal1 -20.8 20.0 -20.0 20.6
+pin vdda metal1 -26.9 20.0 -26.1 20.6
 pin g metal1 [expr {$x_mc - 2.0}] 5.005 [expr {$x_mc - 1.6}] 5.405
 pin md metal2 [expr {$x_md - 0.2}] 8.4 [expr {$x_md + 0.2}] 9.0
 pin mg metal1 [expr {$x_mf - 0.3}] 6.0 [expr {$x_mf + 0.3}] 6.4
@@ -264,22 +204,4 @@ pin afe_on metal1 [expr {$x_clamp - 0.2}] 11.6 [expr {$x_clamp + 0.2}] 12.0
 pin chop metal2 [expr {$x_switch - 1.16}] [expr {$y_chop - 0.2}] [expr {$x_switch - 0.76}] [expr {$y_chop + 0.2}]
 pin chop_b metal2 [expr {$x_switch + 0.76}] [expr {$y_chop_b - 0.2}] [expr {$x_switch + 1.16}] [expr {$y_chop_b + 0.2}]
 
-# magic's own rule check before writing
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
-if {$errors > 0} {
-    puts stderr "ctat_cell: $errors drc errors"
-    foreach {why boxes} [drc listall why] {
-        puts stderr "  $why: [llength $boxes]"
-    }
-    exit 1
-}
-
-file mkdir [file dirname $out]
-gds write $out
-units microns
-puts "ctat_cell: [box width] x [box height] um written to $out"
-quit -noprompt
+finish ctat_cell

@@ -1,65 +1,8 @@
 # run from the project root by layout/layout.mk, sizes in um, origin at the centre of m1
 
-set out build/gds/ptat_core.gds
+source layout/primitives.tcl
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
-
-proc device {type parameters} {
-    box 0um 0um 0um 0um
-    set instance [magic::gencell_create $type sky130 $parameters]
-    set def [instance list celldef $instance]
-    select cell $instance
-    delete
-    return $def
-}
-
-proc place {def x y} {
-    box 0um 0um 0um 0um
-    getcell $def child 0 0 parent ${x}um ${y}um
-}
-
-# tap ring: diffusion, li and met1 with contact rows in the middle
-proc ring {diffusion contact x1 y1 x2 y2 width} {
-    set half [expr {$width / 2.0}]
-    set sides [list \
-        [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
-        [list $x1 [expr {$y2 - $width}] $x2 $y2] \
-        [list $x1 $y1 [expr {$x1 + $width}] $y2] \
-        [list [expr {$x2 - $width}] $y1 $x2 $y2]]
-    foreach side $sides {
-        lassign $side a b c d
-        rect $diffusion $a $b $c $d
-        rect locali $a $b $c $d
-        rect metal1 $a $b $c $d
-    }
-    set inset [expr {$half - 0.17}]
-    foreach side $sides {
-        lassign $side a b c d
-        set a [expr {$a + $inset}]; set b [expr {$b + $inset}]
-        set c [expr {$c - $inset}]; set d [expr {$d - $inset}]
-        rect $contact $a $b $c $d
-        rect viali $a $b $c $d
-    }
-}
-
-snap internal
-cellname create ptat_core
-load ptat_core
+start ptat_core
 
 # nmos sensing pair
 set nunit [device sky130_fd_pr__nfet_01v8 {w 10 l 2.5 nf 4 guard 0 topc 1 botc 0 full_metal 1}]
@@ -208,10 +151,18 @@ ring nsd nsc [expr {-$pring_x - 0.8}] $pring_low [expr {$pring_x + 0.8}] $pring_
 rect nwell [expr {-$pring_x - 1.2}] [expr {$pring_low - 0.4}] [expr {$pring_x + 1.2}] [expr {$pring_high + 0.4}]
 
 # ports
-pin vgn metal1 [expr {-$vertical_vgn - 0.3}] -0.3 [expr {-$vertical_vgn + 0.3}] 0.3
-pin nd2 metal1 [expr {-$vertical_nd2 - 0.3}] -0.3 [expr {-$vertical_nd2 + 0.3}] 0.3
-pin ns2 metal1 [expr {-$vertical_ns2 - 0.3}] -0.3 [expr {-$vertical_ns2 + 0.3}] 0.3
-pin vssa metal1 [expr {-$nring_x - 0.8}] -0.3 [expr {-$nring_x}] 0.3
+# vgn, nd2 and ns2 leave on metal2 at the left edge, clear of every other net's
+# metal2: vgn from its strap between the rows, nd2 and ns2 on their own tracks
+set edge [expr {-$nring_x - 0.8}]
+set y_vgn 8.0
+via1 -$vertical_vgn $y_vgn
+rect metal2 $edge [expr {$y_vgn - 0.3}] -$vertical_vgn [expr {$y_vgn + 0.3}]
+rect metal2 $edge [expr {$track_nd2 - 0.3}] -$vertical_nd2 [expr {$track_nd2 + 0.3}]
+rect metal2 $edge [expr {$track_ns2 - 0.3}] -$vertical_ns2 [expr {$track_ns2 + 0.3}]
+foreach {net y} [list vgn $y_vgn nd2 $track_nd2 ns2 $track_ns2] {
+    pin $net metal2 $edge [expr {$y - 0.3}] [expr {$edge + 0.6}] [expr {$y + 0.3}]
+}
+pin vssa metal1 $edge -5.3 [expr {-$nring_x}] -4.7
 pin vdda metal1 [expr {-$pring_x - 0.8}] $prow_y [expr {-$pring_x}] [expr {$prow_y + 0.6}]
 pin vbp metal1 -0.3 [expr {$prow_y + 1.025}] 0.3 [expr {$prow_y + 1.455}]
 set track_left [expr {$p0 + $pitch_p - 2.4}]
@@ -220,22 +171,4 @@ foreach net {ua ub uc ud} {
     pin $net metal2 $track_left [expr {$y - 0.25}] [expr {$track_left + 0.5}] [expr {$y + 0.25}]
 }
 
-# magic's own rule check before writing
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
-if {$errors > 0} {
-    puts stderr "ptat_core: $errors drc errors"
-    foreach {why boxes} [drc listall why] {
-        puts stderr "  $why: [llength $boxes]"
-    }
-    exit 1
-}
-
-file mkdir [file dirname $out]
-gds write $out
-units microns
-puts "ptat_core: [box width] x [box height] um written to $out"
-quit -noprompt
+finish ptat_core

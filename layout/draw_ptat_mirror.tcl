@@ -1,61 +1,6 @@
 # run from the project root by layout/layout.mk, sizes in um, origin between xpc1 and xpc2
 
-set out build/gds/ptat_mirror.gds
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
-
-proc device {type parameters} {
-    box 0um 0um 0um 0um
-    set instance [magic::gencell_create $type sky130 $parameters]
-    set def [instance list celldef $instance]
-    select cell $instance
-    delete
-    return $def
-}
-
-proc place {def x y} {
-    box 0um 0um 0um 0um
-    getcell $def child 0 0 parent ${x}um ${y}um
-}
-
-# tap ring: diffusion, li and met1 with contact rows in the middle
-proc ring {diffusion contact x1 y1 x2 y2 width} {
-    set half [expr {$width / 2.0}]
-    set sides [list \
-        [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
-        [list $x1 [expr {$y2 - $width}] $x2 $y2] \
-        [list $x1 $y1 [expr {$x1 + $width}] $y2] \
-        [list [expr {$x2 - $width}] $y1 $x2 $y2]]
-    foreach side $sides {
-        lassign $side a b c d
-        rect $diffusion $a $b $c $d
-        rect locali $a $b $c $d
-        rect metal1 $a $b $c $d
-    }
-    set inset [expr {$half - 0.17}]
-    foreach side $sides {
-        lassign $side a b c d
-        set a [expr {$a + $inset}]; set b [expr {$b + $inset}]
-        set c [expr {$c - $inset}]; set d [expr {$d - $inset}]
-        rect $contact $a $b $c $d
-        rect viali $a $b $c $d
-    }
-}
+source layout/primitives.tcl
 
 # horizontal met2 track between two via columns
 proc track {y x1 x2} {
@@ -76,9 +21,7 @@ proc strap {x heights} {
     }
 }
 
-snap internal
-cellname create ptat_mirror
-load ptat_mirror
+start ptat_mirror
 
 set ring_left -7.4
 set ring_right 10.6
@@ -261,14 +204,15 @@ set nring_top -11.0
 set nring_bottom [expr {$drow - 2.6}]
 ring psd psc $ring_left $nring_bottom $ring_right $nring_top 0.8
 
-# rcp: 24 units of 20 um in series, both ends at the top
-set res_unit [device sky130_fd_pr__res_high_po_0p35 {w 0.35 l 20 nx 1 m 1 guard 0 full_metal 1}]
+# rcp: 24 units of 19.07 um in series, both ends at the top; each unit's
+# heads add 0.9 kohm, so 24 of them make the 478 kohm of one 480 um body
+set res_unit [device sky130_fd_pr__res_high_po_0p35 {w 0.35 l 19.07 nx 1 m 1 guard 0 full_metal 1}]
 set res_count 24
 set res_pitch 0.83
 set res_y -10.5
 set res_x0 13.8
-set head_low 9.945
-set head_high 12.05
+set head_low 9.48
+set head_high 11.585
 
 for {set index 0} {$index < $res_count} {incr index} {
     place $res_unit [expr {$res_x0 + $index * $res_pitch}] $res_y
@@ -310,25 +254,4 @@ pin afe_on_b metal2 [expr {$left_label - 0.2}] [expr {$clamp_gate - 0.2}] [expr 
 pin vdda metal1 $ring_left 0.0 [expr {$ring_left + 0.8}] 0.6
 pin vssa metal1 $ring_left [expr {$nrow - 0.3}] [expr {$ring_left + 0.8}] [expr {$nrow + 0.3}]
 
-# gds first, because a full rule check drops rpm (86/20) from any later gds write
-file mkdir [file dirname $out]
-gds write $out
-
-# magic's own rule check
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
-if {$errors > 0} {
-    puts stderr "ptat_mirror: $errors drc errors"
-    foreach {why boxes} [drc listall why] {
-        puts stderr "  $why: [llength $boxes]"
-    }
-    file delete $out
-    exit 1
-}
-
-units microns
-puts "ptat_mirror: [box width] x [box height] um written to $out"
-quit -noprompt
+finish ptat_mirror

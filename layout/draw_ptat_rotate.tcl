@@ -1,61 +1,6 @@
 # run from the project root by layout/layout.mk, sizes in um, origin at the first switch of the top row
 
-set out build/gds/ptat_rotate.gds
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
-
-proc device {type parameters} {
-    box 0um 0um 0um 0um
-    set instance [magic::gencell_create $type sky130 $parameters]
-    set def [instance list celldef $instance]
-    select cell $instance
-    delete
-    return $def
-}
-
-proc place {def x y} {
-    box 0um 0um 0um 0um
-    getcell $def child 0 0 parent ${x}um ${y}um
-}
-
-# tap ring: diffusion, li and met1 with contact rows in the middle
-proc ring {diffusion contact x1 y1 x2 y2 width} {
-    set half [expr {$width / 2.0}]
-    set sides [list \
-        [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
-        [list $x1 [expr {$y2 - $width}] $x2 $y2] \
-        [list $x1 $y1 [expr {$x1 + $width}] $y2] \
-        [list [expr {$x2 - $width}] $y1 $x2 $y2]]
-    foreach side $sides {
-        lassign $side a b c d
-        rect $diffusion $a $b $c $d
-        rect locali $a $b $c $d
-        rect metal1 $a $b $c $d
-    }
-    set inset [expr {$half - 0.17}]
-    foreach side $sides {
-        lassign $side a b c d
-        set a [expr {$a + $inset}]; set b [expr {$b + $inset}]
-        set c [expr {$c - $inset}]; set d [expr {$d - $inset}]
-        rect $contact $a $b $c $d
-        rect viali $a $b $c $d
-    }
-}
+source layout/primitives.tcl
 
 # met1 stripe extension from a device edge to a track, with its via
 proc drop {x from y} {
@@ -63,9 +8,7 @@ proc drop {x from y} {
     via1 $x $y
 }
 
-snap internal
-cellname create ptat_rotate
-load ptat_rotate
+start ptat_rotate
 
 set switch [device sky130_fd_pr__pfet_01v8_lvt {w 1 l 0.35 nf 1 guard 0 topc 1 botc 0 full_metal 1}]
 set pitch 2.0
@@ -140,22 +83,13 @@ ring nsd nsc $ring_left $ring_bottom $ring_right $ring_top 0.8
 rect nwell [expr {$ring_left - 0.4}] [expr {$ring_bottom - 0.4}] [expr {$ring_right + 0.4}] [expr {$ring_top + 0.4}]
 pin vdda metal1 $ring_left -0.3 [expr {$ring_left + 0.8}] 0.3
 
-# magic's own rule check before writing
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
-if {$errors > 0} {
-    puts stderr "ptat_rotate: $errors drc errors"
-    foreach {why boxes} [drc listall why] {
-        puts stderr "  $why: [llength $boxes]"
-    }
-    exit 1
-}
+# substrate tie: a p-tap ring on vssa outside the n-well
+set well_gap 0.4
+set pleft [expr {$ring_left - 0.4 - $well_gap - 0.8}]
+set pright [expr {$ring_right + 0.4 + $well_gap + 0.8}]
+set pbottom [expr {$ring_bottom - 0.4 - $well_gap - 0.8}]
+set ptop [expr {$ring_top + 0.4 + $well_gap + 0.8}]
+ring psd psc $pleft $pbottom $pright $ptop 0.8
+pin vssa metal1 $pleft -0.3 [expr {$pleft + 0.8}] 0.3
 
-file mkdir [file dirname $out]
-gds write $out
-units microns
-puts "ptat_rotate: [box width] x [box height] um written to $out"
-quit -noprompt
+finish ptat_rotate

@@ -1,65 +1,8 @@
 # run from the project root by layout/layout.mk, sizes in um, origin at the centre of the row
 
-set out build/gds/res_array.gds
+source layout/primitives.tcl
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
-
-proc device {type parameters} {
-    box 0um 0um 0um 0um
-    set instance [magic::gencell_create $type sky130 $parameters]
-    set def [instance list celldef $instance]
-    select cell $instance
-    delete
-    return $def
-}
-
-proc place {def x y} {
-    box 0um 0um 0um 0um
-    getcell $def child 0 0 parent ${x}um ${y}um
-}
-
-# tap ring: diffusion, li and met1 with contact rows in the middle
-proc ring {diffusion contact x1 y1 x2 y2 width} {
-    set half [expr {$width / 2.0}]
-    set sides [list \
-        [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
-        [list $x1 [expr {$y2 - $width}] $x2 $y2] \
-        [list $x1 $y1 [expr {$x1 + $width}] $y2] \
-        [list [expr {$x2 - $width}] $y1 $x2 $y2]]
-    foreach side $sides {
-        lassign $side a b c d
-        rect $diffusion $a $b $c $d
-        rect locali $a $b $c $d
-        rect metal1 $a $b $c $d
-    }
-    set inset [expr {$half - 0.17}]
-    foreach side $sides {
-        lassign $side a b c d
-        set a [expr {$a + $inset}]; set b [expr {$b + $inset}]
-        set c [expr {$c - $inset}]; set d [expr {$d - $inset}]
-        rect $contact $a $b $c $d
-        rect viali $a $b $c $d
-    }
-}
-
-snap internal
-cellname create res_array
-load res_array
+start res_array
 
 # one unit for every slot, l 66.7 at w 0.69
 set unit [device sky130_fd_pr__res_high_po_0p69 {w 0.69 l 66.7 guard 0 full_metal 1}]
@@ -160,25 +103,4 @@ foreach name {ns2 g} slot [list [lindex $rp_slots 0] [lindex $rc_slots 0]] end {
 }
 pin vssa metal1 -$outer_x -0.3 -$ring_x 0.3
 
-# gds first, because a full rule check drops rpm (86/20) from any later gds write
-file mkdir [file dirname $out]
-gds write $out
-
-# magic's own rule check
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
-if {$errors > 0} {
-    puts stderr "res_array: $errors drc errors"
-    foreach {why boxes} [drc listall why] {
-        puts stderr "  $why: [llength $boxes]"
-    }
-    file delete $out
-    exit 1
-}
-
-units microns
-puts "res_array: [box width] x [box height] um written to $out"
-quit -noprompt
+finish res_array

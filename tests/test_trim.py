@@ -229,7 +229,7 @@ SCHEMATIC_ROTATE = (ROOT / "cells/ptat_rotate.spice").read_text()
 
 def extracted_rotate(swap=None, drop=None):
     """ptat_rotate as an extraction writes it: renumbered devices, a dummy, switches in halves."""
-    lines = [".subckt ptat_rotate ua ub uc ud c1 c2 kx ky sb0 sb1 sb2 sb3 vdda",
+    lines = [".subckt ptat_rotate ua ub uc ud c1 c2 kx ky sb0 sb1 sb2 sb3 vdda vssa",
              "X0 vdda vdda vdda vdda sky130_fd_pr__pfet_01v8_lvt ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.35"]
     count = 1
     for unit in range(4):
