@@ -1,15 +1,17 @@
 #!/usr/bin/env python3
-import fcntl
-import hashlib
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import conversion_logic  # noqa: E402
+import model_trim  # noqa: E402
 from tools.decks import BESIDE_LONGEST, BenchError, circuit_lines, read_figures, run_ngspice  # noqa: E402
 
 CIRCUIT = ROOT / "benches/conversion.spi"
@@ -39,9 +41,8 @@ FIGURES = conversion_logic.FIGURES
 # FERVANE_STRETCH=all and runs it at slow and fast too, outside CI
 STRETCH_CORNERS = ("tt",)
 STRETCH_ALL = "FERVANE_STRETCH"
-# the conversion and model_agreement benches of one corner run the same three decks once
-SHARED = "shared_conversions"
-COMPLETE = "complete"
+MODEL_TABLE = "agreement.tbl"
+MODEL_CODES = "model_codes.txt"
 
 
 def conversion_name(temp_c):
@@ -104,38 +105,9 @@ def run_parallel(work, names, nice=0):
     return {name: read_written(work / name) for name in names}
 
 
-def without_comments(text):
-    """Netlist lines that ngspice reads; signoff names the bench in a comment of each netlist."""
-    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*")).encode()
-
-
-def shared_folder(work, header, netlist, vdd):
-    """Folder beside the bench folders of the run (signoff runs a bench at a corner in
-    spec/BENCH/CORNER of a run folder that it empties first), named by the corner's header,
-    the netlist, the supply and the conversion decks, so that only identical runs are shared."""
-    key = hashlib.sha256()
-    for part in (without_comments(header.read_text()), without_comments(netlist.read_text()),
-                 f"{vdd:.6g}".encode(), CIRCUIT.read_bytes(), MEASURES.read_bytes()):
-        key.update(hashlib.sha256(part).digest())
-    folder = Path(work).resolve().parents[1] / SHARED / key.hexdigest()[:16]
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder
-
-
 def transistor_conversions(work, vdd):
-    """The three conversions' figures. The first of the two benches to lock the shared folder
-    runs them there; the other waits on the lock and reads what they wrote."""
-    header, netlist, _ = setting()
-    shared = shared_folder(work, header, netlist, vdd)
-    (Path(work) / "conversions.txt").write_text(f"the three conversions run in {shared}\n")
-    names = [conversion_name(temp) for temp in TEMPS_C]
-    with open(shared / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (shared / COMPLETE).is_file():
-            written = {name: read_written(shared / name) for name in names}
-        else:
-            written = run_parallel(shared, write_conversions(shared), BESIDE_LONGEST)
-            (shared / COMPLETE).write_text("\n".join(names) + "\n")
+    """The three conversions, each in its own folder under the bench's run folder."""
+    written = run_parallel(work, write_conversions(work), BESIDE_LONGEST)
     return conversion_figures(written, vdd)
 
 
@@ -207,6 +179,47 @@ def summary(results):
     return figures
 
 
+def model_run(work, vdd):
+    """The model's codes at the conversion temperatures, from the block currents of each state that
+    the same corner's transistors give, and those currents in uA averaged over the four states."""
+    temps, runs, _ = model_trim.simulate(work, vdd, step_c=TEMPS_C[1] - TEMPS_C[0], nominal=False)
+    if not np.allclose(temps, TEMPS_C):
+        raise BenchError(f"the current sweep ran at {temps} C, not {TEMPS_C}")
+    ns2_min_mv, enl_min = model_trim.bias_levels(runs)
+    model_trim.check_bias(ns2_min_mv, enl_min, vdd)
+
+    ix = runs[:, :, model_trim.COLUMNS.index("ix")].T
+    is_ = runs[:, :, model_trim.COLUMNS.index("is")].T
+    table = work / MODEL_TABLE
+    model_trim.write_table(table, temps, ix, is_)
+    image = model_trim.build_model(work, CONVERT_CLOCKS)
+    model_temps, codes = model_trim.run_model(image, table, work / MODEL_CODES)
+    if len(codes) != len(TEMPS_C) or not np.allclose(model_temps, TEMPS_C):
+        raise BenchError("the model did not convert every temperature of the table")
+
+    figures = {"ns2_min_mv": ns2_min_mv}
+    for index, temp in enumerate(TEMPS_C):
+        figures[f"model_code_{temp}c"] = int(codes[index])
+        figures[f"ix_{temp}c_uA"] = ix[index].mean() * 1e6
+        figures[f"is_{temp}c_uA"] = is_[index].mean() * 1e6
+    return figures
+
+
+def largest_difference(transistor, model, temps=TEMPS_C):
+    for source, codes in (("transistor", transistor), ("model", model)):
+        missing = [temp for temp in temps if temp not in codes]
+        if missing:
+            raise BenchError(f"no {source} code at {', '.join(map(str, missing))} C")
+    return max(abs(transistor[temp] - model[temp]) for temp in temps)
+
+
+def agreement(figures, model):
+    """The transistor codes against the model's, as the largest difference in counts."""
+    transistor = {temp: figures[f"code_{temp}c"] for temp in TEMPS_C if f"code_{temp}c" in figures}
+    codes = {temp: model[f"model_code_{temp}c"] for temp in TEMPS_C if f"model_code_{temp}c" in model}
+    return model | {"error_max_counts": largest_difference(transistor, codes)}
+
+
 def stretch_wanted(corner, environment):
     setting = environment.get(STRETCH_ALL, "")
     if setting not in ("", "all"):
@@ -247,12 +260,15 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
 
     header, netlist, kit_cells = setting()
-    if stretch_wanted(corner, os.environ):
-        figures = stretch_figures(work, header, netlist, kit_cells, vdd, lambda: transistor_conversions(work, vdd))
-    else:
-        print(f"conversion: no gate-level stretch at {corner}; its rows are judged at "
-              f"{', '.join(STRETCH_CORNERS)}, and make stretch-corners runs it at every corner")
-        figures = summary(transistor_conversions(work, vdd))
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        model = pool.submit(model_run, work, vdd)
+        if stretch_wanted(corner, os.environ):
+            figures = stretch_figures(work, header, netlist, kit_cells, vdd, lambda: transistor_conversions(work, vdd))
+        else:
+            print(f"conversion: no gate-level stretch at {corner}; its rows are judged at "
+                  f"{', '.join(STRETCH_CORNERS)}, and make stretch-corners runs it at every corner")
+            figures = summary(transistor_conversions(work, vdd))
+        figures = figures | agreement(figures, model.result())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -192,7 +192,7 @@ Unless noted otherwise, the figures come from the whole `signoff run signoff/fer
      - 6
      - 1
      - schematic with extracted current path
-   * - model code against transistor code, 128 clocks (model_agreement.error_max_counts)
+   * - model code against transistor code, 128 clocks (conversion.error_max_counts)
      - 1
      - 1
      - 0

@@ -141,11 +141,16 @@ model_trim sets each rotation state by closing the four switches of that state i
 Layout of the mirror, the rotation and the CTAT cell
 ----------------------------------------------------
 
-ptat_mirror (layout/draw_ptat_mirror.tcl, 42.5 by 36.4 um) has the three PMOS cascodes in one row between dummies, the mirror unit and the off clamp in a second PMOS row, the NMOS cascode pair between dummies, the reference device and the NMOS clamps in a p-ring, and RCP as 24 units of w 0.35 and l 20 in series in a ring of its own. The vbp line of the extracted leaf is 0.085 to 0.088 pF (ptat_mirror.vbp_line) and the vbpc line 0.054 to 0.058 pF, against a kick capacitor of 3.3 pF.
+ptat_mirror (layout/draw_ptat_mirror.tcl, 42.5 by 36.4 um) has the three PMOS cascodes in one row between dummies, the mirror unit and the off clamp in a second PMOS row, the NMOS cascode pair between dummies, the reference device and the NMOS clamps in a p-ring, and RCP as 24 units of w 0.35 in series in a ring of its own. The units were first drawn at l 20, the length of 480 um shared out, but each unit's heads add about 0.9 kOhm, so the extracted RCP was 500.7 kOhm at tt against 478.5 kOhm for the schematic's one device of l 480, and vbp - vbpc rose by 11 mV out of the cascodes' headroom (LVS adds the lengths and passed). The units are now drawn at l 19.07, which gives 478.5 kOhm at tt with the kit's models (a scratch deck of both strings), and the schematic lists the 24 units as drawn. The vbp line of the extracted leaf is 0.085 to 0.088 pF (ptat_mirror.vbp_line) and the vbpc line 0.054 to 0.058 pF, against a kick capacitor of 3.3 pF.
 
-ptat_rotate (layout/draw_ptat_rotate.tcl, 18.6 by 28.7 um) is a 4 by 4 matrix of its switches: a row for each position and a column for each select line, with unit (p - k) mod 4 in row p and column k, a dummy at each row end, and every unit and position track of the same length. The largest node capacitance of the extracted leaf is 0.023 pF (ptat_rotate.switch_nodes, unit uc), a fifth of the row's bound.
+ptat_rotate (layout/draw_ptat_rotate.tcl, 21.0 by 31.1 um) is a 4 by 4 matrix of its switches: a row for each position and a column for each select line, with unit (p - k) mod 4 in row p and column k, a dummy at each row end, and every unit and position track of the same length. It was first drawn with its n-well ring alone and no vssa port, so its extraction held a node untied_substrate (71 fF to vdda) that only the simulator tied to ground. A p-tap ring on vssa now runs outside the n-well, and vssa is a port of the schematic, the layout and the instance in ptat_bias. The largest node capacitance of the extracted leaf is 0.023 pF (ptat_rotate.switch_nodes, unit uc), a fifth of the row's bound.
 
-ctat_cell (layout/draw_ctat_cell.tcl, 42.7 by 31.6 um) has Mc in five fingers between dummies, with the follower and the compensation device in the same NMOS row, and the PMOS mirror halves as a b b a on a shared gate. The lower PMOS row is flipped so that its gates face down and its stripes rise into the track band; the mirror's end dummies are drawn at l 1, not 8, since they only give the end fingers their neighbours. The drain areas of the two mirror halves differ by their place in the row, which the chop at mid-conversion averages out. The CTAT loop margin with the extracted leaf alone is 79.9, 80.6 and 78.7 degrees at tt, slow and fast (ctat_cell.ctat_loop_margin).
+ctat_cell (layout/draw_ctat_cell.tcl, 54.9 by 33.1 um) has Mc in five fingers between dummies, with the follower and the compensation device in the same NMOS row, and the PMOS mirror halves as a b b a on a shared gate. The lower PMOS row is flipped so that its gates face down and its stripes rise into the track band. The mirror's end dummies were first drawn at l 1 against the halves' l 8, and the halves' nets saw 6.05 and 2.74 fF (ha, hb) and 6.01 and 4.70 fF (k1, k2) of wiring in the extraction, while the chop removes the a/b error only as far as both halves carry equal charge. The mirror is now one row of six l 8 fingers on one diffusion, the outer two dummies with their gates on vdda, listed in the schematic as xdm1 and xdm2 because their inner stripe is ha and LVS keeps them. ha and hb run side by side over the same length between two vdda tracks, and so do k1 and k2. With equal tracks alone k1 and k2 still differed by 18%, because both end stripes of the switch row were k1, beside the vdda dummies, so the switch row's stripes now run hb k2 ha k1 hb. The extracted wiring is 9.24 and 9.56 fF on ha and hb and 6.14 and 5.92 fF on k1 and k2, within 4% of each other. The drain junctions of the two halves still differ by their place in the row (1.45 against 1.16 um2), which the chop averages out. The CTAT loop margin with the extracted leaf alone is 79.9, 80.6 and 78.7 degrees at tt, slow and fast (ctat_cell.ctat_loop_margin), unchanged by the new row.
+
+Pins under another net's metal
+------------------------------
+
+ptat_core's vgn pin lay on its metal1 strap under the nd2 track on metal2, so a parent's via onto the pin would short vgn to nd2, diode-connect M2 and stop the PTAT loop. The leaves' drawing primitives (layout/primitives.tcl) now refuse to write a cell in which a pin lies under another net's metal on the layer above, and ptat_core failed that check at once. vgn, nd2 and ns2 now leave on metal2 at the core's left edge, vgn from its strap between the rows and nd2 and ns2 on their own tracks, with the vssa pin moved along the ring below them. The core's wiring changed by under 2% (nd2 to vgn 33.6 against 33.8 fF).
 
 Conversion bench as parallel runs, and CI time
 ----------------------------------------------
@@ -157,6 +162,8 @@ At tt, with the four extracted leaves and the extracted core, one conversion too
 The first clean-clone CI run with these benches took 3595 s, and signoff ended FAIL: the conversion bench at tt had not finished after its 30 minutes, with the stretch still running. signoff names the bench in a comment line of each netlist, so the shared folders of conversion and model_agreement differed and model_agreement ran the nine conversions again. Three changes followed: the folder's name ignores comment lines; the stretch runs in CI only at tt, where the two rows that use it (converting_current and conversion_energy) are judged, and `make stretch-corners` runs it at slow and fast outside CI; and the startup deck limits its steps to 50 ns, which cut its run time to a quarter (1.7 minutes for both supplies at slow, against 6.8) and moved its 1% crossings by under 0.05 us (3.431 against 3.447 us at slow, 1.62 V). The second clean-clone CI run with these changes ended green in 2787 s (fervane 2553 s, of which the faults 277 s): the stretch at tt was the last run of the sign-off run to end, after 38 minutes, 10 minutes after every other run, because beside 14 other processes it had made little progress.
 
 A third attempt gave the stretch a core of its own: the project's other ngspice runs (the shared conversions and model_trim's current sweeps) start at nice 10, and the stretch covers the first 16 windows instead of 32. With 16 windows the logic's current at tt was 0.4206 uA against 0.4267 uA with 32 (-1.4%), the rail dip 33.8 mV against 35.4 mV, and the gates still counted 19.3 us from en_late to the first window (a scratch copy of the tt stretch deck, extracted current path). The third clean-clone CI run ended green in 2124 s (fervane 1903 s, its faults 238 s, the tests 121 s), still over the 30 minutes: the nine conversions, now at nice 10, ended last, beside the stretch. The CI time stays on the pending list with this figure.
+
+The shared folder was a cache between two benches, and its key left out the built logic that d_cosim loads and the kit's cell netlists, so a rebuild between two runs into the same folder could read stale codes, and whether a bench simulated at all depended on which of the two ran first. The model's comparison is now part of the conversion bench: it runs the three conversions of a corner in its own run folder and, beside them, model_trim's current sweep at 0, 35 and 70 C from the same corner's netlist, then the 128-clock model from those currents, and prints both sets of codes, IX and IS at each temperature and error_max_counts, which the model_agreement row reads. The model_agreement bench is gone, and no bench reads or writes outside its own run folder. At tt the bench took 9.3 minutes of wall time on an otherwise quiet machine with the stretch (`signoff sim signoff/fervane.toml conversion --corner tt`), with codes 61, 67 and 75 and the model's 61, 68 and 74, as before.
 
 The bench reads which unit feeds the IX position in each quarter from the four select lines sb0 to sb3, in the middle of each quarter: exactly one line must be low, and the unit in the IX position in state s is (2 - s) mod 4.
 

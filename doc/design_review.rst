@@ -189,7 +189,7 @@ The whole specification stood on a clean-clone CI run (SIGNOFF PASS for fervane,
    * - Y1 (open)
      - CI took 31 to 32 minutes on a quiet 8-core machine and 41 on a loaded one. The conversion bench ran its three temperatures in series in one ngspice process, then the gate-level stretch, at each corner.
      - major
-     - benches/conversion.py runs the three 128-clock conversions and the gate-level stretch as ngspice processes of one thread each, each in a run folder of its own. conversion and model_agreement share the three conversions of a corner. The stretch runs in CI at tt, where its rows are judged, and at slow and fast in `make stretch-corners`. The startup and shutdown decks limit their steps to 50 ns (doc/design_notes.rst, Conversion bench as parallel runs, and CI time).
+     - benches/conversion.py runs the three 128-clock conversions and the gate-level stretch as ngspice processes of one thread each, each in a run folder of its own. The model's comparison runs in the same bench (Z1 below). The stretch runs in CI at tt, where its rows are judged, and at slow and fast in `make stretch-corners`. The startup and shutdown decks limit their steps to 50 ns (doc/design_notes.rst, Conversion bench as parallel runs, and CI time).
      - The wall time that .ci/run prints per configuration and whole: 3595 s (unshared conversions, a time-out), 2787 s and 2124 s in three clean-clone runs, over the 30-minute aim; open, on the pending list.
    * - Y2 (open)
      - The crossings and the 30-seed spreads at slow and fast were run before the standard-cell logic and the 10.2 pF logic rail capacitor, so no record covers the circuit as built.
@@ -204,13 +204,13 @@ The whole specification stood on a clean-clone CI run (SIGNOFF PASS for fervane,
    * - Y4
      - benches/conversion_logic.py imported model/model_agreement.py to read the conversion deck, so a bench depended on the model's folder.
      - minor
-     - tools/decks.py reads the benches' circuits and printed figures and runs ngspice in a run folder; benches/conversion.py, benches/conversion_logic.py, model/model_agreement.py, model/model_trim.py and tools/plot_datasheet.py use it.
+     - tools/decks.py reads the benches' circuits and printed figures and runs ngspice in a run folder; benches/conversion.py, benches/conversion_logic.py, model/model_trim.py and tools/plot_datasheet.py use it.
      - tests/test_decks.py (known answers, missing and garbled figures, logs with errors, includes that cannot be resolved).
    * - Y5 (open)
      - The loop's own ratio from a 128-clock transistor conversion at tt is 0.56 to 0.61% above the model's DC current ratio at 0, 35 and 70 C (about 2 C of the untrimmed reading), and moves by 0.21 C from 1.62 to 1.98 V at 35 C against 0.07 C for the DC ratio.
      - major
      - Open: belongs to the drawn loop (current_switch, integrator, strongarm).
-     - Open: model_agreement is to print the difference in mu as temperature at 0, 35 and 70 C at every corner.
+     - Open: the conversion bench is to print the difference in mu as temperature at 0, 35 and 70 C at every corner.
 
 Review of the steps beyond the specification
 --------------------------------------------

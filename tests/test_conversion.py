@@ -1,12 +1,14 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import conversion  # noqa: E402
+import model_trim  # noqa: E402
 from tools.decks import BenchError, read_figures  # noqa: E402
 
 VDD = 1.62
@@ -143,85 +145,81 @@ def test_figures_are_read_from_each_run_folder(tmp_path):
     assert read_figures(conversion.read_written(tmp_path), ["code"], "figures.txt") == {"code": 3.0}
 
 
-# the three conversions shared by the conversion and model_agreement benches of a corner
+# the three conversions in the bench's own run folder
 
-def shared_setting(tmp_path, monkeypatch, header_text=".lib corner tt\n", netlist_text=".subckt a\n.ends\n"):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text(header_text)
-    netlist.write_text(netlist_text)
-    monkeypatch.setattr(conversion, "setting", lambda: (header, netlist, tmp_path / "kit.spice"))
-    return header, netlist
+def fake_ngspice(work, name, nice=0):
+    temp = int(name.split("_")[1].rstrip("c"))
+    (work / conversion.FIGURES).write_text(written(61 + temp // 10, temp))
 
 
-def bench_folder(tmp_path, bench, corner="tt"):
-    folder = tmp_path / "run" / "spec" / bench / corner
-    folder.mkdir(parents=True)
-    return folder
+def test_conversions_stay_in_the_bench_folder(tmp_path, monkeypatch):
+    work = tmp_path / "run" / "spec" / "conversion" / "tt"
+    work.mkdir(parents=True)
+    monkeypatch.setattr(conversion, "setting", lambda: (tmp_path / "header.spice", tmp_path / "cells.spice",
+                                                        tmp_path / "kit.spice"))
+    monkeypatch.setattr(conversion, "run_ngspice", fake_ngspice)
+    results = conversion.transistor_conversions(work, VDD)
+    assert [results[temp]["code"] for temp in conversion.TEMPS_C] == [61, 64, 68]
+    outside = [path for path in tmp_path.rglob("*") if work not in path.parents and path != work
+               and path not in work.parents]
+    assert outside == []
+    for temp in conversion.TEMPS_C:
+        name = conversion.conversion_name(temp)
+        assert (work / name / f"{name}.sp").is_file()
 
 
-def test_shared_folder_beside_the_bench_folders(tmp_path, monkeypatch):
-    header, netlist = shared_setting(tmp_path, monkeypatch)
-    first = conversion.shared_folder(bench_folder(tmp_path, "conversion"), header, netlist, 1.8)
-    second = conversion.shared_folder(bench_folder(tmp_path, "model_agreement"), header, netlist, 1.8)
-    assert first == second
-    assert first.parent == tmp_path / "run" / "spec" / conversion.SHARED
-    assert conversion.shared_folder(first.parents[1] / "conversion" / "tt", header, netlist, 1.62) != first
+def test_a_failed_conversion_fails_the_bench(tmp_path, monkeypatch):
+    monkeypatch.setattr(conversion, "setting", lambda: (tmp_path / "header.spice", tmp_path / "cells.spice",
+                                                        tmp_path / "kit.spice"))
+
+    def ngspice(work, name, nice=0):
+        if name != conversion.conversion_name(35):
+            fake_ngspice(work, name, nice)
+
+    monkeypatch.setattr(conversion, "run_ngspice", ngspice)
+    with pytest.raises(BenchError):
+        conversion.transistor_conversions(tmp_path, VDD)
 
 
-def test_shared_folder_ignores_the_bench_named_in_a_comment(tmp_path, monkeypatch):
-    header, netlist = shared_setting(tmp_path, monkeypatch, netlist_text="* The cells of bench conversion\n.subckt a\n.ends\n")
-    first = conversion.shared_folder(bench_folder(tmp_path, "conversion"), header, netlist, 1.8)
-    netlist.write_text("* The cells of bench model_agreement\n.subckt a\n.ends\n")
-    assert conversion.shared_folder(bench_folder(tmp_path, "model_agreement"), header, netlist, 1.8) == first
-    netlist.write_text("* The cells of bench model_agreement\n.subckt b\n.ends\n")
-    assert conversion.shared_folder(tmp_path / "run" / "spec" / "model_agreement" / "tt", header, netlist, 1.8) != first
+# model against transistors
+
+TRANSISTOR = {0: 61, 35: 67, 70: 75}
 
 
-@pytest.mark.parametrize("change", ["header", "netlist"])
-def test_shared_folder_differs_with_its_inputs(tmp_path, monkeypatch, change):
-    header, netlist = shared_setting(tmp_path, monkeypatch)
-    work = bench_folder(tmp_path, "conversion")
-    before = conversion.shared_folder(work, header, netlist, 1.8)
-    (header if change == "header" else netlist).write_text(".lib corner ss\n")
-    assert conversion.shared_folder(work, header, netlist, 1.8) != before
+@pytest.mark.parametrize("model, error", [
+    ({0: 62, 35: 64, 70: 76}, 3),
+    ({0: 58, 35: 68, 70: 76}, 3),
+    ({0: 61, 35: 67, 70: 80}, 5),
+    ({0: 61, 35: 67, 70: 75}, 0),
+])
+def test_largest_difference_in_both_orders(model, error):
+    assert conversion.largest_difference(TRANSISTOR, model) == error
+    assert conversion.largest_difference(model, TRANSISTOR) == error
 
 
-def test_conversions_run_once_for_both_benches(tmp_path, monkeypatch):
-    shared_setting(tmp_path, monkeypatch)
-    runs = []
-
-    def run_parallel(work, names, nice=0):
-        runs.append(work)
-        texts = {name: written(61 + temp // 10, temp) for name, temp in zip(names, conversion.TEMPS_C)}
-        for name, text in texts.items():
-            (work / name).mkdir(exist_ok=True)
-            (work / name / conversion.FIGURES).write_text(text)
-        return texts
-
-    monkeypatch.setattr(conversion, "write_conversions", lambda work: [conversion.conversion_name(t) for t in conversion.TEMPS_C])
-    monkeypatch.setattr(conversion, "run_parallel", run_parallel)
-    first = conversion.transistor_conversions(bench_folder(tmp_path, "conversion"), VDD)
-    second = conversion.transistor_conversions(bench_folder(tmp_path, "model_agreement"), VDD)
-    assert len(runs) == 1
-    assert [first[temp]["code"] for temp in conversion.TEMPS_C] == [61, 64, 68]
-    assert {temp: values["code"] for temp, values in second.items()} == {temp: values["code"] for temp, values in first.items()}
+@pytest.mark.parametrize("model", [{0: 61, 35: 67}, {}, {0: 61, 35: 67, 71: 75}])
+def test_missing_model_code_fails(model):
+    with pytest.raises(BenchError):
+        conversion.largest_difference(TRANSISTOR, model)
+    with pytest.raises(BenchError):
+        conversion.largest_difference(model, TRANSISTOR)
 
 
-def test_an_unfinished_shared_run_is_run_again(tmp_path, monkeypatch):
-    shared_setting(tmp_path, monkeypatch)
-    calls = []
+def model_figures(codes):
+    return {f"model_code_{temp}c": code for temp, code in zip(conversion.TEMPS_C, codes)} | {"ns2_min_mv": 120.0}
 
-    def run_parallel(work, names, nice=0):
-        calls.append(work)
-        raise BenchError("ngspice exited with 1")
 
-    monkeypatch.setattr(conversion, "write_conversions", lambda work: [conversion.conversion_name(t) for t in conversion.TEMPS_C])
-    monkeypatch.setattr(conversion, "run_parallel", run_parallel)
-    for bench in ("conversion", "model_agreement"):
-        with pytest.raises(BenchError):
-            conversion.transistor_conversions(bench_folder(tmp_path, bench), VDD)
-    assert len(calls) == 2
+def test_agreement_of_the_printed_codes():
+    figures = {f"code_{temp}c": code for temp, code in TRANSISTOR.items()}
+    result = conversion.agreement(figures, model_figures([61, 69, 74]))
+    assert result["error_max_counts"] == 2
+    assert result["model_code_35c"] == 69 and result["ns2_min_mv"] == 120.0
+
+
+def test_agreement_without_a_transistor_code_fails():
+    figures = {"code_0c": 61, "code_70c": 75}
+    with pytest.raises(BenchError):
+        conversion.agreement(figures, model_figures([61, 67, 75]))
 
 
 # the gate-level stretch runs where its rows are judged, or everywhere when asked
@@ -238,3 +236,48 @@ def test_stretch_corners(corner, environment, wanted):
 def test_a_garbled_stretch_setting_fails(value):
     with pytest.raises(BenchError):
         conversion.stretch_wanted("tt", {"FERVANE_STRETCH": value})
+
+
+# the model's run from the block currents
+
+def state_runs(temps, ix_ua, is_ua):
+    """Currents of four states as model_trim.simulate returns them, ix a little apart in each state."""
+    columns = model_trim.COLUMNS
+    runs = np.zeros((4, len(temps), len(columns)))
+    for state in range(4):
+        runs[state, :, columns.index("ix")] = (np.array(ix_ua) + 0.01 * (state - 1.5)) * 1e-6
+        runs[state, :, columns.index("is")] = np.array(is_ua) * 1e-6
+        runs[state, :, columns.index("ns2")] = 0.12
+        runs[state, :, columns.index("enl")] = VDD
+    return runs
+
+
+def model_setting(monkeypatch, temps, codes=(61, 67, 75)):
+    runs = state_runs(temps, [0.45, 0.52, 0.60], [0.98, 0.99, 1.0])
+    monkeypatch.setattr(model_trim, "simulate", lambda work, vdd, step_c, nominal: (np.array(temps, float), runs, None))
+    monkeypatch.setattr(model_trim, "build_model", lambda work, clocks: work / "model.vvp")
+    monkeypatch.setattr(model_trim, "run_model", lambda image, table, out: (np.array(temps, float), np.array(codes)))
+
+
+def test_model_run_prints_codes_and_currents(tmp_path, monkeypatch):
+    model_setting(monkeypatch, [0, 35, 70])
+    figures = conversion.model_run(tmp_path, VDD)
+    assert [figures[f"model_code_{temp}c"] for temp in conversion.TEMPS_C] == [61, 67, 75]
+    assert figures["ix_0c_uA"] == pytest.approx(0.45, abs=1e-9)
+    assert figures["ix_70c_uA"] == pytest.approx(0.60, abs=1e-9)
+    assert figures["is_35c_uA"] == pytest.approx(0.99, abs=1e-9)
+    assert figures["ns2_min_mv"] == pytest.approx(120.0)
+    table = np.loadtxt(tmp_path / conversion.MODEL_TABLE)
+    assert table.shape == (3, 9) and table[2, 0] == 70
+
+
+def test_model_run_at_other_temperatures_fails(tmp_path, monkeypatch):
+    model_setting(monkeypatch, [0, 35, 71])
+    with pytest.raises(BenchError):
+        conversion.model_run(tmp_path, VDD)
+
+
+def test_model_run_with_a_missing_code_fails(tmp_path, monkeypatch):
+    model_setting(monkeypatch, [0, 35, 70], codes=(61, 67))
+    with pytest.raises(BenchError):
+        conversion.model_run(tmp_path, VDD)

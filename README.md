@@ -41,7 +41,7 @@ Figures are from the whole `signoff run` of each configuration in a .ci/run on a
 | code_span | conversion.code_span | at least 8 counts at tt | 14 | 13 | 13 | met |
 | trimmed_inaccuracy | model_trim.error_max_c, 0 to 70 C after the two-point trim, model | at most 2 C | 0.59 | 0.54 | 0.55 | met |
 | untrimmed_spread | model_trim.untrimmed_c, 3 sigma about the mean of 30 seeds at tt, before trim, model | at most 6 C | -2.24, +2.45 | | | met |
-| model_agreement | model_agreement.error_max_counts, model against transistor codes at 0, 35 and 70 C | at most 2 counts | 1 | 1 | 0 | met |
+| model_agreement | conversion.error_max_counts, model against transistor codes at 0, 35 and 70 C | at most 2 counts | 1 | 1 | 0 | met |
 | trimmed_inaccuracy_mid (stretch) | model_trim.error_mid_max_c, 30 to 45 C after trim, model | at most 0.5 C | 0.41 | 0.54 | 0.34 | not met at slow (pending) |
 | conversion_energy (stretch) | conversion.energy_nJ | at most 30 nJ at tt | 13.6 | (10.9) | (17.5) | met |
 | logic_bench | logic_bench.failures, self-checking bench around the model (633 checks) | 0 | 0 | | | met |
