@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
 import trim  # noqa: E402
-from tools.decks import BESIDE_LONGEST, BenchError, run_ngspice  # noqa: E402
+from tools.decks import BESIDE_LONGEST, BenchError, run_ngspice, switch_currents  # noqa: E402
 
 PARENTS = ["cells/ptat_bias.spice", "cells/fervane_afe.spice"]
 MODEL_SOURCES = ["model/fervane_model_top.sv", "model/fervane_afe_model.sv", "rtl/fervane_ctrl.sv"]
@@ -70,7 +70,7 @@ def switch_current(devices):
     return " + ".join(f"abs(@m.xafe.xbias.xrot.{device}.msky130_fd_pr__pfet_01v8_lvt[id])" for device in devices)
 
 
-def deck(header, netlist, vdd, switches, step_c=SPICE_STEP_C, nominal=True):
+def deck(header, netlist, vdd, switches, currents, step_c=SPICE_STEP_C, nominal=True):
     includes = "\n".join(f".include {ROOT / parent}" for parent in PARENTS)
     lines = [
         "fervane model_trim current table, four conversion states, 0 to 70 C",
@@ -108,8 +108,7 @@ def deck(header, netlist, vdd, switches, step_c=SPICE_STEP_C, nominal=True):
         "option reltol=1e-6",
     ]
 
-    saved = ["@m.xafe.xsw.xtxg.msky130_fd_pr__pfet_01v8_lvt[id]", "@m.xafe.xsw.xtsd.msky130_fd_pr__nfet_01v8_lvt[id]",
-             "v(xafe.xbias.ns2)", "v(en_late)",
+    saved = [*currents, "v(xafe.xbias.ns2)", "v(en_late)",
              *(f"@m.xafe.xbias.xrot.{device}.msky130_fd_pr__pfet_01v8_lvt[id]"
                for name in SWITCHES for device in switches[name])]
     lines.append("save " + " ".join(saved))
@@ -161,8 +160,9 @@ def simulate(work, vdd, step_c=SPICE_STEP_C, nominal=True):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    switches = switch_devices(Path(netlist).read_text())
-    (work / "currents.sp").write_text(deck(header, netlist, vdd, switches, step_c, nominal))
+    text = Path(netlist).read_text()
+    switches = switch_devices(text)
+    (work / "currents.sp").write_text(deck(header, netlist, vdd, switches, switch_currents(text), step_c, nominal))
     for state in range(len(STATES)):
         (work / f"state{state}.dat").unlink(missing_ok=True)
         (work / f"nominal{state}.dat").unlink(missing_ok=True)

@@ -225,6 +225,7 @@ def test_rotation_pairs_one_state_lost():
 
 
 SCHEMATIC_ROTATE = (ROOT / "cells/ptat_rotate.spice").read_text()
+SWITCH_CURRENTS = ("@m.xafe.xsw.x4.msky130_fd_pr__pfet_01v8_lvt[id]", "@m.xafe.xsw.x9.msky130_fd_pr__nfet_01v8_lvt[id]")
 
 
 def extracted_rotate(swap=None, drop=None):
@@ -279,13 +280,13 @@ def test_switches_missing_or_miswired_fail(text):
 
 def test_deck_sums_the_devices_of_a_switch():
     switches = model_trim.switch_devices(extracted_rotate())
-    text = model_trim.deck("header.spice", "cells.spice", 1.8, switches)
+    text = model_trim.deck("header.spice", "cells.spice", 1.8, switches, SWITCH_CURRENTS)
     assert ("let a3 = abs(@m.xafe.xbias.xrot.x5.msky130_fd_pr__pfet_01v8_lvt[id])"
             " + abs(@m.xafe.xbias.xrot.x6.msky130_fd_pr__pfet_01v8_lvt[id])") in text
 
 
 def test_deck_sets_states_through_the_logic_nets():
-    text = model_trim.deck("header.spice", "cells.spice", 1.8, model_trim.switch_devices(SCHEMATIC_ROTATE))
+    text = model_trim.deck("header.spice", "cells.spice", 1.8, model_trim.switch_devices(SCHEMATIC_ROTATE), SWITCH_CURRENTS)
     assert "sb0" not in text and "sb3" not in text
     assert "set num_threads=1" in text
     levels = [line.split("=")[1] for line in text.splitlines() if line.startswith("alter vrot")]

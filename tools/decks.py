@@ -1,6 +1,9 @@
+import dataclasses
+import itertools
 import math
 import os
 import re
+import string
 import subprocess
 from pathlib import Path
 
@@ -18,11 +21,13 @@ class BenchError(Exception):
     pass
 
 
-def read_figures(text, names, source):
-    """name = value lines, each name exactly once and finite."""
+def read_figures(text, names, source, windows=False):
+    """name = value lines, each name exactly once and finite. With windows, a line may end in the
+    window that ngspice prints after an averaging measure (from= ... to= ...)."""
     values = {}
+    tail = r"(\s+from=.*)?" if windows else ""
     for line in text.splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        match = re.fullmatch(rf"\s*(\w+)\s*=\s*(\S+){tail}\s*", line)
         if match and match[1].lower() in names:
             name = match[1].lower()
             if name in values:
@@ -81,6 +86,133 @@ def circuit_lines(source, work):
 # niceness of the runs that stand beside the longest one of a sign-off run, the gate-level stretch,
 # so that it keeps a core of its own while the shorter runs share the rest
 BESIDE_LONGEST = 10
+
+
+@dataclasses.dataclass(frozen=True)
+class Nets:
+    """A transistor of a leaf as its terminals' nets and its model describe it."""
+
+    cell: str
+    model: str
+    gate: str
+    drain: str
+    source: str
+
+
+@dataclasses.dataclass(frozen=True)
+class Found:
+    name: str
+    model: str
+    # drain and source listed the other way round
+    flipped: bool
+
+
+# ix leaves current_switch through xtxg into vg, and is through xtsd out of the dump node
+IX_SWITCH = Nets("current_switch", "sky130_fd_pr__pfet_01v8_lvt", gate="ph1_b", drain="nx", source="vg")
+IS_SWITCH = Nets("current_switch", "sky130_fd_pr__nfet_01v8_lvt", gate="phs_b", drain="no", source="dump")
+SWITCH_PATH = "xafe.xsw"
+
+
+def subcircuit_lines(netlist, cell):
+    """Lines of the one definition of cell, continuations joined and comments dropped, in lower case."""
+    lines = re.sub(r"\n\s*\+", " ", netlist.lower()).splitlines()
+    opening = [index for index, line in enumerate(lines)
+               if re.match(rf"\s*\.subckt\s+{re.escape(cell.lower())}\s", line)]
+    if len(opening) != 1:
+        raise BenchError(f"the netlist defines {cell} {len(opening)} times, not once")
+    body = []
+    for line in lines[opening[0] + 1:]:
+        line = re.sub(r"\s[$;].*", "", line).strip()
+        if re.match(r"\.ends\b", line):
+            return body
+        if re.match(r"\.subckt\b", line):
+            break
+        if line and line[0] != "*":
+            body.append(line)
+    raise BenchError(f"{cell} has no .ends")
+
+
+def transistors(netlist, cell):
+    """(name, drain, gate, source, model) of each instance in cell with four nets, as the kit's transistors have."""
+    found = []
+    for line in subcircuit_lines(netlist, cell):
+        words = line.split()
+        if not words[0].startswith("x"):
+            continue
+        nodes = list(itertools.takewhile(lambda word: "=" not in word, words[1:]))
+        if len(nodes) == 5:
+            found.append((words[0], nodes[0], nodes[1], nodes[2], nodes[4]))
+    return found
+
+
+def find_devices(netlist, nets):
+    """Devices of a leaf by the nets on their gate, drain and source, in the netlist that a bench simulates.
+
+    An extraction numbers the devices anew, may list drain and source either way round and may split
+    a device into fingers. A device on the nets with another model is an error, as is finding none."""
+    ends = {nets.drain.lower(), nets.source.lower()}
+    found = []
+    for name, drain, gate, source, model in transistors(netlist, nets.cell):
+        if gate != nets.gate.lower() or {drain, source} != ends or drain == source:
+            continue
+        if model != nets.model.lower():
+            raise BenchError(f"{nets.cell} device {name} on {nets.gate}, {nets.drain} and {nets.source} is a {model}, "
+                             f"not a {nets.model}")
+        found.append(Found(name, model, drain != nets.drain.lower()))
+    if not found:
+        raise BenchError(f"{nets.cell} has no {nets.model} with its gate on {nets.gate} "
+                         f"between {nets.drain} and {nets.source}")
+    return found
+
+
+def find_device(netlist, nets):
+    """The one device on the nets. Two are an error, since a bench that reads one would miss the other."""
+    found = find_devices(netlist, nets)
+    if len(found) != 1:
+        names = ", ".join(device.name for device in found)
+        raise BenchError(f"{nets.cell} has {len(found)} devices with their gate on {nets.gate} "
+                         f"between {nets.drain} and {nets.source}, where one is meant: {names}")
+    return found[0]
+
+
+def device_vector(path, device, quantity):
+    """ngspice's vector of a kit transistor, such as @m.xafe.xsw.x3.msky130_fd_pr__pfet_01v8_lvt[id]."""
+    return f"@m.{path}.{device.name}.m{device.model}[{quantity}]"
+
+
+def switch_currents(netlist, path=SWITCH_PATH):
+    """Vectors of the drain currents of the switches that pass ix and is on."""
+    return tuple(device_vector(path, find_device(netlist, nets), "id") for nets in (IX_SWITCH, IS_SWITCH))
+
+
+def printed_values(text):
+    """The lines name = value of an ngspice log, which signoff takes as a deck's figures."""
+    return [line.strip() for line in text.splitlines() if re.match(r"\s*[A-Za-z_]\w*\s*=\s*\S", line)]
+
+
+def command_files():
+    """Run folder, header and netlist that signoff gives a command bench."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} must be set")
+    return tuple(Path(os.environ[name]).resolve() for name in names)
+
+
+def filled(path, fields):
+    """A deck file with its fields in braces filled in; the bench fills exactly the fields that the file has."""
+    text = path.read_text()
+    wanted = {field for _, field, _, _ in string.Formatter().parse(text) if field is not None}
+    if wanted != set(fields):
+        raise BenchError(f"{path.name} has the fields {', '.join(sorted(wanted))}, "
+                         f"and its bench fills {', '.join(sorted(fields))}")
+    return text.format(**fields)
+
+
+def command_deck(title, header, netlist, circuit, control):
+    """A deck of a command bench: the corner's header, the bench's cells, its circuit and its control text."""
+    return "\n".join([title, f".include {header}", f".include {netlist}", *circuit, "",
+                      ".control", control.rstrip("\n"), ".endc", ".end", ""])
 
 
 def run_ngspice(work, name, nice=0):
