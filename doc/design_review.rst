@@ -251,3 +251,63 @@ The plan of the two steps beyond the specification (the signal path drawn; modes
      - minor
      - Open: belongs to the modes (step 2); the fine mode is to run only on each corner's table without mismatch.
      - Open: the wall time that .ci/run prints.
+
+Review of the drawn current path
+--------------------------------
+
+The landing that drew res_array, ptat_mirror, ptat_rotate and ctat_cell was run from a clean clone and read as netlists, scripts, GDS and extracted netlists, and the plan for the loop's drawing and step 3 was worked through by hand against it. Z1 to Z7 come from the first reading, M1 and M3 from the second (M2, M4 and M5 belong to the drawn loop and to step 3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - Z1
+     - The conversion and model_agreement benches shared their conversions through a folder named by a hash of the decks and held by a file lock. The key left out the built logic and the kit's cell netlists, so a rebuild could leave stale codes, and whether a bench simulated depended on which of the two ran first.
+     - major
+     - The conversion bench runs the three conversions of a corner in its own run folder, then the model from the same corner's block currents, and prints both sets of codes, IX and IS at 0, 35 and 70 C and error_max_counts. The model_agreement bench and the shared folder are gone.
+     - tests/test_conversion.py (the conversions write only inside the bench's folder, a missing conversion fails, the largest difference in both orders, a missing code fails, the model's currents as a known answer). CI_Z1
+   * - Z2
+     - ptat_rotate had no p-tap and no vssa port, so its extraction held a node untied_substrate (71 fF to vdda) that only the simulator tied to ground.
+     - major
+     - A p-tap ring on vssa outside the n-well, and vssa a port of the schematic, the layout, the instance in ptat_bias and the leaf's bench.
+     - tests/test_layout.py extracts every drawn leaf and fails on an untied node or a leaf without a vssa port: none in the five leaves. CI_Z2
+   * - Z3
+     - ptat_core's vgn pin lay on metal 1 under the nd2 track on metal 2, so a parent's via onto it would short vgn to nd2 and stop the PTAT loop.
+     - major
+     - vgn, nd2 and ns2 leave on metal 2 at the core's left edge, clear of every other net. layout/primitives.tcl refuses to write a leaf in which a pin lies under another net's metal on the layer above.
+     - The check in layout/primitives.tcl, which found vgn under nd2 in the old core; tests/test_layout.py (a pin under another net fails, a pin under its own net passes). The macro's LVS belongs to step 3.
+   * - Z4
+     - ptat_mirror's RCP was drawn as 24 units of l 20 (500.7 kOhm at tt) against one device of l 480 (478.5 kOhm) in the schematic, which took 11 mV from the cascodes' headroom.
+     - major
+     - The units are drawn at l 19.07 (478.5 kOhm at tt, against 478.5 kOhm for one l 480 device, a scratch deck with the kit's models) and the schematic lists the 24 units.
+     - LVS of signoff/ptat_mirror.toml (SIGNOFF PASS). CI_Z4
+   * - Z5
+     - ctat_cell's a b b a mirror had end dummies of l 1 against l 8 gates, and its halves saw 6.05 and 2.74 fF on ha and hb and 6.01 and 4.70 fF on k1 and k2.
+     - minor
+     - Dummies of l 8 on the mirror's diffusion, ha and hb and k1 and k2 on tracks of equal length side by side, and the switch row ordered hb k2 ha k1 hb.
+     - Extraction of ctat_cell: 9.24 and 9.56 fF on ha and hb, 6.14 and 5.92 fF on k1 and k2 (within 4%). LVS of signoff/ctat_cell.toml (SIGNOFF PASS, the loop margin 79.9, 80.6 and 78.7 degrees, unchanged).
+   * - Z6
+     - The pending list gave CI as 2124 s, but the same commit took 1098 s from a clean clone on an idle machine, and no log showed the load.
+     - minor
+     - .ci/run prints the load average of /proc/loadavg at its start and end beside its wall time.
+     - CI_Z6
+   * - Z7
+     - The five layout scripts repeated the same primitives, about 55 lines each.
+     - minor
+     - layout/primitives.tcl holds rect, via1, pin, device, place, ring and the write-and-check tail, and each leaf's script sources it. The planted layout fault follows it.
+     - DRC and LVS of the five leaf configurations; the extractions before and after the move were identical. pmos_gate_over_dummies is caught by LVS in signoff/ptat_core.toml. CI_Z7
+   * - M1
+     - With the model's comparison in the conversion bench, the locked model_agreement row would have read a bench that no longer exists.
+     - blocking
+     - The lock's model_agreement row reads conversion.error_max_counts with its limit unchanged, and the lock was copied in the same landing.
+     - The lock check and the model_agreement row in CI. CI_M1
+   * - M3
+     - supply and model_trim read IX and IS as @m.xafe.xsw.xtxg and xtsd, and startup read the kick path as @m.xafe.xbias.xkick.xmkn, xmkp and xmclr, names that vanish once current_switch or ptat_kick is extracted.
+     - blocking
+     - tools/decks.py finds a leaf's transistors by their model and the nets on their gate, drain and source, in the netlist that the bench simulates, schematic or extracted, and fails on none, on two where one is meant and on another model. supply and startup are command benches that fill their decks' device vectors from it, and model_trim reads IX and IS through it.
+     - tests/test_device_nets.py (schematic and extracted netlists, drain and source either way round, devices in fingers, missing, doubled and wrong-model devices). supply, startup and model_trim gave the same figures to every printed digit before and after at tt, slow and fast, run one after the other on the same tree; with current_switch and ptat_kick renumbered and some drains and sources swapped in a scratch copy, the three benches found their devices, and model_trim's figures were unchanged. CI_M3
