@@ -89,7 +89,7 @@ en must stay low until vdda has reached 1.62 V. The RC delay and the kick capaci
 Transfer and trim
 -----------------
 
-The ones density of a conversion is the mean of IX/IS over its four rotation states, and the code is the count of ones in 1023 windows. The nominal transfer, from the 1024-clock model at tt without mismatch (codes 488 at 0 C and 596 at 70 C), is
+The ones density of a conversion is the mean of IX/IS over its four rotation states, and the code is the count of ones in 1023 windows. The nominal transfer, from the 1024-clock model at tt without mismatch (codes 488 at 0 C and 596 at 70 C, set before RCP was drawn at its schematic length; the CI run below gives 488 and 595, 0.9% in gain, which the trim removes), is
 
    T = 0.6481 code - 316.3 (C)
 
@@ -102,7 +102,7 @@ One count is about 0.65 C. The trim removes the process shift of the nominal tra
 Electrical characteristics
 --------------------------
 
-Unless noted otherwise, the figures come from the whole `signoff run signoff/fervane.toml` of a .ci/run on a clean clone (SIGNOFF PASS for fervane (18 of 18 items, faults 3 of 3) and for the five leaf configurations, 269 tests passed, 2124 s on 8 cores), on the schematics with the C-only extracted layouts of the drawn leaves of the current path (ptat_core, res_array, ptat_mirror, ptat_rotate and ctat_cell); the other blocks are schematics with estimated junction areas and wire loads. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Model figures come from the real-number model fed by the same corner's transistor currents. Figures in brackets are from `make stretch-corners` (`FERVANE_STRETCH=all signoff sim signoff/fervane.toml conversion --corner slow,fast`, outside CI, on the same circuit, 21.5 minutes), since CI runs the gate-level stretch at tt only. The integrator output exceeds its 0.15 V budget at fast by 4 mV, which signoff/pending lists.
+Unless noted otherwise, the figures come from the whole `signoff run signoff/fervane.toml` of a .ci/run on a clean clone (SIGNOFF PASS for fervane (18 of 18 items, faults 3 of 3) and for the five leaf configurations, 321 tests passed, 946 s on 8 cores), on the schematics with the C-only extracted layouts of the drawn leaves of the current path (ptat_core, res_array, ptat_mirror, ptat_rotate and ctat_cell); the other blocks are schematics with estimated junction areas and wire loads. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Model figures come from the real-number model fed by the same corner's transistor currents. Figures in brackets are from `make stretch-corners` (`FERVANE_STRETCH=all signoff sim signoff/fervane.toml conversion --corner slow,fast`, outside CI, 21.5 minutes, on the circuit before the repairs of the drawn leaves, whose front end drew the same 6.25 and 8.06 uA at slow and fast as in the run above), since CI runs the gate-level stretch at tt only. The integrator output exceeds its 0.15 V budget at fast by 4 mV, which signoff/pending lists.
 
 .. list-table::
    :header-rows: 1
@@ -141,13 +141,13 @@ Unless noted otherwise, the figures come from the whole `signoff run signoff/fer
    * - shut-down current, en low, clk running (shutdown.idd_nA)
      - 
      - 
-     - 6.87 nA
+     - 6.94 nA
      - 100 nA at fast
      - schematic with extracted current path, standard-cell logic
    * - en edge to PTAT current within 1%, worst of 1.62 and 1.98 V (startup.settle_us)
-     - 3.14 us
-     - 3.43 us
-     - 2.88 us
+     - 3.13 us
+     - 3.39 us
+     - 2.87 us
      - 10 us
      - schematic with extracted current path
    * - current in the start-up path once settled (startup.kick_current_nA)
@@ -157,15 +157,15 @@ Unless noted otherwise, the figures come from the whole `signoff run signoff/fer
      - 1 nA
      - schematic with extracted current path
    * - en edge to en_late (startup.en_late_us, 1.62 and 1.98 V)
-     - 1.15, 1.19 us
-     - 1.28, 1.30 us
-     - 1.02, 1.07 us
+     - 1.15, 1.17 us
+     - 1.26, 1.30 us
+     - 1.02, 1.05 us
      - 
      - schematic with extracted current path
    * - ratio shift from 1.62 to 1.98 V at 35 C, as temperature (supply.shift_c)
-     - 0.084 C
-     - 0.086 C
-     - 0.096 C
+     - 0.100 C
+     - 0.100 C
+     - 0.108 C
      - 0.5 C
      - schematic with extracted current path
    * - integrator loop phase margin, reset switch open (ota_loop.pm_deg)
@@ -182,7 +182,7 @@ Unless noted otherwise, the figures come from the whole `signoff run signoff/fer
      - schematic with extracted current path
    * - 128-clock codes at 0, 35 and 70 C, before trim (conversion.code_0c to code_70c)
      - 61, 67, 75
-     - 60, 66, 73
+     - 60, 67, 73
      - 62, 69, 75
      - rising
      - schematic with extracted current path
@@ -194,32 +194,32 @@ Unless noted otherwise, the figures come from the whole `signoff run signoff/fer
      - schematic with extracted current path
    * - model code against transistor code, 128 clocks (conversion.error_max_counts)
      - 1
-     - 1
+     - 0
      - 0
      - 2
      - model and transistors
    * - largest error from 0 to 70 C after trim (model_trim.error_max_c)
-     - 0.59 C
-     - 0.54 C
+     - 0.70 C
+     - 0.50 C
      - 0.55 C
      - 2 C
      - model, 1024 clocks
    * - largest error from 30 to 45 C after trim (model_trim.error_mid_max_c)
-     - 0.41 C
-     - 0.54 C
-     - 0.34 C
+     - 0.69 C
+     - 0.50 C
+     - 0.37 C
      - 0.5 C, stretch
      - model, 1024 clocks
    * - curvature of the ratio from its 0 to 70 C chord (model_trim.curvature_c)
      - 0.21 C
      - 0.20 C
-     - 0.19 C
+     - 0.20 C
      - 
      - transistor currents
    * - spread at 35 C before trim, 3 sigma about the mean of 30 samples (model_trim.untrimmed_c)
-     - -2.24, +2.45 C
-     - -2.57, +2.40 C
-     - -2.40, +2.40 C
+     - -2.89, +2.97 C
+     - -3.25, +2.82 C
+     - -2.99, +2.73 C
      - 6 C at tt
      - model fed by transistor mismatch; slow and fast from 30-seed runs outside CI
    * - integrator output about vcm (conversion.vint_min, vint_max)
@@ -288,12 +288,12 @@ Start-up of the PTAT current from zero charge, with the current path extracted, 
 
 .. image:: plots/layout.png
 
-The drawn leaves at one scale, from the left: ptat_core (56 by 54 um), res_array (39 by 74 um), ptat_mirror (42 by 36 um, RCP on its right), ptat_rotate (19 by 29 um) and ctat_cell (43 by 32 um), each drawn with Magic's device generators by its script in layout/.
+The drawn leaves at one scale, from the left: ptat_core (56 by 54 um), res_array (39 by 74 um), ptat_mirror (42 by 36 um, RCP on its right), ptat_rotate (21 by 31 um) and ctat_cell (55 by 33 um), each drawn with Magic's device generators by its script in layout/, which sources the drawing primitives of layout/primitives.tcl. Every leaf ties its substrate with a p-tap ring on vssa, and its pins lie on metal that no other net covers on the layer above.
 
 Not met and not shown
 ---------------------
 
-Every binding row of the specification is met in the run above. signoff/pending lists what is not: the stretch row trimmed_inaccuracy_mid at slow (0.54 C against 0.5 C), the integrator output at fast (4 mV past its 0.15 V budget), and the leaves not drawn yet. The following are not shown:
+Every binding row of the specification is met in the run above. signoff/pending lists what is not: the stretch row trimmed_inaccuracy_mid at tt (0.69 C against 0.5 C), the integrator output at fast (4 mV past its 0.15 V budget), and the leaves not drawn yet. The following are not shown:
 
 * Only the current path is drawn (ptat_core, res_array, ptat_mirror, ptat_rotate, ctat_cell). current_switch, integrator, strongarm, vcm_ref, ptat_kick, wake_ctrl and afe_io are simulated from their schematics with estimated junction areas, the wires between leaves are estimated capacitors, and the control logic's layout exists only as the flow's own routed design, which no transistor bench simulates.
 * The logic's own current is taken over 16 windows of a 128-clock conversion at 70 C, not over a whole conversion, and with the 128-clock logic, which has three counter flip-flops fewer than the 1024-clock product. CI runs it at tt only.

@@ -175,4 +175,22 @@ With the current path extracted, the 128-clock conversions at fast left vint wit
 Trimmed error from 30 to 45 C at slow
 --------------------------------------
 
-While the leaves were drawn one by one, the stretch figure model_trim.error_mid_max_c (at most 0.5 C) went at tt from 0.36 C to 0.61 C with res_array and ctat_cell extracted, and back to 0.41 C with all four leaves, and at slow from 0.49 C to 0.54 C, while error_max_c stayed between 0.54 and 0.59 C (`signoff sim signoff/fervane.toml model_trim`, model fed by the extracted current path, after trim). One count of a 1024-clock conversion is 0.65 C, so the figure follows where the codes fall against the trim points. The model's CINT, raised from 4.0 to 4.4 pF to match the integrator at the same time, was set back to 4.0 pF in a scratch run at tt and gave the same 0.61 C, so it is not the cause. Nothing was tuned for the figure. The fine conversion length of the modes is the remedy, and the miss at slow is on the pending list.
+While the leaves were drawn one by one, the stretch figure model_trim.error_mid_max_c (at most 0.5 C) went at tt from 0.36 C to 0.61 C with res_array and ctat_cell extracted, and back to 0.41 C with all four leaves, and at slow from 0.49 C to 0.54 C, while error_max_c stayed between 0.54 and 0.59 C (`signoff sim signoff/fervane.toml model_trim`, model fed by the extracted current path, after trim). One count of a 1024-clock conversion is 0.65 C, so the figure follows where the codes fall against the trim points. The model's CINT, raised from 4.0 to 4.4 pF to match the integrator at the same time, was set back to 4.0 pF in a scratch run at tt and gave the same 0.61 C, so it is not the cause. Nothing was tuned for the figure. The fine conversion length of the modes is the remedy. With RCP drawn at its schematic length the miss moved from slow to tt (below), and the pending list names it there.
+
+Figures after the repairs of the drawn current path
+---------------------------------------------------
+
+The clean-clone CI run after the repairs of the drawn leaves (RCP at l 19.07, ctat_cell's mirror with l 8 dummies, ptat_rotate tied to vssa, ptat_core's pins at its edge) and the new benches ended with fervane SIGNOFF PASS, 18 of 18 items and faults 3 of 3, in 946 s from a start with a load average of 0.39. Four of fervane's figures moved. Each was run again at tt with one repair undone in a scratch copy of the tree (`signoff sim signoff/fervane.toml supply` and `model_trim --samples 30`, model fed by the extracted current path).
+
+- supply.shift_c went from 0.084, 0.086 and 0.096 C to 0.100, 0.100 and 0.108 C at tt, slow and fast. With ptat_mirror's old RCP of l 20 units it was 0.086 C at tt, so the change comes from RCP, whose 22 kOhm less drop gives the cascodes their headroom back and takes it from the mirror devices' drain-source voltage.
+- model_trim.error_max_c went from 0.59 to 0.70 C at tt and error_mid_max_c from 0.41 to 0.69 C, while at slow error_mid_max_c went from 0.54 to 0.50 C. mu at 35 C moved by 0.00005 (0.52944 against 0.52939), and the 1024-clock code at 70 C from 596 to 595, so the figure follows one count of 0.65 C. With the old RCP the tt figures were 0.5926 and 0.4074 C, as before.
+- model_trim.untrimmed_c went from -2.24 and +2.45 C to -2.89 and +2.97 C at 3 sigma at tt, before trim. ctat_cell's two new dummies change the order in which the samples draw each device's mismatch. With the old ctat_cell the same draw gave -2.40 and +2.53 C, and with another draw (--seed 2) -3.38 and +3.43 C against -2.67 and +3.15 C for the repaired tree, so the change lies within the scatter of a 3 sigma taken from 30 samples. The 30-seed runs at slow and fast give -3.25 and +2.82 C and -2.99 and +2.73 C (`signoff sim signoff/fervane.toml model_trim --corner slow --samples 30`, and fast, outside CI), within the 4 C budget.
+- startup.settle_us moved by under 0.04 us (3.13, 3.39 and 2.87 us at tt, slow and fast), and conversion.error_max_counts at slow from 1 to 0 (codes 60, 67 and 73, the model's the same).
+
+startup now prints the headroom of the PMOS cascodes on vbpc (ptat_mirror's xpc1, xpc2 and xpce, ctat_cell's xkd and xko, current_switch's xcx and xcy), the least vds - vdsat over their devices in the extracted leaves once the bias has settled, in state 0. It is 131 and 211 mV at tt (1.62 and 1.98 V), 110 and 368 mV at slow, and 16 mV at fast at both supplies, at ptat_mirror's xpc2, with ctat_cell's xkd next at 42 mV. With RCP at l 20 the same cascode had about 11 mV less, close to the edge of saturation.
+
+CI time on an idle machine
+--------------------------
+
+The three CI runs on the pending list (3595, 2787 and 2124 s) shared the machine with other work, and no log showed it. .ci/run now prints the load average at its start and its end beside its wall time. A clean clone of the repaired tree took 946 s from a load average of 0.39 (fervane 779 s, of which the spec rows 646 s and the faults 132 s), within the 30 minutes, so CI time is off the pending list.
+

@@ -186,11 +186,11 @@ The whole specification stood on a clean-clone CI run (SIGNOFF PASS for fervane,
      - severity
      - fix
      - test or run
-   * - Y1 (open)
+   * - Y1
      - CI took 31 to 32 minutes on a quiet 8-core machine and 41 on a loaded one. The conversion bench ran its three temperatures in series in one ngspice process, then the gate-level stretch, at each corner.
      - major
      - benches/conversion.py runs the three 128-clock conversions and the gate-level stretch as ngspice processes of one thread each, each in a run folder of its own. The model's comparison runs in the same bench (Z1 below). The stretch runs in CI at tt, where its rows are judged, and at slow and fast in `make stretch-corners`. The startup and shutdown decks limit their steps to 50 ns (doc/design_notes.rst, Conversion bench as parallel runs, and CI time).
-     - The wall time that .ci/run prints per configuration and whole: 3595 s (unshared conversions, a time-out), 2787 s and 2124 s in three clean-clone runs, over the 30-minute aim; open, on the pending list.
+     - The wall time that .ci/run prints per configuration and whole: 3595 s (unshared conversions, a time-out), 2787 s and 2124 s in three clean-clone runs on a shared machine, then 946 s from an idle start with the load average printed (Z6 below).
    * - Y2 (open)
      - The crossings and the 30-seed spreads at slow and fast were run before the standard-cell logic and the 10.2 pF logic rail capacitor, so no record covers the circuit as built.
      - minor
@@ -235,7 +235,7 @@ The plan of the two steps beyond the specification (the signal path drawn; modes
      - res_array from one w 0.35 unit mismatches RC / RP by about 0.35% at 1 sigma against 0.20% before, which would take the untrimmed 3 sigma over 4 C at slow.
      - major
      - One res_high_po unit of w 0.69, l 66.7 (127.8 kOhm at tt): RP is four units in series and RC 25, interleaved in one column with a dummy at each end (doc/design_notes.rst, Resistor array).
-     - res_array.ratio_mismatch (30 samples at tt on the extracted leaf): 0.16% at 1 sigma. model_trim.untrimmed_c at tt in CI: -2.24 and +2.45 C at 3 sigma about the mean, before trim, model; 30 seeds at slow and fast outside CI: -2.57 and +2.40 C at slow and -2.40 and +2.40 C at fast (`signoff sim signoff/fervane.toml model_trim --corner slow --samples 30`, and fast). ctat_loop.pm_deg with the extracted res_array and ctat_cell: 79.7, 80.4 and 78.4 degrees at tt, slow and fast in CI.
+     - res_array.ratio_mismatch (30 samples at tt on the extracted leaf): 0.16% at 1 sigma. model_trim.untrimmed_c at tt in CI: -2.24 and +2.45 C at 3 sigma about the mean, before trim, model; 30 seeds at slow and fast outside CI: -2.57 and +2.40 C at slow and -2.40 and +2.40 C at fast (`signoff sim signoff/fervane.toml model_trim --corner slow --samples 30`, and fast). After the repairs of the drawn current path (Z2 to Z5): -2.89 and +2.97 C at tt in the clean-clone CI run, -3.25 and +2.82 C at slow and -2.99 and +2.73 C at fast in the same 30-seed runs outside CI. ctat_loop.pm_deg with the extracted res_array and ctat_cell: 79.7, 80.4 and 78.4 degrees at tt, slow and fast in CI.
    * - X3 (open)
      - A logic that samples the length input on the en_late edge reads the 00 that afe_io still forces, so the fine and fast modes would run 1024 windows.
      - major
@@ -270,12 +270,12 @@ The landing that drew res_array, ptat_mirror, ptat_rotate and ctat_cell was run 
      - The conversion and model_agreement benches shared their conversions through a folder named by a hash of the decks and held by a file lock. The key left out the built logic and the kit's cell netlists, so a rebuild could leave stale codes, and whether a bench simulated depended on which of the two ran first.
      - major
      - The conversion bench runs the three conversions of a corner in its own run folder, then the model from the same corner's block currents, and prints both sets of codes, IX and IS at 0, 35 and 70 C and error_max_counts. The model_agreement bench and the shared folder are gone.
-     - tests/test_conversion.py (the conversions write only inside the bench's folder, a missing conversion fails, the largest difference in both orders, a missing code fails, the model's currents as a known answer). CI_Z1
+     - tests/test_conversion.py (the conversions write only inside the bench's folder, a missing conversion fails, the largest difference in both orders, a missing code fails, the model's currents as a known answer). In the clean-clone CI run the conversion bench printed codes 61, 67 and 75 at tt, 60, 67 and 73 at slow and 62, 69 and 75 at fast, the model 61, 68 and 74, 60, 67 and 73, and 62, 69 and 75, so error_max_counts is 1, 0 and 0.
    * - Z2
      - ptat_rotate had no p-tap and no vssa port, so its extraction held a node untied_substrate (71 fF to vdda) that only the simulator tied to ground.
      - major
      - A p-tap ring on vssa outside the n-well, and vssa a port of the schematic, the layout, the instance in ptat_bias and the leaf's bench.
-     - tests/test_layout.py extracts every drawn leaf and fails on an untied node or a leaf without a vssa port: none in the five leaves. CI_Z2
+     - tests/test_layout.py extracts every drawn leaf and fails on an untied node or a leaf without a vssa port: none in the five leaves. LVS and extraction of ptat_rotate: SIGNOFF PASS in the clean-clone CI run.
    * - Z3
      - ptat_core's vgn pin lay on metal 1 under the nd2 track on metal 2, so a parent's via onto it would short vgn to nd2 and stop the PTAT loop.
      - major
@@ -285,7 +285,7 @@ The landing that drew res_array, ptat_mirror, ptat_rotate and ctat_cell was run 
      - ptat_mirror's RCP was drawn as 24 units of l 20 (500.7 kOhm at tt) against one device of l 480 (478.5 kOhm) in the schematic, which took 11 mV from the cascodes' headroom.
      - major
      - The units are drawn at l 19.07 (478.5 kOhm at tt, against 478.5 kOhm for one l 480 device, a scratch deck with the kit's models) and the schematic lists the 24 units.
-     - LVS of signoff/ptat_mirror.toml (SIGNOFF PASS). CI_Z4
+     - LVS of signoff/ptat_mirror.toml (SIGNOFF PASS). startup prints the cascode headroom at every corner on the extracted leaves: 131 and 211 mV at tt (1.62 and 1.98 V), 110 and 368 mV at slow, and 16 mV at fast at ptat_mirror's xpc2, with ctat_cell's xkd at 42 mV; with the l 20 units xpc2 had about 11 mV less. supply.shift_c rose from 0.084 to 0.100 C at tt with the shorter units (doc/design_notes.rst, Figures after the repairs of the drawn current path).
    * - Z5
      - ctat_cell's a b b a mirror had end dummies of l 1 against l 8 gates, and its halves saw 6.05 and 2.74 fF on ha and hb and 6.01 and 4.70 fF on k1 and k2.
      - minor
@@ -295,19 +295,19 @@ The landing that drew res_array, ptat_mirror, ptat_rotate and ctat_cell was run 
      - The pending list gave CI as 2124 s, but the same commit took 1098 s from a clean clone on an idle machine, and no log showed the load.
      - minor
      - .ci/run prints the load average of /proc/loadavg at its start and end beside its wall time.
-     - CI_Z6
+     - The clean-clone CI run printed a load average of 0.39 at its start and took 946 s, within 30 minutes, so CI time is off the pending list.
    * - Z7
      - The five layout scripts repeated the same primitives, about 55 lines each.
      - minor
      - layout/primitives.tcl holds rect, via1, pin, device, place, ring and the write-and-check tail, and each leaf's script sources it. The planted layout fault follows it.
-     - DRC and LVS of the five leaf configurations; the extractions before and after the move were identical. pmos_gate_over_dummies is caught by LVS in signoff/ptat_core.toml. CI_Z7
+     - DRC and LVS of the five leaf configurations; the extractions before and after the move were identical. pmos_gate_over_dummies is caught by LVS in signoff/ptat_core.toml. The five leaf configurations ended SIGNOFF PASS in the clean-clone CI run, ptat_core with its fault caught.
    * - M1
      - With the model's comparison in the conversion bench, the locked model_agreement row would have read a bench that no longer exists.
      - blocking
      - The lock's model_agreement row reads conversion.error_max_counts with its limit unchanged, and the lock was copied in the same landing.
-     - The lock check and the model_agreement row in CI. CI_M1
+     - The lock check and the model_agreement row in CI. The lock check passed and the model_agreement row was met at every corner in the clean-clone CI run (1, 0 and 0 counts).
    * - M3
      - supply and model_trim read IX and IS as @m.xafe.xsw.xtxg and xtsd, and startup read the kick path as @m.xafe.xbias.xkick.xmkn, xmkp and xmclr, names that vanish once current_switch or ptat_kick is extracted.
      - blocking
      - tools/decks.py finds a leaf's transistors by their model and the nets on their gate, drain and source, in the netlist that the bench simulates, schematic or extracted, and fails on none, on two where one is meant and on another model. supply and startup are command benches that fill their decks' device vectors from it, and model_trim reads IX and IS through it.
-     - tests/test_device_nets.py (schematic and extracted netlists, drain and source either way round, devices in fingers, missing, doubled and wrong-model devices). supply, startup and model_trim gave the same figures to every printed digit before and after at tt, slow and fast, run one after the other on the same tree; with current_switch and ptat_kick renumbered and some drains and sources swapped in a scratch copy, the three benches found their devices, and model_trim's figures were unchanged. CI_M3
+     - tests/test_device_nets.py (schematic and extracted netlists, drain and source either way round, devices in fingers, missing, doubled and wrong-model devices). supply, startup and model_trim gave the same figures to every printed digit before and after at tt, slow and fast, run one after the other on the same tree; with current_switch and ptat_kick renumbered and some drains and sources swapped in a scratch copy, the three benches found their devices, and model_trim's figures were unchanged. In the clean-clone CI run supply.shift_c was 0.100, 0.100 and 0.108 C and startup.settle_us 3.13, 3.39 and 2.87 us, the moves from the repairs of the drawn leaves, not from the benches.

@@ -26,23 +26,23 @@ Fervane is a temperature-to-digital converter IP on SKY130 for a duty-cycled wea
 
 ## Results
 
-Figures are from the whole `signoff run` of each configuration in a .ci/run on a clean clone (SIGNOFF PASS for fervane (18 of 18 items, faults 3 of 3) and for the five leaf configurations, 269 tests passed, 2124 s on 8 cores), on the schematics with the C-only extracted layouts of the five drawn leaves of the current path: ptat_core, res_array, ptat_mirror, ptat_rotate and ctat_cell. Model figures come from the real-number model fed by the same corner's transistor currents. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Codes are from 128-clock transistor conversions, before trim; errors are after the two-point trim unless a row says before trim. doc/datasheet.rst gives the timing, the transfer, the trim and the plots.
+Figures are from the whole `signoff run` of each configuration in a .ci/run on a clean clone (SIGNOFF PASS for fervane (18 of 18 items, faults 3 of 3) and for the five leaf configurations, 321 tests passed, 946 s on 8 cores from a load average of 0.39), on the schematics with the C-only extracted layouts of the five drawn leaves of the current path: ptat_core, res_array, ptat_mirror, ptat_rotate and ctat_cell. Model figures come from the real-number model fed by the same corner's transistor currents. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Codes are from 128-clock transistor conversions, before trim; errors are after the two-point trim unless a row says before trim. doc/datasheet.rst gives the timing, the transfer, the trim and the plots.
 
 | row | figure | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
-| startup_time | startup.settle_us, en pin to 1% of the PTAT current, worst of 1.62 and 1.98 V | at most 10 us | 3.14 | 3.43 | 2.88 | met |
+| startup_time | startup.settle_us, en pin to 1% of the PTAT current, worst of 1.62 and 1.98 V | at most 10 us | 3.13 | 3.39 | 2.87 | met |
 | startup_path_current | startup.kick_current_nA after settling | at most 1 nA | 9e-5 | 7e-6 | 0.002 | met |
 | converting_current | conversion.idd_uA, front end at the largest of 0, 35 and 70 C plus the gate-level logic's own current | at most 20 uA at tt | 7.39 | (6.59) | (8.66) | met |
-| shutdown_current | shutdown.idd_nA, en low, clk running, gate-level logic behind the header | at most 100 nA at fast | | | 6.87 | met |
-| supply_sensitivity | supply.shift_c, 1.62 to 1.98 V at 35 C, four rotation states averaged | at most 0.5 C | 0.084 | 0.086 | 0.096 | met |
+| shutdown_current | shutdown.idd_nA, en low, clk running, gate-level logic behind the header | at most 100 nA at fast | | | 6.94 | met |
+| supply_sensitivity | supply.shift_c, 1.62 to 1.98 V at 35 C, four rotation states averaged | at most 0.5 C | 0.100 | 0.100 | 0.108 | met |
 | ota_phase_margin | ota_loop.pm_deg, reset switch open | at least 60 deg | 77.8 | 79.6 | 75.7 | met |
 | ctat_phase_margin | ctat_loop.pm_deg | at least 60 deg | 79.7 | 80.4 | 78.4 | met |
 | code_monotonic | conversion.code_step_min | at least 1 count | 6 | 6 | 6 | met |
 | code_span | conversion.code_span | at least 8 counts at tt | 14 | 13 | 13 | met |
-| trimmed_inaccuracy | model_trim.error_max_c, 0 to 70 C after the two-point trim, model | at most 2 C | 0.59 | 0.54 | 0.55 | met |
-| untrimmed_spread | model_trim.untrimmed_c, 3 sigma about the mean of 30 seeds at tt, before trim, model | at most 6 C | -2.24, +2.45 | | | met |
-| model_agreement | conversion.error_max_counts, model against transistor codes at 0, 35 and 70 C | at most 2 counts | 1 | 1 | 0 | met |
-| trimmed_inaccuracy_mid (stretch) | model_trim.error_mid_max_c, 30 to 45 C after trim, model | at most 0.5 C | 0.41 | 0.54 | 0.34 | not met at slow (pending) |
+| trimmed_inaccuracy | model_trim.error_max_c, 0 to 70 C after the two-point trim, model | at most 2 C | 0.70 | 0.50 | 0.55 | met |
+| untrimmed_spread | model_trim.untrimmed_c, 3 sigma about the mean of 30 seeds at tt, before trim, model | at most 6 C | -2.89, +2.97 | | | met |
+| model_agreement | conversion.error_max_counts, model against transistor codes at 0, 35 and 70 C | at most 2 counts | 1 | 0 | 0 | met |
+| trimmed_inaccuracy_mid (stretch) | model_trim.error_mid_max_c, 30 to 45 C after trim, model | at most 0.5 C | 0.69 | 0.50 | 0.37 | not met at tt (pending) |
 | conversion_energy (stretch) | conversion.energy_nJ | at most 30 nJ at tt | 13.6 | (10.9) | (17.5) | met |
 | logic_bench | logic_bench.failures, self-checking bench around the model (633 checks) | 0 | 0 | | | met |
 | logic_reset | logic_bench.unknown_outputs, Icarus reset from an unknown start | 0 | 0 | | | met |
@@ -51,7 +51,7 @@ Figures are from the whole `signoff run` of each configuration in a .ci/run on a
 | flow_slack_fast | flow.slack_fast_ns, worst setup or hold slack, ff 1.95 V -40 C Liberty | at least 0 ns | 0.147 | | | met |
 | flow_derate | flow.derate_pct, early and late, read back from the final timing session | at least 5% | 5 | | | met |
 
-CI runs the gate-level stretch that gives the logic's own current at tt only, where converting_current and conversion_energy are judged; the slow and fast figures in brackets are from `make stretch-corners` (`FERVANE_STRETCH=all signoff sim signoff/fervane.toml conversion --corner slow,fast`, outside CI, on the same circuit, 21.5 minutes).
+CI runs the gate-level stretch that gives the logic's own current at tt only, where converting_current and conversion_energy are judged; the slow and fast figures in brackets are from `make stretch-corners` (`FERVANE_STRETCH=all signoff sim signoff/fervane.toml conversion --corner slow,fast`, outside CI, 21.5 minutes, on the circuit before the repairs of the drawn leaves, whose front end drew the same 6.25 and 8.06 uA at slow and fast as in the run above).
 
 Planted faults: small_kick (startup_time), swapped_resistor_ports (trimmed_inaccuracy: RP and RC swapped at the instance of res_array, 6.5 C at tt), ones_from_bs (logic_bench) and, in signoff/ptat_core.toml, pmos_gate_over_dummies (LVS). Each is caught.
 
@@ -59,13 +59,13 @@ Budgets of the drawn current path, from the same run unless named:
 
 | budget | figure | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| start-up within 5 us at slow | startup.settle_us | 3.14 | 3.43 | 2.88 | met |
+| start-up within 5 us at slow | startup.settle_us | 3.13 | 3.39 | 2.87 | met |
 | converting current within 10 uA with the logic | conversion.idd_uA | 7.39 | (6.59) | (8.66) | met |
 | both phase margins at least 70 deg | ota_loop.pm_deg, ctat_loop.pm_deg | 77.8, 79.7 | 79.6, 80.4 | 75.7, 78.4 | met |
-| untrimmed 3 sigma within 4 C, 30 seeds, model | model_trim.untrimmed_c | -2.24, +2.45 | -2.57, +2.40 | -2.40, +2.40 | met; slow and fast from `signoff sim signoff/fervane.toml model_trim --corner slow --samples 30` (and fast), outside CI |
+| untrimmed 3 sigma within 4 C, 30 seeds, model | model_trim.untrimmed_c | -2.89, +2.97 | -3.25, +2.82 | -2.99, +2.73 | met; slow and fast from `signoff sim signoff/fervane.toml model_trim --corner slow --samples 30` (and fast), outside CI, on the same commit |
 | integrator output within vcm +/- 0.15 V | conversion.vint_min, vint_max | -0.125, +0.134 | -0.117, +0.120 | -0.154, +0.152 | not met at fast (pending) |
 
-The 128-clock codes at 0, 35 and 70 C are 61, 67 and 75 at tt, 60, 66 and 73 at slow, and 62, 69 and 75 at fast, untrimmed, and the model gives 61, 68 and 74, 60, 67 and 73, and 62, 69 and 75 from the same corners' block currents. In each conversion the IX position is fed by each of the four units in one quarter (conversion.rotation_units = 4), and model_trim finds each of the 16 unit and position pairs conducting in exactly one state at every corner (rotation_pairs). From the en pin, en_late follows after 1.02 to 1.30 us over the corners, and the PTAT current is within 1% about 3 us after the en edge, also after a supply ramp with en low and after the shortest en-low gap of 2 us.
+The 128-clock codes at 0, 35 and 70 C are 61, 67 and 75 at tt, 60, 67 and 73 at slow, and 62, 69 and 75 at fast, untrimmed, and the model gives 61, 68 and 74, 60, 67 and 73, and 62, 69 and 75 from the same corners' block currents. In each conversion the IX position is fed by each of the four units in one quarter (conversion.rotation_units = 4), and model_trim finds each of the 16 unit and position pairs conducting in exactly one state at every corner (rotation_pairs). From the en pin, en_late follows after 1.02 to 1.30 us over the corners, and the PTAT current is within 1% about 3 us after the en edge, also after a supply ramp with en low and after the shortest en-low gap of 2 us.
 
 The converting current holds the front end (6.97, 6.25 and 8.06 uA at tt, slow and fast, d_cosim logic) and the standard-cell logic's own current (0.42 uA at tt), which the conversion bench takes from a stretch of the conversion at 70 C with the synthesised netlist on the kit's cells (doc/design_notes.rst, Gate-level logic over a stretch of the conversion). The shut-down current runs the same netlist behind the header, whose own share is 0.12 nA. The logic rail dips 33.8 mV below vdda at the clock edges at tt (conversion.logic_rail_drop_mv), within the header's budget of 50 mV, and 26.0 and 45.1 mV at slow and fast in `make stretch-corners`.
 
@@ -73,13 +73,13 @@ untrimmed_c is the reading at 35 C of a mismatch sample less the same corner's r
 
 The crossings of the ranges (ss with low R and C at 0 C, ff with high and with low R and C at 70 C, sf and fs at 0 and 70 C, all at 1.62 V) are recorded in doc/crossings.rst (`make crossings`, 41 minutes on 3 cores, SIGNOFF PASS). They were run before the standard-cell logic, the larger logic rail capacitor and the drawn leaves other than ptat_core, and their conversion bench had no logic stretch, so their converting current is the front end's alone.
 
-CI time: the clean-clone .ci/run above took 2124 s (35.4 minutes) on 8 cores, over the 30-minute aim, of which fervane's sign-off run took 1903 s (its faults 238 s) and the tests 121 s. Parallel ngspice runs slow each other down several times on this machine, and the nine 128-clock transistor conversions, the gate-level stretch and the 30 model_trim samples set the length; the three attempts are in doc/design_notes.rst (Conversion bench as parallel runs, and CI time), and the miss is on the pending list.
+CI time: the clean-clone .ci/run above took 946 s on 8 cores, starting from a load average of 0.39 (fervane's sign-off run 779 s, its faults 132 s; the tests 96 s). .ci/run prints the load average at its start and end beside its wall time, because parallel ngspice runs slow each other down several times on a shared machine (doc/design_notes.rst, CI time on an idle machine).
 
 ## Setting up
 
 The machine needs GNU make, ngspice 45 with its XSPICE code models, Icarus Verilog, Verilator, Yosys with its built-in read_slang, Magic, KLayout, the OpenROAD flow scripts under `$FLOW_HOME` (sky130hd platform), the sky130A kit under `$PDK_ROOT`, Python 3 with its venv module, and the sign-off command `signoff`. The Python packages of `requirements.txt` are installed by make into `build/venv`. `signoff` is the project's sign-off: only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is on the pending list.
 
-Run a conversion at the typical corner (three 128-clock conversions at 0, 35 and 70 C, transistors with the logic in d_cosim, beside a 16-window stretch with the standard-cell logic that adds the logic's own current, as four ngspice processes of one thread each; 22 minutes on a quiet machine with the earlier 32-window stretch, and the stretch sets the length):
+Run a conversion at the typical corner (three 128-clock conversions at 0, 35 and 70 C, transistors with the logic in d_cosim, beside a 16-window stretch with the standard-cell logic that adds the logic's own current and the current sweep that feeds the model, as five ngspice processes of one thread each, and then the model against the codes; 9.3 minutes on a quiet machine):
 
     make conversion
 
@@ -106,10 +106,10 @@ A conversion takes 1044 clocks from en_late (en delayed by 1 to 2 us) to done: 2
 | folder | contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit a block; afe_io.spice is typed out by afe_io.py. ptat_bias and fervane_afe hold only instances and estimated wire loads |
-| benches | ngspice decks, one a bench, the includes they share, the conversion bench (conversion.py, with its logic stretch in conversion_logic.py), the decks of the drawn leaves' own configurations, and the logic bench (benches/logic) |
+| benches | ngspice decks, one a bench, the includes they share, the command benches that write their decks (conversion.py with its logic stretch in conversion_logic.py and the model against its codes, startup.py and supply.py, which find devices by their nets), the decks of the drawn leaves' own configurations, and the logic bench (benches/logic) |
 | rtl | fervane_ctrl, its d_cosim wrapper, and the Yosys script that writes it as the kit's standard cells |
 | model | the real-number model of the front end around fervane_ctrl, and the model_trim bench with its trim arithmetic |
-| layout | one Magic script a drawn leaf (ptat_core, res_array, ptat_mirror, ptat_rotate, ctat_cell) and their make rules |
+| layout | one Magic script a drawn leaf (ptat_core, res_array, ptat_mirror, ptat_rotate, ctat_cell), the drawing primitives they share (primitives.tcl) and their make rules |
 | tools | the gm/ID table tool, the reader of decks and printed figures (decks.py), and the plot scripts |
 | signoff | the configurations (fervane and one for each drawn leaf), the locked limits and the pending list |
 | flow | the OpenROAD flow configuration of fervane_ctrl and the script that runs it and reads its reports |
@@ -129,15 +129,15 @@ The transit frequency and the intrinsic gain gm ro against gm/ID of the four dev
 
 ## Layout
 
-Five leaves of the current path are drawn, each by one Magic script in layout/ with the kit's device generators (`make layout` writes build/gds/LEAF.gds): ptat_core, res_array, ptat_mirror, ptat_rotate and ctat_cell. Each has a configuration of kind analog in signoff/ that runs DRC, LVS and C-only extraction and one row on the extracted leaf alone, and in signoff/fervane.toml every bench simulates them from their extraction. current_switch, integrator, strongarm, vcm_ref, ptat_kick, wake_ctrl and afe_io are simulated from their schematics, and the wires between leaves are estimated capacitors in ptat_bias and fervane_afe.
+Five leaves of the current path are drawn, each by one Magic script in layout/ with the kit's device generators (`make layout` writes build/gds/LEAF.gds): ptat_core, res_array, ptat_mirror, ptat_rotate and ctat_cell. Every script sources the drawing primitives of layout/primitives.tcl, whose closing step writes the GDS, runs Magic's full rule check and refuses a leaf with a pin under another net's metal on the layer above. Every leaf ties its substrate with a p-tap ring and has vssa as a port. Each has a configuration of kind analog in signoff/ that runs DRC, LVS and C-only extraction and one row on the extracted leaf alone, and in signoff/fervane.toml every bench simulates them from their extraction. current_switch, integrator, strongarm, vcm_ref, ptat_kick, wake_ctrl and afe_io are simulated from their schematics, and the wires between leaves are estimated capacitors in ptat_bias and fervane_afe.
 
 | leaf | size | matching | row of its own configuration | limit | tt | slow | fast |
 |---|---|---|---|---|---|---|---|
 | ptat_core | 56.2 x 54.1 um | 3x3 NMOS pair with M1 in the centre, PMOS units A B C D D C B A, dummies, guard rings | gate_line, vbp line of the extracted core | at most 3 pF | 0.277 | 0.264 | 0.289 |
 | res_array | 38.6 x 73.7 um | RP and RC from one w 0.69 unit, RP in slots 3, 11, 17 and 25 of 29, a dummy at each end | ratio_mismatch, RC / RP at 1 sigma, 30 samples | at most 0.2% | 0.16% | | |
-| ptat_mirror | 42.5 x 36.4 um | cascodes in one row between dummies, NMOS cascode pair between dummies, RCP as 24 units | vbp_line | at most 0.15 pF | 0.086 | 0.085 | 0.088 |
-| ptat_rotate | 18.6 x 28.7 um | 4 x 4 switch matrix, unit (p - k) mod 4 in row p and column k, dummies at the row ends | switch_nodes, largest unit or position node | at most 0.1 pF | 0.023 | 0.023 | 0.023 |
-| ctat_cell | 42.7 x 31.6 um | Mc in five fingers between dummies, mirror halves a b b a | ctat_loop_margin, CTAT loop with this leaf extracted | at least 70 deg | 79.9 | 80.6 | 78.7 |
+| ptat_mirror | 42.5 x 36.4 um | cascodes in one row between dummies, NMOS cascode pair between dummies, RCP as 24 units of l 19.07, listed as such in the schematic | vbp_line | at most 0.15 pF | 0.086 | 0.084 | 0.088 |
+| ptat_rotate | 21.0 x 31.1 um | 4 x 4 switch matrix, unit (p - k) mod 4 in row p and column k, dummies at the row ends, p-tap ring on vssa outside the n-well | switch_nodes, largest unit or position node | at most 0.1 pF | 0.023 | 0.023 | 0.023 |
+| ctat_cell | 54.9 x 33.1 um | Mc in five fingers between dummies, mirror halves a b b a between l 8 dummies on one diffusion, equal tracks to both halves | ctat_loop_margin, CTAT loop with this leaf extracted | at least 70 deg | 79.9 | 80.6 | 78.7 |
 
 Each row comes from the configuration's whole `signoff run` in the same CI run, on the extracted leaf (SIGNOFF PASS for each, with zero DRC errors and an LVS match).
 
