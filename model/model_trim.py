@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
 import trim  # noqa: E402
-from tools.decks import BESIDE_LONGEST, BenchError, run_ngspice, switch_currents  # noqa: E402
+from tools.decks import BESIDE_LONGEST, BenchError, run_ngspice, subcircuit_lines, switch_currents  # noqa: E402
 
 PARENTS = ["cells/ptat_bias.spice", "cells/fervane_afe.spice"]
 MODEL_SOURCES = ["model/fervane_model_top.sv", "model/fervane_afe_model.sv", "rtl/fervane_ctrl.sv"]
@@ -38,20 +37,14 @@ def switch_devices(netlist):
 
     An extracted cell numbers its devices anew, so each switch is found by the unit and the
     position that its drain and source join."""
-    lines = re.sub(r"\n\+", " ", netlist).splitlines()
-    opening = [index for index, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{ROTATE_CELL}\s", line)]
-    if len(opening) != 1:
-        raise BenchError(f"the netlist defines {ROTATE_CELL} {len(opening)} times, not once")
     switches = {name: [] for name in SWITCHES}
-    for line in lines[opening[0] + 1:]:
-        if re.match(r"(?i)\.ends\b", line):
-            break
+    for line in subcircuit_lines(netlist, ROTATE_CELL):
         fields = line.split()
-        if not fields or not fields[0].lower().startswith(("x", "m")):
+        if not fields[0].startswith(("x", "m")):
             continue
-        if len(fields) < 6 or "pfet" not in fields[5].lower():
-            raise BenchError(f"{ROTATE_CELL} holds a device that is no switch: {line.strip()[:80]}")
-        drain, source = fields[1].lower(), fields[3].lower()
+        if len(fields) < 6 or "pfet" not in fields[5]:
+            raise BenchError(f"{ROTATE_CELL} holds a device that is no switch: {line[:80]}")
+        drain, source = fields[1], fields[3]
         if drain == source:
             continue
         ends = {drain, source}
@@ -59,7 +52,7 @@ def switch_devices(netlist):
         position = ends & set(POSITIONS)
         if len(unit) != 1 or len(position) != 1:
             raise BenchError(f"{ROTATE_CELL} device {fields[0]} joins {drain} and {source}")
-        switches[f"{unit.pop()[1]}{POSITIONS.index(position.pop()) + 1}"].append(fields[0].lower())
+        switches[f"{unit.pop()[1]}{POSITIONS.index(position.pop()) + 1}"].append(fields[0])
     missing = [name for name, devices in switches.items() if not devices]
     if missing:
         raise BenchError(f"{ROTATE_CELL} has no switch {', '.join(missing)}")
