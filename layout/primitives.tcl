@@ -89,9 +89,9 @@ proc start {cell} {
     load $cell
 }
 
-# fails on a pin under another net's metal; writes build/gds/CELL.gds, then runs magic's full rule check on the cell;
-# the gds goes first, because a full rule check drops rpm (86/20) from any
-# later gds write. On a rule error the gds is deleted and magic exits 1.
+# exits 1 on a pin under another net's metal or on a rule error, where the
+# gds is deleted again. The gds is written before the full rule check,
+# because that check drops rpm (86/20) from any later gds write.
 proc finish {cell} {
     set out build/gds/$cell.gds
     set covered [covered_pins]
@@ -104,7 +104,6 @@ proc finish {cell} {
     select top cell
     gds write $out
 
-    select top cell
     drc style drc(full)
     drc check
     drc catchup
