@@ -43,16 +43,32 @@ STRETCH_CORNERS = ("tt",)
 STRETCH_ALL = "FERVANE_STRETCH"
 MODEL_TABLE = "agreement.tbl"
 MODEL_CODES = "model_codes.txt"
+# the loop's own ratio from the integrator output before each rising clock edge and phs in each window
+EDGES = [f"vint_edge{window}" for window in range(CONVERT_CLOCKS + 1)]
+WINDOWS = [f"phs_window{window}" for window in range(CONVERT_CLOCKS)]
+# the converter's own supply shift, from two more conversions at 35 C, where CI runs them
+SUPPLY_TEMP_C = 35
+SUPPLIES = (1.62, 1.98)
+SUPPLY_CORNERS = ("tt",)
 
 
 def conversion_name(temp_c):
     return f"conversion_{temp_c}c"
 
 
-def conversion_deck(header, netlist, kit_cells, circuit, temp_c):
+def supply_tag(supply):
+    return f"{SUPPLY_TEMP_C}c_{supply:.2f}".replace(".", "v")
+
+
+def supply_name(supply):
+    return f"conversion_{supply_tag(supply)}"
+
+
+def conversion_deck(header, netlist, kit_cells, circuit, temp_c, supply=None):
     lines = [
         f"fervane 128-clock conversion at {temp_c} C, transistors with the logic in d_cosim",
         f".include {header}",
+        *([f".param vdd={supply}"] if supply is not None else []),
         f".include {netlist}",
         f".include {kit_cells}",
         *circuit,
@@ -89,12 +105,16 @@ def write_deck(work, name, text):
     return name
 
 
-def write_conversions(work):
-    """One deck a temperature, each to run as its own ngspice process."""
+def write_conversions(work, supplies=()):
+    """One deck a temperature, and one at 35 C for each supply asked for, each to run as its own
+    ngspice process. A supply's deck sets vdd after the corner's header, so that the last value holds."""
     header, netlist, kit_cells = setting()
     circuit = circuit_lines(CIRCUIT, work)
-    return [write_deck(work, conversion_name(temp), conversion_deck(header, netlist, kit_cells, circuit, temp))
-            for temp in TEMPS_C]
+    names = [write_deck(work, conversion_name(temp), conversion_deck(header, netlist, kit_cells, circuit, temp))
+             for temp in TEMPS_C]
+    return names + [write_deck(work, supply_name(supply),
+                               conversion_deck(header, netlist, kit_cells, circuit, SUPPLY_TEMP_C, supply))
+                    for supply in supplies]
 
 
 def run_parallel(work, names, nice=0):
@@ -105,10 +125,11 @@ def run_parallel(work, names, nice=0):
     return {name: read_written(work / name) for name in names}
 
 
-def transistor_conversions(work, vdd):
-    """The three conversions, each in its own folder under the bench's run folder."""
-    written = run_parallel(work, write_conversions(work), BESIDE_LONGEST)
-    return conversion_figures(written, vdd)
+def transistor_conversions(work, vdd, supplies=()):
+    """The three conversions and those at other supplies, each in its own folder under the bench's
+    run folder."""
+    written = run_parallel(work, write_conversions(work, supplies), BESIDE_LONGEST)
+    return conversion_figures(written, vdd, supplies)
 
 
 def read_written(folder):
@@ -147,15 +168,63 @@ def ix_units(values, vdd, source):
     return units
 
 
-def conversion_figures(written, vdd):
-    """Each temperature's figures from what its run wrote, keyed by temperature."""
+def pulled_windows(levels, vdd, source):
+    """Whether is was pulled from vg in each window, from phs in its middle."""
+    pulled = []
+    for window, level in enumerate(levels):
+        if level > HIGH * vdd:
+            pulled.append(True)
+        elif level < LOW * vdd:
+            pulled.append(False)
+        else:
+            raise BenchError(f"{source}: phs is at {level:.3f} V in window {window}, neither low nor high")
+    return pulled
+
+
+def loop_ratio(edges, pulled, source):
+    """The loop's own ones density from its charge balance, mu = (ones - dV / step) / N, with dV the
+    integrator's change over the N windows and step the mean change of a window with is less that of
+    one without."""
+    if len(edges) != len(pulled) + 1:
+        raise BenchError(f"{source}: {len(edges)} integrator samples for {len(pulled)} windows")
+    changes = np.diff(np.asarray(edges, dtype=float))
+    pulled = np.asarray(pulled, dtype=bool)
+    if pulled.all() or not pulled.any():
+        raise BenchError(f"{source}: is was pulled in {pulled.sum()} of {len(pulled)} windows")
+    without, with_is = changes[~pulled].mean(), changes[pulled].mean()
+    if without >= 0 or with_is <= 0:
+        raise BenchError(f"{source}: the integrator moves {without:.4g} V in a window without is and "
+                         f"{with_is:.4g} V in one with it, not down and then up")
+    step = with_is - without
+    ones = int(pulled.sum())
+    return (ones - (edges[-1] - edges[0]) / step) / len(pulled)
+
+
+def own_ratio(values, code, vdd, source):
+    """The loop's ratio, once the windows with is agree with the code on the pins."""
+    pulled = pulled_windows([values[name] for name in WINDOWS], vdd, source)
+    if sum(pulled) != code:
+        raise BenchError(f"{source}: is was pulled in {sum(pulled)} windows, but the code is {code}")
+    return loop_ratio([values[name] for name in EDGES], pulled, source)
+
+
+def conversion_figures(written, vdd, supplies=()):
+    """Each temperature's figures from what its run wrote, keyed by temperature, and the loop's ratio
+    at each other supply, keyed by supply."""
     results = {}
     for temp in TEMPS_C:
         name = f"{conversion_name(temp)}/{FIGURES}"
-        values = read_figures(written[conversion_name(temp)], [*PIN_FIGURES, *RUN_FIGURES, *SELECT_FIGURES], name)
+        values = read_figures(written[conversion_name(temp)],
+                              [*PIN_FIGURES, *RUN_FIGURES, *SELECT_FIGURES, *EDGES, *WINDOWS], name)
         values["code"] = read_code(values, vdd, name)
         values["units"] = ix_units(values, vdd, name)
+        values["mu"] = own_ratio(values, values["code"], vdd, name)
         results[temp] = values
+    results["supplies"] = {}
+    for supply in supplies:
+        name = f"{supply_name(supply)}/{FIGURES}"
+        values = read_figures(written[supply_name(supply)], [*PIN_FIGURES, *EDGES, *WINDOWS], name)
+        results["supplies"][supply] = own_ratio(values, read_code(values, supply, name), supply, name)
     return results
 
 
@@ -176,6 +245,9 @@ def summary(results):
     }
     figures |= {f"ix_unit_q{quarter}": unit for quarter, unit in enumerate(units)}
     figures["rotation_units"] = len(set(units))
+    figures |= {f"mu_loop_{temp}c": results[temp]["mu"] for temp in TEMPS_C}
+    figures |= {f"mu_loop_{supply_tag(supply)}": mu
+                for supply, mu in results.get("supplies", {}).items()}
     return figures
 
 
@@ -202,6 +274,30 @@ def model_run(work, vdd):
         figures[f"model_code_{temp}c"] = int(codes[index])
         figures[f"ix_{temp}c_uA"] = ix[index].mean() * 1e6
         figures[f"is_{temp}c_uA"] = is_[index].mean() * 1e6
+        figures[f"mu_model_{temp}c"] = model_ratio(ix[index], is_[index])
+    return figures
+
+
+def model_ratio(ix, is_):
+    """The model's ones density, ix / is of each state, the states weighted equally."""
+    ix, is_ = np.asarray(ix, dtype=float), np.asarray(is_, dtype=float)
+    if ix.shape != (QUARTERS,) or is_.shape != (QUARTERS,) or (ix <= 0).any() or (is_ <= ix).any():
+        raise BenchError(f"the model's currents of the four states are ix {ix} and is {is_}")
+    return float(np.mean(ix / is_))
+
+
+def loop_against_model(loop, model, supplies=None):
+    """The loop's ratio less the model's as temperature at each conversion temperature, through the
+    model's slope from the first to the last, and the loop's own shift between two supplies."""
+    first, last = TEMPS_C[0], TEMPS_C[-1]
+    slope = (model[last] - model[first]) / (last - first)
+    if slope <= 0:
+        raise BenchError(f"the model's ratio falls from {model[first]:.5f} at {first} C to {model[last]:.5f} at {last} C")
+    figures = {f"loop_model_{temp}c": (loop[temp] - model[temp]) / slope for temp in TEMPS_C}
+    figures["loop_model_max_c"] = max(abs(figures[f"loop_model_{temp}c"]) for temp in TEMPS_C)
+    if supplies:
+        low, high = min(supplies), max(supplies)
+        figures["loop_supply_shift_c"] = (supplies[high] - supplies[low]) / slope
     return figures
 
 
@@ -213,18 +309,21 @@ def largest_difference(transistor, model, temps=TEMPS_C):
     return max(abs(transistor[temp] - model[temp]) for temp in temps)
 
 
-def agreement(figures, model):
-    """The transistor codes against the model's, as the largest difference in counts."""
+def agreement(figures, model, supplies=None):
+    """The transistor codes against the model's, as the largest difference in counts, and the loop's
+    own ratio against the model's."""
     transistor = {temp: figures[f"code_{temp}c"] for temp in TEMPS_C if f"code_{temp}c" in figures}
     codes = {temp: model[f"model_code_{temp}c"] for temp in TEMPS_C if f"model_code_{temp}c" in model}
-    return model | {"error_max_counts": largest_difference(transistor, codes)}
+    loop = {temp: figures[f"mu_loop_{temp}c"] for temp in TEMPS_C}
+    ratios = {temp: model[f"mu_model_{temp}c"] for temp in TEMPS_C}
+    return model | {"error_max_counts": largest_difference(transistor, codes)} | loop_against_model(loop, ratios, supplies)
 
 
-def stretch_wanted(corner, environment):
+def stretch_wanted(corner, environment, corners=STRETCH_CORNERS):
     setting = environment.get(STRETCH_ALL, "")
     if setting not in ("", "all"):
         raise BenchError(f"{STRETCH_ALL} is {setting!r}, not all")
-    return setting == "all" or corner in STRETCH_CORNERS
+    return setting == "all" or corner in corners
 
 
 def stretch_figures(work, header, netlist, kit_cells, vdd, conversions):
@@ -260,15 +359,21 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
 
     header, netlist, kit_cells = setting()
+    supplies = SUPPLIES if stretch_wanted(corner, os.environ, SUPPLY_CORNERS) else ()
+    if not supplies:
+        print(f"conversion: no conversions at {' and '.join(map(str, SUPPLIES))} V at {corner}; CI runs them at "
+              f"{', '.join(SUPPLY_CORNERS)}, and make stretch-corners at every corner")
     with ThreadPoolExecutor(max_workers=1) as pool:
         model = pool.submit(model_run, work, vdd)
+        conversions = lambda: transistor_conversions(work, vdd, supplies)  # noqa: E731
         if stretch_wanted(corner, os.environ):
-            figures = stretch_figures(work, header, netlist, kit_cells, vdd, lambda: transistor_conversions(work, vdd))
+            figures = stretch_figures(work, header, netlist, kit_cells, vdd, conversions)
         else:
             print(f"conversion: no gate-level stretch at {corner}; its rows are judged at "
                   f"{', '.join(STRETCH_CORNERS)}, and make stretch-corners runs it at every corner")
-            figures = summary(transistor_conversions(work, vdd))
-        figures = figures | agreement(figures, model.result())
+            figures = summary(conversions())
+        own = {supply: figures[f"mu_loop_{supply_tag(supply)}"] for supply in supplies}
+        figures = figures | agreement(figures, model.result(), own)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,7 +1,7 @@
 * one 128-clock conversion at $celsius, set by the deck that includes this
 save v(done_pin) v(pin0) v(pin1) v(pin2) v(pin3) v(pin4) v(pin5) v(pin6) v(pin7) v(pin8) v(pin9)
 + v(cmp_en) v(xafe.vint) v(xafe.vcm) i(vsup) v(vdda) v(xafe.sb0) v(xafe.sb1) v(xafe.sb2) v(xafe.sb3)
-+ v(cmp_out) v(xafe.xcmp.outn) v(xafe.xcmp.setb) v(xafe.xcmp.resetb) v(xafe.xcmp.setp) v(xafe.xcmp.resetp)
++ v(xafe.phs) v(cmp_out) v(xafe.xcmp.outn) v(xafe.xcmp.setb) v(xafe.xcmp.resetb) v(xafe.xcmp.setp) v(xafe.xcmp.resetp)
 + v(xafe.xcmp.latp) v(xafe.xcmp.latn) v(xafe.xcmp.latp_inv) v(xafe.xcmp.latn_inv)
 option temp=$celsius
 tran 10n 156u
@@ -59,3 +59,21 @@ print start_at done_at done_level level0 level1 level2 level3 level4 level5 leve
 + frontend_ua wake_ua wake_us vint_low_v vint_high_v excursion_mv
 + sbq00 sbq01 sbq02 sbq03 sbq10 sbq11 sbq12 sbq13
 + sbq20 sbq21 sbq22 sbq23 sbq30 sbq31 sbq32 sbq33 > figures.txt
+
+* integrator output just before each rising clock edge, from the first window to the end of the last,
+* and phs in the middle of each window
+option numdgt=10
+let window = 0
+dowhile window le 128
+  let edge = start_at + window*1u - 20n
+  meas tran vint_at find v(xafe.vint) at=$&edge
+  let vint_edge{$&window} = vint_at
+  print vint_edge{$&window} >> figures.txt
+  if window lt 128
+    let middle = start_at + window*1u + 0.25u
+    meas tran phs_at find v(xafe.phs) at=$&middle
+    let phs_window{$&window} = phs_at
+    print phs_window{$&window} >> figures.txt
+  end
+  let window = window + 1
+end

@@ -14,6 +14,8 @@ iprobe 0 probe_a dc 0 ac 0
 * dump follower, so vcm keeps its own value.
 xsw dump dump ic kx ky vbpc vbnc ph1 ph1_b phs phs_b chop chop_b vdda 0 current_switch
 xvcm vcm dump vbp vbpc vbn vdda 0 vcm_ref
+cwdump dump 0 10f
+cwic ic 0 5f
 
 * good state of the self-biased core
 .nodeset v(vbp)={vdd-0.6} v(vbpc)={vdd-0.84} v(vbnc)=1.1 v(vbn)=0.63 v(xbias.vgn)=0.47 v(xbias.nd2)=0.47

@@ -23,6 +23,13 @@ xint probe_a ota_in vint vcm int_rst int_rst_b vbn vdda 0 integrator
 xcmp vcm vint clkc cmp_out vdda 0 strongarm
 cout cmp_out 0 5f
 
+* wires between leaves, as in fervane_afe
+cwvg probe_a 0 10f
+cwdump dump 0 10f
+cwic ic 0 5f
+cwint vint 0 10f
+cwvcm vcm 0 10f
+
 * dc path across cint, a bench element only. Cint is open at dc, so without it the currents into vg
 * would drive the ota to a rail once the switch opens. Its resonance with cint lies near 0.1 Hz,
 * far below the sweep.

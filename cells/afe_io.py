@@ -8,6 +8,10 @@ P = "sky130_fd_pr__pfet_01v8"
 GATE = "w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4"
 # pmos at l 0.5: at l 0.15 each one leaks about 20 nA at ff and 70 C
 PGATE = "w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.3 ps=2.3"
+# switch drivers with equal rise and fall (0.17 ns into a switch gate and 6 fF at tt), so that the pmos
+# and nmos steering switches, which turn at different gate levels, cut the same time from their windows
+DRIVE_N = "w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4"
+DRIVE_P = "w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.9 ps=3.9"
 CODE = [f"code{bit}" for bit in range(10)]
 ROTATION = [f"sb{state}" for state in range(4)]
 
@@ -17,6 +21,20 @@ def nand(name, a, b, out):
             f"xp{name}b {out} {b} vdda vdda {P} {PGATE}",
             f"xn{name}a {out} {a} n{name} vssa {N} {GATE}",
             f"xn{name}b n{name} {b} vssa vssa {N} {GATE}"]
+
+
+def nand3(name, a, b, c, out):
+    return [f"xp{name}a {out} {a} vdda vdda {P} {PGATE}",
+            f"xp{name}b {out} {b} vdda vdda {P} {PGATE}",
+            f"xp{name}c {out} {c} vdda vdda {P} {PGATE}",
+            f"xn{name}a {out} {a} n{name}a vssa {N} {GATE}",
+            f"xn{name}b n{name}a {b} n{name}b vssa {N} {GATE}",
+            f"xn{name}c n{name}b {c} vssa vssa {N} {GATE}"]
+
+
+def drive(name, a, out):
+    return [f"xp{name} {out} {a} vdda vdda {P} {DRIVE_P}",
+            f"xn{name} {out} {a} vssa vssa {N} {DRIVE_N}"]
 
 
 def nor(name, a, b, out):
@@ -55,9 +73,11 @@ def netlist():
         high = "rot1" if state & 2 else "rot1_b"
         lines += nand(line, high, low, line)
 
-    lines.append("* clock gates")
-    lines += nand("ph1", "clk", "cmp_en", "ph1_b") + inv("ph1", "ph1_b", "ph1")
-    lines += nand("phs", "ph1", "bs", "phs_b") + inv("phs", "phs_b", "phs")
+    lines.append("* clock gates. Both windows come from the same three-input gate and the same drivers, and in")
+    lines.append("* both the dump switch opens before the vg switch closes and closes before the vg switch opens.")
+    lines += nand3("ixg", "clk", "cmp_en", "vdda", "ixg") + drive("ph1", "ixg", "ph1") + drive("ph1b", "ph1", "ph1_b")
+    lines += nand3("isg", "clk", "cmp_en", "bs", "isg") + drive("isp", "isg", "isp")
+    lines += drive("phsb", "isp", "phs_b") + drive("phs", "phs_b", "phs")
     lines += nor("clkc", "clk", "cmp_en_b", "clkc")
 
     lines.append("* output isolation")

@@ -13,12 +13,29 @@ xvcm vcm dump vbp vbpc vbn vdda vssa vcm_ref
 xint vg vg vint vcm int_rst int_rst_b vbn vdda vssa integrator
 xcmp vcm vint clkc cmp_out vdda vssa strongarm
 
+* wires between leaves
 cwbp vbp vdda 30f
 cwbpc vbpc vdda 20f
 cwbn vbn vssa 20f
+cwbnc vbnc vssa 10f
 cwvg vg vssa 10f
+cwdump dump vssa 10f
+cwic ic vssa 5f
 cwint vint vssa 10f
+cwvcm vcm vssa 10f
 cwkx kx vdda 10f
 cwg g vssa 5f
 cwky ky vdda 10f
+
+* clock and control lines from afe_io to the loop's leaves
+cwph1 ph1 vssa 5f
+cwph1b ph1_b vssa 5f
+cwphs phs vssa 5f
+cwphsb phs_b vssa 5f
+cwchop chop vssa 10f
+cwchopb chop_b vssa 10f
+cwrst int_rst vssa 5f
+cwrstb int_rst_b vssa 5f
+cwclkc clkc vssa 5f
+cwcmp cmp_out vssa 5f
 .ends fervane_afe

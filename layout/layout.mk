@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-LAYOUT_CELLS := ptat_core res_array ptat_mirror ptat_rotate ctat_cell
+LAYOUT_CELLS := ptat_core res_array ptat_mirror ptat_rotate ctat_cell current_switch integrator strongarm
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 LAYOUT_PLOT := doc/plots/layout.png
 

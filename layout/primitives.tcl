@@ -23,13 +23,31 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# one device from the kit's generator, kept as a cell definition to place
+# one device from the kit's generator, kept as a cell definition to place.
+# The generator clamps a value out of its range with only a message (a mim
+# side over 30 um is drawn at 30), so any value drawn otherwise than asked
+# stops the script and deletes the cell's gds.
 proc device {type parameters} {
     box 0um 0um 0um 0um
     set instance [magic::gencell_create $type sky130 $parameters]
     set def [instance list celldef $instance]
+    set drawn [cellname property $def parameters]
     select cell $instance
     delete
+    dict for {key asked} $parameters {
+        set got [expr {[dict exists $drawn $key] ? [dict get $drawn $key] : "nothing"}]
+        if {[string is double -strict $asked] && [string is double -strict $got]} {
+            set same [expr {abs($asked - $got) < 1e-6}]
+        } else {
+            set same [expr {$asked eq $got}]
+        }
+        if {!$same} {
+            set cell [cellname list self]
+            puts stderr "$cell: $type drawn with $key $got for $key $asked"
+            file delete build/gds/$cell.gds
+            exit 1
+        }
+    }
     return $def
 }
 

@@ -23,6 +23,8 @@ SWITCHES = [f"{unit[1]}{position}" for unit in UNITS for position in range(1, 5)
 ROTATE_CELL = "ptat_rotate"
 COLUMNS = ["ix", "is", "ns2", "enl", *SWITCHES]
 NOMINAL_COLUMNS = COLUMNS[:4]
+# ix and is with is pulled from vg, as in a window with bs high
+PULLED_COLUMNS = COLUMNS[:2]
 READ_C = trim.READ_C
 
 SPICE_STEP_C = 5
@@ -75,15 +77,16 @@ def deck(header, netlist, vdd, switches, currents, step_c=SPICE_STEP_C, nominal=
         "* enable and the logic's nets, each from a source through 1 kOhm",
         "ven enp 0 dc {vdd}",
         "ren enp en 1k",
-        "* clk high: ix into vg, and is into the dump node with bs low; int_rst holds cint shorted",
+        "* clk high: ix into vg, and is into the dump node with bs low or out of vg with bs high;",
+        "* int_rst holds cint shorted, so vg stands where the ota holds it in a window of either kind",
         "vclk clkp 0 dc {vdd}",
         "rclk clkp clk 1k",
     ]
-    for net in ("afe_en", "int_rst", "cmp_en", "chop", "rot0", "rot1"):
+    for net in ("afe_en", "int_rst", "cmp_en", "bs", "chop", "rot0", "rot1"):
         level = "{vdd}" if net in ("afe_en", "int_rst", "cmp_en") else "0"
         lines += [f"v{net} {net}p 0 dc {level}", f"r{net} {net}p {net}_l 1k"]
     lines += [
-        "xafe en clk afe_en_l int_rst_l cmp_en_l 0 chop_l rot0_l rot1_l 0 0 0 0 0 0 0 0 0 0 0",
+        "xafe en clk afe_en_l int_rst_l cmp_en_l bs_l chop_l rot0_l rot1_l 0 0 0 0 0 0 0 0 0 0 0",
         "+ en_late cmp_out done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vddl vdda 0 fervane_afe",
         "ccmp cmp_out 0 5f",
         "",
@@ -101,36 +104,48 @@ def deck(header, netlist, vdd, switches, currents, step_c=SPICE_STEP_C, nominal=
         "option reltol=1e-6",
     ]
 
-    saved = [*currents, "v(xafe.xbias.ns2)", "v(en_late)",
+    ix_switch, is_switch, pull_switch = currents
+    saved = [ix_switch, is_switch, pull_switch, "v(xafe.xbias.ns2)", "v(en_late)",
              *(f"@m.xafe.xbias.xrot.{device}.msky130_fd_pr__pfet_01v8_lvt[id]"
                for name in SWITCHES for device in switches[name])]
     lines.append("save " + " ".join(saved))
 
-    def measure(rot, chop, sweep):
+    def state_setting(rot, chop):
         return [
             f"alter vrot0 dc={vdd if rot & 1 else 0}",
             f"alter vrot1 dc={vdd if rot & 2 else 0}",
             f"alter vchop dc={vdd if chop else 0}",
+        ]
+
+    def measure(sweep, pulled):
+        return [
+            f"alter vbs dc={vdd if pulled else 0}",
             sweep,
-            f"let ix = abs({saved[0]})",
-            f"let is = abs({saved[1]})",
+            f"let ix = abs({ix_switch})",
+            f"let is = abs({pull_switch if pulled else is_switch})",
             "let ns2 = v(xafe.xbias.ns2)",
             "let enl = v(en_late)",
         ]
 
     for state, (rot, chop) in enumerate(STATES):
         lines.append(f"* state {state}: rot {rot}, chop {chop}")
-        lines += measure(rot, chop, f"dc temp 0 70 {step_c}")
+        lines += state_setting(rot, chop)
+        lines += measure(f"dc temp 0 70 {step_c}", False)
         lines += [f"let {name} = {switch_current(switches[name])}" for name in SWITCHES]
         lines.append(f"wrdata state{state}.dat {' '.join(COLUMNS)}")
+        lines += measure(f"dc temp 0 70 {step_c}", True)
+        lines.append(f"wrdata pulled{state}.dat {' '.join(PULLED_COLUMNS)}")
 
     # mismatch switched off for the same corner's own reading
     if nominal:
         lines += ["* the same corner without mismatch, at the reading's temperature",
                   "alterparam MC_MM_SWITCH=0", "reset"]
         for state, (rot, chop) in enumerate(STATES):
-            lines += measure(rot, chop, f"dc temp {READ_C} {READ_C} 1")
+            lines += state_setting(rot, chop)
+            lines += measure(f"dc temp {READ_C} {READ_C} 1", False)
             lines.append(f"wrdata nominal{state}.dat {' '.join(NOMINAL_COLUMNS)}")
+            lines += measure(f"dc temp {READ_C} {READ_C} 1", True)
+            lines.append(f"wrdata nominal_pulled{state}.dat {' '.join(PULLED_COLUMNS)}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -155,19 +170,38 @@ def simulate(work, vdd, step_c=SPICE_STEP_C, nominal=True):
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     text = Path(netlist).read_text()
     switches = switch_devices(text)
-    (work / "currents.sp").write_text(deck(header, netlist, vdd, switches, switch_currents(text), step_c, nominal))
+    (work / "currents.sp").write_text(deck(header, netlist, vdd, switches, switch_currents(text, pull=True),
+                                           step_c, nominal))
     for state in range(len(STATES)):
-        (work / f"state{state}.dat").unlink(missing_ok=True)
-        (work / f"nominal{state}.dat").unlink(missing_ok=True)
+        for name in ("state", "pulled", "nominal", "nominal_pulled"):
+            (work / f"{name}{state}.dat").unlink(missing_ok=True)
     run_ngspice(work, "currents", BESIDE_LONGEST)
 
     temps = np.arange(0, 70 + step_c / 2, step_c, dtype=float)
-    runs = np.stack([read_state(work / f"state{state}.dat", temps) for state in range(len(STATES))])
+    runs = np.stack([window_currents(read_state(work / f"state{state}.dat", temps),
+                                     read_state(work / f"pulled{state}.dat", temps, PULLED_COLUMNS))
+                     for state in range(len(STATES))])
     if not nominal:
         return temps, runs, None
-    nominal = np.stack([read_state(work / f"nominal{state}.dat", [READ_C], NOMINAL_COLUMNS)
+    nominal = np.stack([window_currents(read_state(work / f"nominal{state}.dat", [READ_C], NOMINAL_COLUMNS),
+                                        read_state(work / f"nominal_pulled{state}.dat", [READ_C], PULLED_COLUMNS))
                         for state in range(len(STATES))])
     return temps, runs, nominal[:, 0, :]
+
+
+def window_currents(steered, pulled):
+    """A state's table with is as the loop's windows see it. In a window with bs high vg stands lower,
+    by the ota's input for ix - is, and is is the current into vg of a window without it less that of
+    a window with it: ix - (ix' - is'), with ix' and is' taken with is pulled from vg."""
+    ix, is_ = COLUMNS.index("ix"), COLUMNS.index("is")
+    pulled_ix, pulled_is = PULLED_COLUMNS.index("ix"), PULLED_COLUMNS.index("is")
+    if steered.shape[0] != pulled.shape[0]:
+        raise BenchError(f"{steered.shape[0]} temperatures with is into the dump node and {pulled.shape[0]} with it pulled")
+    if (pulled[:, pulled_is] <= pulled[:, pulled_ix]).any():
+        raise BenchError("is pulled from vg is no larger than ix, so a window with bs high would not lower vint")
+    table = steered.copy()
+    table[:, is_] = steered[:, ix] - (pulled[:, pulled_ix] - pulled[:, pulled_is])
+    return table
 
 
 def bias_levels(runs, nominal=None):

@@ -30,8 +30,31 @@ def selects(low_lines=LOW_LINES):
             for quarter, low in enumerate(low_lines) for line in range(4)}
 
 
+# the integrator falls by FALL in a window without is and rises by RISE - FALL in one with it
+FALL = 0.0318
+RISE = 0.06
+
+
+def bitstream(code, windows=128):
+    """Windows with is, code of them, spread as a first-order loop spreads them."""
+    return [(window + 1) * code // windows > window * code // windows for window in range(windows)]
+
+
+def integrator(pulled, fall=FALL, rise=RISE, start=0.84):
+    edges = [start]
+    for window in pulled:
+        edges.append(edges[-1] - fall + (rise if window else 0.0))
+    return edges
+
+
+def windows(code, fall=FALL, rise=RISE):
+    pulled = bitstream(code)
+    values = {f"vint_edge{window}": level for window, level in enumerate(integrator(pulled, fall, rise))}
+    return values | {f"phs_window{window}": VDD - 0.002 if high else 0.001 for window, high in enumerate(pulled)}
+
+
 def written(code, temp, **changes):
-    values = pins(code, **changes) | selects()
+    values = pins(code, **changes) | selects() | windows(code)
     values |= {"frontend_ua": 6.9 + temp / 100, "wake_ua": 3.0, "wake_us": 21.0 + temp / 100,
                "vint_low_v": -0.13 - temp / 1000, "vint_high_v": 0.14, "excursion_mv": 200 + temp}
     return "".join(f"{name:<20}= {value:.6e}\n" for name, value in values.items())
@@ -86,6 +109,49 @@ def test_summary_known_answer():
     assert figures["rotation_units"] == 4
 
 
+def test_loop_ratio_of_each_temperature():
+    figures = conversion.summary(results([61, 67, 75]))
+    for temp in conversion.TEMPS_C:
+        assert figures[f"mu_loop_{temp}c"] == pytest.approx(FALL / RISE, rel=1e-9)
+
+
+@pytest.mark.parametrize("code, fall", [(61, 0.0286), (67, 0.0314), (75, 0.0351), (20, 0.0094)])
+def test_loop_ratio_known_answer(code, fall):
+    pulled = bitstream(code)
+    assert conversion.loop_ratio(integrator(pulled, fall), pulled, "figures.txt") == pytest.approx(fall / RISE, rel=1e-9)
+
+
+def test_windows_a_clock_late_fail():
+    pulled = bitstream(67)
+    with pytest.raises(BenchError):
+        conversion.loop_ratio(integrator(pulled, 0.0314), pulled[-1:] + pulled[:-1], "figures.txt")
+
+
+def test_windows_out_of_step_with_the_code_fail():
+    values = windows(67)
+    values["phs_window0"], values["phs_window1"] = VDD - 0.002, 0.001
+    with pytest.raises(BenchError):
+        conversion.own_ratio(values, 66, VDD, "figures.txt")
+
+
+@pytest.mark.parametrize("pulled, edges", [
+    (bitstream(67), integrator(bitstream(67))[:-1]),
+    ([True] * 128, integrator([True] * 128)),
+    ([False] * 128, integrator([False] * 128)),
+    (bitstream(67), integrator(bitstream(67), fall=-FALL, rise=-RISE)),
+    (bitstream(67), integrator(bitstream(67), fall=0.05, rise=0.03)),
+])
+def test_loop_ratio_of_garbled_samples_fails(pulled, edges):
+    with pytest.raises(BenchError):
+        conversion.loop_ratio(edges, pulled, "figures.txt")
+
+
+def test_a_phs_level_between_fails():
+    with pytest.raises(BenchError):
+        conversion.pulled_windows([0.0, VDD, 0.9, VDD], VDD, "figures.txt")
+    assert conversion.pulled_windows([0.001, VDD - 0.01], VDD, "figures.txt") == [False, True]
+
+
 @pytest.mark.parametrize("codes, step", [([61, 75, 67], -8), ([67, 61, 75], -6), ([61, 61, 75], 0)])
 def test_code_step_in_any_order(codes, step):
     assert conversion.summary(results(codes))["code_step_min"] == step
@@ -106,7 +172,7 @@ def test_a_missing_temperature_fails():
         conversion.conversion_figures(texts, VDD)
 
 
-@pytest.mark.parametrize("drop", ["level3", "sbq12", "frontend_ua"])
+@pytest.mark.parametrize("drop", ["level3", "sbq12", "frontend_ua", "vint_edge128", "phs_window5"])
 def test_a_missing_figure_fails(drop):
     texts = {conversion.conversion_name(temp): written(67, temp) for temp in conversion.TEMPS_C}
     name = conversion.conversion_name(70)
@@ -136,6 +202,17 @@ def test_measures_print_every_figure():
     for name in [*conversion.PIN_FIGURES, *conversion.RUN_FIGURES, *conversion.SELECT_FIGURES]:
         assert name in printed
     assert "option temp=$celsius" in text
+    assert f"dowhile window le {conversion.CONVERT_CLOCKS}" in text
+    assert "print vint_edge{$&window} >> figures.txt" in text and "print phs_window{$&window} >> figures.txt" in text
+
+
+def test_a_supply_deck_sets_vdd_after_the_header():
+    circuit = [".include fervane_chip.spi"]
+    lines = conversion.conversion_deck("header.spice", "cells.spice", "kit.spice", circuit, 35, 1.62).splitlines()
+    assert lines.index(".param vdd=1.62") == lines.index(".include header.spice") + 1
+    assert conversion.supply_name(1.62) == "conversion_35c_1v62" and conversion.supply_name(1.98) == "conversion_35c_1v98"
+    assert not any(line.startswith(".param") for line in
+                   conversion.conversion_deck("header.spice", "cells.spice", "kit.spice", circuit, 35).splitlines())
 
 
 def test_figures_are_read_from_each_run_folder(tmp_path):
@@ -166,6 +243,16 @@ def test_conversions_stay_in_the_bench_folder(tmp_path, monkeypatch):
     for temp in conversion.TEMPS_C:
         name = conversion.conversion_name(temp)
         assert (work / name / f"{name}.sp").is_file()
+
+
+def test_supply_conversions_give_the_loop_ratio(tmp_path, monkeypatch):
+    monkeypatch.setattr(conversion, "setting", lambda: (tmp_path / "header.spice", tmp_path / "cells.spice",
+                                                        tmp_path / "kit.spice"))
+    monkeypatch.setattr(conversion, "run_ngspice", fake_ngspice)
+    results = conversion.transistor_conversions(tmp_path, VDD, conversion.SUPPLIES)
+    assert set(results["supplies"]) == set(conversion.SUPPLIES)
+    assert results["supplies"][1.98] == pytest.approx(FALL / RISE, rel=1e-9)
+    assert (tmp_path / "conversion_35c_1v98" / "conversion_35c_1v98.sp").read_text().count(".param vdd=1.98") == 1
 
 
 def test_a_failed_conversion_fails_the_bench(tmp_path, monkeypatch):
@@ -205,21 +292,61 @@ def test_missing_model_code_fails(model):
         conversion.largest_difference(model, TRANSISTOR)
 
 
+MODEL_MU = {0: 0.4766, 35: 0.5291, 70: 0.5816}
+SLOPE = (0.5816 - 0.4766) / 70
+
+
 def model_figures(codes):
-    return {f"model_code_{temp}c": code for temp, code in zip(conversion.TEMPS_C, codes)} | {"ns2_min_mv": 120.0}
+    return ({f"model_code_{temp}c": code for temp, code in zip(conversion.TEMPS_C, codes)} | {"ns2_min_mv": 120.0}
+            | {f"mu_model_{temp}c": mu for temp, mu in MODEL_MU.items()})
+
+
+def loop_figures(codes, shifts_c=(0.0, 0.0, 0.0)):
+    return ({f"code_{temp}c": code for temp, code in codes.items()}
+            | {f"mu_loop_{temp}c": MODEL_MU[temp] + shift * SLOPE for temp, shift in zip(conversion.TEMPS_C, shifts_c)})
 
 
 def test_agreement_of_the_printed_codes():
-    figures = {f"code_{temp}c": code for temp, code in TRANSISTOR.items()}
-    result = conversion.agreement(figures, model_figures([61, 69, 74]))
+    result = conversion.agreement(loop_figures(TRANSISTOR), model_figures([61, 69, 74]))
     assert result["error_max_counts"] == 2
     assert result["model_code_35c"] == 69 and result["ns2_min_mv"] == 120.0
 
 
 def test_agreement_without_a_transistor_code_fails():
-    figures = {"code_0c": 61, "code_70c": 75}
+    figures = loop_figures(TRANSISTOR)
+    del figures["code_35c"]
     with pytest.raises(BenchError):
         conversion.agreement(figures, model_figures([61, 67, 75]))
+
+
+@pytest.mark.parametrize("shifts, largest", [((0.11, 0.30, 0.53), 0.53), ((-0.4, 0.1, 0.2), 0.4),
+                                             ((0.2, -0.1, -0.4), 0.4), ((0.0, 0.0, 0.0), 0.0)])
+def test_loop_against_the_model_in_degrees(shifts, largest):
+    result = conversion.agreement(loop_figures(TRANSISTOR, shifts), model_figures([61, 67, 75]))
+    for temp, shift in zip(conversion.TEMPS_C, shifts):
+        assert result[f"loop_model_{temp}c"] == pytest.approx(shift, abs=1e-9)
+    assert result["loop_model_max_c"] == pytest.approx(largest, abs=1e-9)
+    assert "loop_supply_shift_c" not in result
+
+
+def test_loop_supply_shift_in_degrees():
+    supplies = {1.62: MODEL_MU[35] - 0.05 * SLOPE, 1.98: MODEL_MU[35] + 0.11 * SLOPE}
+    result = conversion.agreement(loop_figures(TRANSISTOR), model_figures([61, 67, 75]), supplies)
+    assert result["loop_supply_shift_c"] == pytest.approx(0.16, abs=1e-9)
+
+
+def test_a_falling_model_ratio_fails():
+    falling = {0: MODEL_MU[70], 35: MODEL_MU[35], 70: MODEL_MU[0]}
+    with pytest.raises(BenchError):
+        conversion.loop_against_model(MODEL_MU, falling)
+
+
+def test_model_ratio_weights_the_states_equally():
+    assert conversion.model_ratio([0.5, 0.5, 0.5, 0.5], [1.0, 1.0, 1.0, 1.0]) == pytest.approx(0.5)
+    assert conversion.model_ratio([0.4, 0.5, 0.6, 0.5], [1.0, 1.0, 1.0, 2.0]) == pytest.approx(0.4375)
+    for ix, is_ in [([0.5, 0.5, 0.5], [1.0, 1.0, 1.0]), ([0.5, 0.5, 0.5, 1.2], [1.0] * 4), ([0.5, -0.1, 0.5, 0.5], [1.0] * 4)]:
+        with pytest.raises(BenchError):
+            conversion.model_ratio(ix, is_)
 
 
 # the gate-level stretch runs where its rows are judged, or everywhere when asked
@@ -267,6 +394,7 @@ def test_model_run_prints_codes_and_currents(tmp_path, monkeypatch):
     assert figures["ix_70c_uA"] == pytest.approx(0.60, abs=1e-9)
     assert figures["is_35c_uA"] == pytest.approx(0.99, abs=1e-9)
     assert figures["ns2_min_mv"] == pytest.approx(120.0)
+    assert figures["mu_model_0c"] == pytest.approx(np.mean([(0.45 + 0.01 * (state - 1.5)) / 0.98 for state in range(4)]))
     table = np.loadtxt(tmp_path / conversion.MODEL_TABLE)
     assert table.shape == (3, 9) and table[2, 0] == 70
 

@@ -32,6 +32,15 @@ def test_switches_of_an_extraction_found_by_their_nets():
                                                 "@m.xafe.xsw.x15.msky130_fd_pr__nfet_01v8_lvt[id]")
 
 
+def test_the_switch_that_pulls_is_from_vg():
+    assert decks.switch_currents(SCHEMATICS, pull=True)[2] == "@m.xafe.xsw.xtsg.msky130_fd_pr__nfet_01v8_lvt[id]"
+    assert decks.switch_currents(EXTRACTED, pull=True) == ("@m.xafe.xsw.x4.msky130_fd_pr__pfet_01v8_lvt[id]",
+                                                           "@m.xafe.xsw.x15.msky130_fd_pr__nfet_01v8_lvt[id]",
+                                                           "@m.xafe.xsw.x14.msky130_fd_pr__nfet_01v8_lvt[id]")
+    with pytest.raises(BenchError):
+        decks.switch_currents(EXTRACTED.replace("X14 no phs vg", "X14 no phs dump"), pull=True)
+
+
 def test_drain_and_source_either_way_round():
     assert decks.find_device(SCHEMATICS, decks.IX_SWITCH) == Found("xtxg", LVT, False)
     assert decks.find_device(EXTRACTED, decks.IX_SWITCH) == Found("x4", LVT, True)
@@ -94,9 +103,10 @@ def test_supply_reads_ix_and_is_through_the_found_switches():
 
 def test_model_trim_reads_ix_and_is_through_the_found_switches():
     switches = {name: [f"x{index}"] for index, name in enumerate(model_trim.SWITCHES)}
-    text = model_trim.deck("header.spice", "cells.spice", 1.8, switches, decks.switch_currents(EXTRACTED))
+    text = model_trim.deck("header.spice", "cells.spice", 1.8, switches, decks.switch_currents(EXTRACTED, pull=True))
     assert "let ix = abs(@m.xafe.xsw.x4.msky130_fd_pr__pfet_01v8_lvt[id])" in text
     assert "let is = abs(@m.xafe.xsw.x15.msky130_fd_pr__nfet_01v8_lvt[id])" in text
+    assert "let is = abs(@m.xafe.xsw.x14.msky130_fd_pr__nfet_01v8_lvt[id])" in text
     assert "xtxg" not in text and "xtsd" not in text
 
 

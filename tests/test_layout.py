@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 PRIMITIVES = ROOT / "layout/primitives.tcl"
-LEAVES = ["ptat_core", "res_array", "ptat_mirror", "ptat_rotate", "ctat_cell"]
+LEAVES = ["ptat_core", "res_array", "ptat_mirror", "ptat_rotate", "ctat_cell", "current_switch", "integrator", "strongarm"]
 
 
 def magic_rc():
@@ -61,6 +61,30 @@ pin a metal1 0 1.3 0.05 1.7
     assert result.returncode != 0
     assert "drc errors" in result.stderr
     assert not gds.exists()
+
+
+# the kit's generator
+
+def test_a_clamped_generator_value_fails(tmp_path):
+    result, gds = draw(tmp_path, """
+set unit [device sky130_fd_pr__cap_mim_m3_1 {w 33.2 l 33.2}]
+place $unit 0 0
+pin a metal1 -40 0 -39 1
+""")
+    assert result.returncode != 0
+    assert "drawn with w 30" in result.stderr and "for w 33.2" in result.stderr
+    assert not gds.exists()
+
+
+def test_a_value_in_range_draws(tmp_path):
+    result, gds = draw(tmp_path, """
+set unit [device sky130_fd_pr__cap_mim_m3_1 {w 23.5 l 23.5}]
+place $unit 0 0
+ring psd psc -20 -20 20 20 0.8
+pin vssa metal1 -20 -20 -19.2 -19.2
+""")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert gds.is_file()
 
 
 # the drawn leaves

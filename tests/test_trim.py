@@ -225,7 +225,8 @@ def test_rotation_pairs_one_state_lost():
 
 
 SCHEMATIC_ROTATE = (ROOT / "cells/ptat_rotate.spice").read_text()
-SWITCH_CURRENTS = ("@m.xafe.xsw.x4.msky130_fd_pr__pfet_01v8_lvt[id]", "@m.xafe.xsw.x9.msky130_fd_pr__nfet_01v8_lvt[id]")
+SWITCH_CURRENTS = ("@m.xafe.xsw.x4.msky130_fd_pr__pfet_01v8_lvt[id]", "@m.xafe.xsw.x9.msky130_fd_pr__nfet_01v8_lvt[id]",
+                   "@m.xafe.xsw.x8.msky130_fd_pr__nfet_01v8_lvt[id]")
 
 
 def extracted_rotate(swap=None, drop=None):
@@ -291,6 +292,46 @@ def test_deck_sets_states_through_the_logic_nets():
     assert "set num_threads=1" in text
     levels = [line.split("=")[1] for line in text.splitlines() if line.startswith("alter vrot")]
     assert levels[:8] == ["0", "0", "1.8", "0", "1.8", "1.8", "0", "1.8"]
+
+
+def test_deck_takes_each_state_with_is_steered_and_pulled():
+    text = model_trim.deck("header.spice", "cells.spice", 1.8, model_trim.switch_devices(SCHEMATIC_ROTATE), SWITCH_CURRENTS)
+    lines = text.splitlines()
+    bs = [line for line in lines if line.startswith("alter vbs")]
+    assert bs == ["alter vbs dc=0", "alter vbs dc=1.8"] * 8
+    first = lines.index("wrdata state0.dat " + " ".join(model_trim.COLUMNS))
+    second = lines.index("wrdata pulled0.dat ix is")
+    assert "let is = abs(@m.xafe.xsw.x8.msky130_fd_pr__nfet_01v8_lvt[id])" in lines[first:second]
+    assert "bs_l chop_l" in text and "wrdata nominal_pulled3.dat ix is" in text
+
+
+def steered_and_pulled(ix, is_, pulled_ix, pulled_is):
+    steered = np.zeros((2, len(model_trim.COLUMNS)))
+    steered[:, 0], steered[:, 1], steered[:, 2] = ix, is_, 0.06
+    return steered, np.array([[pulled_ix, pulled_is], [pulled_ix, pulled_is]], dtype=float)
+
+
+def test_window_currents_known_answer():
+    table = model_trim.window_currents(*steered_and_pulled(0.50e-6, 1.000e-6, 0.501e-6, 0.998e-6))
+    assert table[0, 1] == pytest.approx(0.997e-6, rel=1e-9)
+    assert table[0, 0] == pytest.approx(0.50e-6) and table[0, 2] == pytest.approx(0.06)
+
+
+def test_window_currents_without_a_change_keep_is():
+    table = model_trim.window_currents(*steered_and_pulled(0.50e-6, 1.0e-6, 0.50e-6, 1.0e-6))
+    assert table[1, 1] == pytest.approx(1.0e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("pulled", [(0.5e-6, 0.4e-6), (0.5e-6, 0.5e-6)])
+def test_window_currents_with_is_below_ix_fail(pulled):
+    with pytest.raises(model_trim.BenchError):
+        model_trim.window_currents(*steered_and_pulled(0.5e-6, 1.0e-6, *pulled))
+
+
+def test_window_currents_of_unequal_tables_fail():
+    steered, pulled = steered_and_pulled(0.5e-6, 1.0e-6, 0.5e-6, 1.0e-6)
+    with pytest.raises(model_trim.BenchError):
+        model_trim.window_currents(steered, pulled[:1])
 
 
 def test_state_file_of_the_wrong_shape_fails(tmp_path):

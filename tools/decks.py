@@ -107,9 +107,11 @@ class Found:
     flipped: bool
 
 
-# ix leaves current_switch through xtxg into vg, and is through xtsd out of the dump node
+# ix leaves current_switch through xtxg into vg, and is through xtsd out of the dump node, or
+# through xtsg out of vg while phs is high
 IX_SWITCH = Nets("current_switch", "sky130_fd_pr__pfet_01v8_lvt", gate="ph1_b", drain="nx", source="vg")
 IS_SWITCH = Nets("current_switch", "sky130_fd_pr__nfet_01v8_lvt", gate="phs_b", drain="no", source="dump")
+IS_PULL_SWITCH = Nets("current_switch", "sky130_fd_pr__nfet_01v8_lvt", gate="phs", drain="no", source="vg")
 SWITCH_PATH = "xafe.xsw"
 
 
@@ -180,9 +182,11 @@ def device_vector(path, device, quantity):
     return f"@m.{path}.{device.name}.m{device.model}[{quantity}]"
 
 
-def switch_currents(netlist, path=SWITCH_PATH):
-    """Vectors of the drain currents of the switches that pass ix and is on."""
-    return tuple(device_vector(path, find_device(netlist, nets), "id") for nets in (IX_SWITCH, IS_SWITCH))
+def switch_currents(netlist, path=SWITCH_PATH, pull=False):
+    """Vectors of the drain currents of the switches that pass ix and is on, and with pull that of
+    the switch that pulls is from vg."""
+    switches = (IX_SWITCH, IS_SWITCH, IS_PULL_SWITCH) if pull else (IX_SWITCH, IS_SWITCH)
+    return tuple(device_vector(path, find_device(netlist, nets), "id") for nets in switches)
 
 
 def printed_values(text):
