@@ -44,7 +44,7 @@ conversion: all
 
 # the gate-level stretch of the conversion at slow and fast too, which CI runs at tt only
 stretch-corners: all
-	FERVANE_STRETCH=all $(SIGNOFF) sim $(CONFIG) conversion --corner slow,fast --out build/stretch_corners
+	FERVANE_STRETCH=all $(SIGNOFF) sim $(CONFIG) conversion --corner tt,slow,fast --out build/stretch_corners
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

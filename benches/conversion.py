@@ -46,10 +46,11 @@ MODEL_CODES = "model_codes.txt"
 # the loop's own ratio from the integrator output before each rising clock edge and phs in each window
 EDGES = [f"vint_edge{window}" for window in range(CONVERT_CLOCKS + 1)]
 WINDOWS = [f"phs_window{window}" for window in range(CONVERT_CLOCKS)]
-# the converter's own supply shift, from two more conversions at 35 C, where CI runs them
+# the converter's own supply shift, from two more conversions at 35 C. They would take CI past its
+# 30 minutes, so only `make stretch-corners` runs them, at every corner.
 SUPPLY_TEMP_C = 35
 SUPPLIES = (1.62, 1.98)
-SUPPLY_CORNERS = ("tt",)
+SUPPLY_CORNERS = ()
 
 
 def conversion_name(temp_c):
@@ -361,8 +362,8 @@ def main():
     header, netlist, kit_cells = setting()
     supplies = SUPPLIES if stretch_wanted(corner, os.environ, SUPPLY_CORNERS) else ()
     if not supplies:
-        print(f"conversion: no conversions at {' and '.join(map(str, SUPPLIES))} V at {corner}; CI runs them at "
-              f"{', '.join(SUPPLY_CORNERS)}, and make stretch-corners at every corner")
+        print(f"conversion: no conversions at {' and '.join(map(str, SUPPLIES))} V at {corner}; "
+              f"make stretch-corners runs them at every corner")
     with ThreadPoolExecutor(max_workers=1) as pool:
         model = pool.submit(model_run, work, vdd)
         conversions = lambda: transistor_conversions(work, vdd, supplies)  # noqa: E731

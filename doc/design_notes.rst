@@ -172,6 +172,8 @@ Integrator output at the fast corner
 
 With the current path extracted, the 128-clock conversions at fast left vint within vcm - 0.154 V and vcm + 0.152 V (conversion.vint_min and vint_max in the clean-clone CI run), past the 0.15 V budget by 4 mV, against -0.140 and +0.147 V with only ptat_core extracted; tt and slow stay within -0.125 and +0.134 V. IS at 35 C is 1.143 uA at fast (model_trim.is_35c_ua), and one IS window moves vint by IS x 0.5 us / 4.4 pF = 0.13 V, so the budget has about 20 mV for the OTA's error and the comparator's delay; which part of the extracted path took the extra 4 to 7 mV was not isolated. Cint was left at 4.4 pF: the integrator is drawn with the loop, and its capacitance and the IS step are set again there on the drawn leaf. The miss is on the pending list.
 
+With the loop drawn, the same conversions read -0.149 and +0.146 V at fast, within the budget. The extraction, however, counts 4.6% more Cint than is drawn (Layout of the loop), so the simulated step is 4.6% small, and at the drawn 4.475 pF the low side is about -0.156 V. The item stays on the pending list with a reason that starts with 'tool:', and the scaled estimate stands in for the extraction. By the same scaling, four units of 24.1 um (5% more capacitance) would bring it to about -0.148 V. Cint was not changed here.
+
 Trimmed error from 30 to 45 C at slow
 --------------------------------------
 
@@ -194,3 +196,38 @@ CI time on an idle machine
 
 The three CI runs on the pending list (3595, 2787 and 2124 s) shared the machine with other work, and no log showed it. .ci/run now prints the load average at its start and its end beside its wall time. A clean clone of the repaired tree took 946 s from a load average of 0.39 (fervane 779 s, of which the spec rows 646 s and the faults 132 s), within the 30 minutes, so CI time is off the pending list.
 
+
+Layout of the loop
+------------------
+
+current_switch (layout/draw_current_switch.tcl, 54.6 by 25.8 um) has the two PMOS cascodes side by side between dummies over the IX steering pair, and the IS steering pair over the NMOS cascodes, the four chop switches in one row and the sink halves as one diffusion of six l 8 fingers in the order dummy a b b a dummy. Each steering pair is one switch cell placed twice in the same orientation, with nx (or no) on the inner stripes, fed straight from its cascode, and vg and dump on the outer stripes, whose columns leave the leaf at opposite edges on tracks of equal length. The extracted wiring is 1.2 fF on nx, 1.4 fF on no and 3.2 fF on each of vg and dump, and vg is 11.2, 8.0 and 11.1 fF with its junctions at tt, slow and fast (current_switch.virtual_ground_load). The sink's two end dummies share a stripe with ha, so the schematic lists them.
+
+integrator (layout/draw_integrator.tcl, 88.7 by 52 um) has the input pair in fingers of w 4 as a b b a (xm2 as a) on one diffusion between l 3 dummies, the PMOS mirror in the same order between l 4 dummies, and the three tail units in a row. The kit's cap_mim_m3_1 generator draws at most 30 um a side and clamps a larger request with only a message on its console, so the two halves of 33.2 um would have been drawn at 30 um, 3.64 pF for 4.45 pF, and LVS would have failed. Cint is now four units of 23.5 um, two a half side by side (4.475 pF at nominal capacitance, 0.6% above the two 33.2 um halves), and the `device` primitive stops a script whose generator draws any value other than the one asked for, as tests/test_layout.py checks with a 33.2 um request. The bottom plates, whose capacitance to the substrate is the larger, are on vint, which the OTA drives: of vint's 70 fF to vssa about 39 fF is the bottom-plate sheet, which would otherwise load vg. The extraction also puts 207 fF between vg and vint beside the four MIM devices, the metal4 over metal3 area inside the capacitors (about 49 fF for each unit), although the MIM plate lies between the two, so the extracted Cint reads about 4.68 pF, 4.6% above the device. The loop margin with the extracted leaf is 78.2, 80.0 and 76.3 degrees at tt, slow and fast (integrator.integrator_loop_margin), against 78.2, 79.9 and 76.1 degrees for the schematic in the same bench.
+
+strongarm (layout/draw_strongarm.tcl, 32.1 by 18.1 um) is mirrored about its vertical axis, with the input pair between l 0.5 dummies on one diffusion and the tail switch turned so that its gate contacts and its wiring lie on the axis. Drawn upright, the tail switch's wiring gave the leaf an offset of 1.2 mV. The latch nodes cross between two vdda shields. latp and latn carry 7.00 fF each and the leaf's offset is below the 0.05 mV step of the bench's sweep. The extracted leaf resolves 1 mV in 4.93, 7.50 and 3.95 ns at tt, slow and fast (strongarm.resolve_time), 2.5 times the schematic's figure, of which about 2 ns at slow is the SR latch driving its output. The bench needs a step of at most 0.1 ns: with 1 ns the decisions on 1 mV came out at random.
+
+Wire loads between leaves
+-------------------------
+
+A drawn leaf loses the capacitors that stood for its wiring (cvg, cdump and cns in current_switch, cvg and cvint in the integrator), because its extraction holds them. The wires between leaves are still estimates in fervane_afe, now one for each net that leaves current_switch, the integrator or the strongarm: cwdump and cwic join cwvg and cwint, with cwbnc and cwvcm, and the clock and control lines from afe_io (ph1, ph1_b, phs, phs_b, chop, chop_b, int_rst, int_rst_b, clkc, cmp_out) have 5 or 10 fF each. The loop benches that build the circuit from leaves without fervane_afe (ota_loop.sp and ctat_loop.spi) carry the same estimates on vg, dump, ic, vint and vcm. The macro of step 3 replaces the estimates by its own extraction.
+
+The loop's own ratio against the model
+--------------------------------------
+
+The conversion bench takes the loop's own ones density from the charge balance of each 128-clock conversion, mu = (ones - dV / step) / N, with the integrator output sampled 20 ns before each rising clock edge from the first window to the end of the last, dV its change over the N windows, and step the mean change of a window with IS less that of one without. The windows with IS are read from phs in the middle of each window and must number exactly the code. The model's ratio is the mean of IX / IS over the four states from the same corner's current sweep, and the bench prints the difference as temperature through the model's slope (conversion.loop_model_0c to 70c, and the row loop_model_agreement on the largest, at most 0.3 C).
+
+With the drawn current path and the schematic loop the loop read 0.11, 0.30 and 0.53 C above the model at tt, a slope 0.59% steeper. Scratch decks of 32 windows in the first rotation state at 0 and 70 C, with a 0 V source between current_switch and the integrator, split the charge of each window from its mid-window current:
+
+- The steering switches of w 1 moved 1.5 to 4 fC at each edge. At w 0.42 (the IX pair at l 0.35, the IS pair at l 0.15) the loop read -0.32 and -0.15 C against the state's DC ratio.
+- The windows were of unequal length: IX flows while the pmos xtxg conducts, which a NAND output sets with a slow rising edge, and IS while the nmos xtsg conducts, set by an inverter after a second gate. With the small switches the IX window was 500.29 ns and the IS window 500.85 ns at 0 C, 0.11% apart, which is the -0.32 C.
+- The decision bs reaches afe_io about 3 ns after the clock edge, so the first IS window after a window without IS starts 3 ns late and the first window without IS after one with IS carries 3 ns of IS. The two nearly cancel, and leave 0.46 fC of IS per pair of changes at tt.
+
+afe_io now opens both windows through one three-input gate (clk, cmp_en and vdda for IX, clk, cmp_en and bs for IS) and drivers of equal rise and fall (0.17 ns into a switch gate), and in both pairs the dump switch opens before the vg switch closes and closes before it opens. Other arrangements gave larger errors in the same decks (at 0 and 70 C): nmos IX switches +0.52 and +0.67 C, one switch pair for the net current +0.37 and +0.45 C, transmission gates +0.76 and +1.14 C, and a clock delayed by 4 ns ahead of both gates, which removed the bs race, +0.25 and +0.33 C. Drivers three times as strong, and a fourth tail unit in the OTA, changed nothing.
+
+The rest was in the model: in a window with IS the OTA holds vg lower by its input for IX - IS, about 40 mV, and the IS cascode then gives 0.008% and 0.035% less IS than into the dump node at fast, 0 and 70 C. model_trim now takes each state's currents twice, with bs low and with bs high, and the model's IS is the current into vg of a window without IS less that of a window with it.
+
+On the drawn loop, the CI run of the commit that drew it gives the loop's own ratio against the model's as -0.03, +0.01 and +0.07 C at 0, 35 and 70 C at tt, -0.22, -0.18 and -0.14 C at slow, and +0.11, +0.17 and +0.29 C at fast (conversion.loop_model_0c to 70c, row loop_model_agreement, at most 0.3 C). Before the model took IS at the window's level, the fast figure was 0.32 C at 70 C (`signoff sim` of the conversion bench). The margin at fast is 0.008 C. Of the fast figure, about 0.03 C is the reset switch's charge at the start of the first window, which a 1024-clock conversion shares among eight times as many windows. The model's slope follows the loop's within 0.19 C over 70 C at every corner, which the two-point trim removes.
+
+From 1.62 to 1.98 V at 35 C the loop's own ratio moves 0.44 C at tt (conversion.loop_supply_shift_c, in the same run), against 0.062 C for the current ratio (supply.shift_c). In the 32-window decks the supply shift was 0.24 C with the small switches on the old gates and 0.42 C with the new gates, and 0.33 C with the bs race removed, so part of it lies in the timing of the gates and part was not found. It is within the 0.5 C of supply_sensitivity but not judged by it, because that row is defined on the current ratio. Two more conversions at tt took CI to 1718 s, so only `make stretch-corners` runs them, at every corner.
+
+model_trim stopped with "mu does not rise" on the planted swap of RP and RC, because IS pulled from vg collapses when the OTA's tail, a copy of the broken PTAT current, cannot hold vg. The curvature is now measured through the chord's own slope whatever its sign, and a flat ratio still stops the bench, so the planted fault again fails trimmed_inaccuracy with its figure.

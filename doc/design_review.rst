@@ -206,11 +206,11 @@ The whole specification stood on a clean-clone CI run (SIGNOFF PASS for fervane,
      - minor
      - tools/decks.py reads the benches' circuits and printed figures and runs ngspice in a run folder; benches/conversion.py, benches/conversion_logic.py, model/model_trim.py and tools/plot_datasheet.py use it.
      - tests/test_decks.py (known answers, missing and garbled figures, logs with errors, includes that cannot be resolved).
-   * - Y5 (open)
-     - The loop's own ratio from a 128-clock transistor conversion at tt is 0.56 to 0.61% above the model's DC current ratio at 0, 35 and 70 C (about 2 C of the untrimmed reading), and moves by 0.21 C from 1.62 to 1.98 V at 35 C against 0.07 C for the DC ratio.
+   * - Y5
+     - The loop's own ratio from the charge balance of a 128-clock conversion at tt (the integrator sampled just before each rising clock edge from the first window, IX alone, to the last, and checked against the charge through a 0 V source between current_switch and the integrator) was 0.47679, 0.52989 and 0.58243 at 0, 35 and 70 C against the model's DC ratio of 0.47662, 0.52944 and 0.58164: 0.11, 0.30 and 0.53 C high, a slope 0.59% steeper. From 1.62 to 1.98 V at 35 C it moved 0.16 C, against 0.08 C for the mid-window currents. The figure of 0.56 to 0.61% given here before came from a measurement that skipped the first window and the clock-low gaps.
      - major
-     - Open: belongs to the drawn loop (current_switch, integrator, strongarm).
-     - Open: the conversion bench is to print the difference in mu as temperature at 0, 35 and 70 C at every corner.
+     - The steering switches' channel charge (w 1, 1.5 to 4 fC at each edge) and windows of unequal length (a pmos switch on a NAND output against an nmos switch on an inverter after a second gate) were the causes. The switches are at w 0.42, afe_io opens both windows through one three-input gate and drivers of equal rise and fall, with the dump switch opening first and closing first in both pairs, and model_trim takes IS where the OTA holds vg in a window with IS (doc/design_notes.rst, The loop's own ratio against the model).
+     - conversion.loop_model_max_c at every corner (row loop_model_agreement, at most 0.3 C): -0.03 to +0.07 C at tt, -0.22 to -0.14 C at slow and +0.11 to +0.29 C at fast in the clean-clone CI run of the commit that drew the loop (0.11, 0.30 and 0.53 C at tt before). conversion.loop_supply_shift_c at tt: 0.44 C in the same run, against supply.shift_c 0.062 C for the current ratio.
 
 Review of the steps beyond the specification
 --------------------------------------------
@@ -255,7 +255,7 @@ The plan of the two steps beyond the specification (the signal path drawn; modes
 Review of the drawn current path
 --------------------------------
 
-The landing that drew res_array, ptat_mirror, ptat_rotate and ctat_cell was run from a clean clone and read as netlists, scripts, GDS and extracted netlists, and the plan for the loop's drawing and step 3 was worked through by hand against it. Z1 to Z7 come from the first reading, M1 and M3 from the second (M2, M4 and M5 belong to the drawn loop and to step 3).
+The landing that drew res_array, ptat_mirror, ptat_rotate and ctat_cell was run from a clean clone and read as netlists, scripts, GDS and extracted netlists, and the plan for the loop's drawing and step 3 was worked through by hand against it. Z1 to Z7 come from the first reading, M1 to M5 from the second. M2 has a part that belongs to the macro of step 3.
 
 .. list-table::
    :header-rows: 1
@@ -306,8 +306,23 @@ The landing that drew res_array, ptat_mirror, ptat_rotate and ctat_cell was run 
      - blocking
      - The lock's model_agreement row reads conversion.error_max_counts with its limit unchanged, and the lock was copied in the same landing.
      - The lock check and the model_agreement row in CI. The lock check passed and the model_agreement row was met at every corner in the clean-clone CI run (1, 0 and 0 counts).
+   * - M2 (open for step 3)
+     - The macro's LVS compares it with fervane_afe and ptat_bias, which hold ideal wire capacitors that no layout holds. A leaf that loses its own wire capacitors when drawn (cvg, cdump and cns in current_switch) would leave vg, dump and ic with no load in any parent.
+     - blocking
+     - Every net that leaves current_switch, the integrator or the strongarm has an estimate in fervane_afe (cwdump, cwic, cwbnc and cwvcm beside cwvg and cwint, and the clock and control lines from afe_io), and ota_loop.sp and ctat_loop.spi carry the same estimates on vg, dump, ic, vint and vcm. Open for step 3: parents of instances only, with the loads in simulation copies written by a script.
+     - The wire script's test and the macro's LVS belong to step 3. Until then the estimates are read in the netlists (doc/design_notes.rst, Wire loads between leaves).
    * - M3
      - supply and model_trim read IX and IS as @m.xafe.xsw.xtxg and xtsd, and startup read the kick path as @m.xafe.xbias.xkick.xmkn, xmkp and xmclr, names that vanish once current_switch or ptat_kick is extracted.
      - blocking
      - tools/decks.py finds a leaf's transistors by their model and the nets on their gate, drain and source, in the netlist that the bench simulates, schematic or extracted, and fails on none, on two where one is meant and on another model. supply and startup are command benches that fill their decks' device vectors from it, and model_trim reads IX and IS through it.
      - tests/test_device_nets.py (schematic and extracted netlists, drain and source either way round, devices in fingers, missing, doubled and wrong-model devices). supply, startup and model_trim gave the same figures to every printed digit before and after at tt, slow and fast, run one after the other on the same tree; with current_switch and ptat_kick renumbered and some drains and sources swapped in a scratch copy, the three benches found their devices, and model_trim's figures were unchanged. In the clean-clone CI run supply.shift_c was 0.100, 0.100 and 0.108 C and startup.settle_us 3.13, 3.39 and 2.87 us, the moves from the repairs of the drawn leaves, not from the benches.
+   * - M4
+     - The kit's cap_mim_m3_1 generator draws at most 30 um a side and clamped the integrator's 33.2 um halves to 30 um with only a console message, so Cint would have been drawn 3.64 pF for 4.45 pF.
+     - major
+     - Cint is four units of 23.5 um, two a half, listed as such in the schematic (4.475 pF at nominal capacitance), with the bottom plates on vint. The `device` primitive stops a script and deletes its GDS when the generator draws any value other than the one asked for.
+     - tests/test_layout.py (a 33.2 um unit fails with the value named, a 23.5 um unit draws). LVS of signoff/integrator.toml. conversion.vint_min and vint_max at every corner on the drawn loop.
+   * - M5
+     - A row on the skew between afe_io's ph1 and phs edges could not judge Y5: the windows are set by switches of two types at their own thresholds, and the switches' charge adds to the timing.
+     - minor
+     - Y5 is judged from the loop's own ratio in the conversion bench (the loop_model_agreement row). afe_io's own row is its charge per clock, with afe_io drawn in step 3.
+     - conversion.loop_model_max_c at every corner.

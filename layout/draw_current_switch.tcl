@@ -2,17 +2,6 @@
 
 source layout/primitives.tcl
 
-# met1 strap from a source or drain stripe (or a gate pad) to its met2 track
-proc riser {x from to} {
-    set end [expr {$to > $from ? $to + 0.2 : $to - 0.2}]
-    rect metal1 [expr {$x - 0.115}] [expr {min($from, $end)}] [expr {$x + 0.115}] [expr {max($from, $end)}]
-    via1 $x $to
-}
-
-proc track {y x1 x2} {
-    rect metal2 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
-}
-
 # one steering pair: the same switch cell placed twice in one orientation, the
 # switch node on the inner stripes and fed at x = 0, vg and dump on the outer ones
 proc steering {switch y stripe pad bridge via feed gates} {
@@ -23,7 +12,7 @@ proc steering {switch y stripe pad bridge via feed gates} {
         place $switch $xc $y
         via1 [expr {$sign * $outer}] [expr {$y + $via}]
         via1 $xc [expr {$y + $pad}]
-        track [expr {$y + $pad}] $xc [expr {$sign * 2.2}]
+        span [expr {$y + $pad}] $xc [expr {$sign * 2.2}]
         pin $gate metal2 [expr {min($sign * 2.0, $sign * 2.4)}] [expr {$y + $pad - 0.16}] \
             [expr {max($sign * 2.0, $sign * 2.4)}] [expr {$y + $pad + 0.16}]
     }
@@ -84,8 +73,8 @@ foreach sign {-1 1} {
     set x [expr {$sign * 1.12}]
     rect metal2 [expr {$x - 0.2}] [expr {$y_nswitch + 0.165}] [expr {$x + 0.2}] [expr {$y_pswitch - 0.19}]
 }
-track 0 -1.12 [expr {$ring_left + 0.2}]
-track 0 1.12 [expr {$ring_right - 0.2}]
+span 0 -1.12 [expr {$ring_left + 0.2}]
+span 0 1.12 [expr {$ring_right - 0.2}]
 pin vg metal2 $ring_left -0.2 [expr {$ring_left + 0.4}] 0.2
 pin dump metal2 [expr {$ring_right - 0.4}] -0.2 $ring_right 0.2
 
@@ -97,8 +86,8 @@ riser -1.29 $pmos_bottom $y_kx
 riser 1.29 $pmos_bottom $y_kx
 riser [expr {$x_cascode - 1.29}] $pmos_bottom $y_ky
 riser [expr {$x_cascode + 1.29}] $pmos_bottom $y_ky
-track $y_kx -2.2 1.29
-track $y_ky [expr {$x_cascode - 1.29}] [expr {$x_cascode + 1.29}]
+span $y_kx -2.2 1.29
+span $y_ky [expr {$x_cascode - 1.29}] [expr {$x_cascode + 1.29}]
 set pmos_pad_low [expr {$y_pcascode + 1.025}]
 set pmos_pad_high [expr {$y_pcascode + 1.255}]
 rect metal1 -1.125 $pmos_pad_low [expr {$x_cascode + 1.125}] $pmos_pad_high
@@ -136,9 +125,9 @@ riser 1.29 $nmos_top $y_ko_top
 riser [expr {$x_cascode - 1.29}] $nmos_top $y_kd_top
 riser [expr {$x_cascode + 1.29}] $nmos_top $y_kd_top
 via1 $x_cascode $y_ic
-track $y_ko_top $x_ko 1.29
-track $y_kd_top $x_kd [expr {$x_cascode + 1.29}]
-track $y_ic $x_cascode $x_ic_side
+span $y_ko_top $x_ko 1.29
+span $y_kd_top $x_kd [expr {$x_cascode + 1.29}]
+span $y_ic $x_cascode $x_ic_side
 set nmos_pad_low [expr {$y_ncascode - 1.235}]
 set nmos_pad_high [expr {$y_ncascode - 1.005}]
 rect metal1 -1.125 $nmos_pad_low [expr {$x_cascode + 1.125}] $nmos_pad_high
@@ -185,10 +174,10 @@ foreach index {0 1 2 3 4 5} nets {
         riser $xc [expr {$y_chop + 0.735}] [set y_${gate}_track]
     }
 }
-track $y_chop_b_track [chop_x 1] [chop_x 3]
-track $y_chop_track [chop_x 2] [chop_x 4]
-track $y_ko [expr {[chop_x 1] + 0.22}] $x_ko
-track $y_kd [expr {[chop_x 3] + 0.22}] $x_kd
+span $y_chop_b_track [chop_x 1] [chop_x 3]
+span $y_chop_track [chop_x 2] [chop_x 4]
+span $y_ko [expr {[chop_x 1] + 0.22}] $x_ko
+span $y_kd [expr {[chop_x 3] + 0.22}] $x_kd
 pin chop_b metal2 [expr {[chop_x 1] - 0.2}] [expr {$y_chop_b_track - 0.2}] [expr {[chop_x 1] + 0.2}] [expr {$y_chop_b_track + 0.2}]
 pin chop metal2 [expr {[chop_x 4] - 0.2}] [expr {$y_chop_track - 0.2}] [expr {[chop_x 4] + 0.2}] [expr {$y_chop_track + 0.2}]
 
@@ -205,8 +194,8 @@ rect metal1 -24.985 [expr {$y_mirror - 0.735}] -24.645 [expr {$y_mirror - 0.345}
 rect metal1 24.645 [expr {$y_mirror - 0.735}] 24.985 [expr {$y_mirror - 0.345}]
 
 # both halves carry tracks of the same length
-track $y_ha -16.58 16.58
-track $y_hb -16.58 16.58
+span $y_ha -16.58 16.58
+span $y_hb -16.58 16.58
 
 # mirror gate to the ic track, under the right dummy and up the side
 via1 16.0 $y_gate_link
@@ -215,7 +204,7 @@ via1 $x_ic_side $y_gate_link
 riser $x_ic_side $y_gate_link $y_ic
 pin ic metal2 25.0 [expr {$y_ic - 0.2}] 25.4 [expr {$y_ic + 0.2}]
 
-track $y_vssa [expr {$ring_left + 0.4}] [expr {$ring_right - 0.4}]
+span $y_vssa [expr {$ring_left + 0.4}] [expr {$ring_right - 0.4}]
 via1 [expr {$ring_left + 0.4}] $y_vssa
 via1 [expr {$ring_right - 0.4}] $y_vssa
 ring psd psc $ring_left -14.6 $ring_right 11.2 0.8

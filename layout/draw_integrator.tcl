@@ -2,17 +2,6 @@
 
 source layout/primitives.tcl
 
-# met1 strap from a source or drain stripe (or a gate pad) to its met2 track
-proc riser {x from to} {
-    set end [expr {$to > $from ? $to + 0.2 : $to - 0.2}]
-    rect metal1 [expr {$x - 0.115}] [expr {min($from, $end)}] [expr {$x + 0.115}] [expr {max($from, $end)}]
-    via1 $x $to
-}
-
-proc track {y x1 x2} {
-    rect metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-}
-
 proc via2 {x y} {
     rect metal2 [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]
     rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]

@@ -2,11 +2,6 @@
 
 source layout/primitives.tcl
 
-# horizontal met2 track between two via columns
-proc track {y x1 x2} {
-    rect metal2 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
-}
-
 # met1 stripe extension from a device edge to a track, with its via
 proc drop {x from y} {
     rect metal1 [expr {$x - 0.115}] [expr {min($from, $y)}] [expr {$x + 0.115}] [expr {max($from, $y)}]
@@ -73,7 +68,7 @@ foreach unit $order index {0 1 2 3 4} {
 set strip_y 2.14
 rect metal1 [expr {-0.5 * $pitch - 0.48}] 2.025 [expr {1.5 * $pitch + 0.48}] 2.255
 via1 [expr {-0.5 * $pitch}] $strip_y
-track $strip_y [expr {-0.5 * $pitch}] $x_vbpc
+span $strip_y [expr {-0.5 * $pitch}] $x_vbpc
 
 # mirror unit xpe and the clamp xclp, gates at the bottom
 set prow 5.2
@@ -93,23 +88,23 @@ drop [expr {$x_pe + 2.145}] [expr {$prow + 2.18}] $above_c3
 rect metal1 [expr {$x_pe - 2.26}] [expr {$prow + 2.18}] [expr {$x_pe - 2.03}] [expr {$ring_top - 0.4}]
 drop [expr {$x_clp + 0.395}] [expr {$prow + 0.39}] $above_vbp
 rect metal1 [expr {$x_clp - 0.51}] [expr {$prow + 0.39}] [expr {$x_clp - 0.28}] [expr {$ring_top - 0.4}]
-track $above_c3 [expr {$x_pe + 2.145}] $x_c3
-track $above_vbp [expr {$x_clp + 0.395}] $x_vbp
+span $above_c3 [expr {$x_pe + 2.145}] $x_c3
+span $above_vbp [expr {$x_clp + 0.395}] $x_vbp
 
 set xpe_gate [expr {$prow - 2.14}]
 via1 $x_pe $xpe_gate
-track $xpe_gate $x_pe $x_vbp
+span $xpe_gate $x_pe $x_vbp
 set xclp_gate [expr {$prow - 0.35}]
 via1 $x_clp $xclp_gate
-track $xclp_gate $x_clp $left_label
+span $xclp_gate $x_clp $left_label
 
 # tracks under the cascodes
-track $pvbp [expr {0.5 * $pitch + $stripe}] $x_vbp
-track $pc3 [expr {1.5 * $pitch - $stripe}] $x_c3
-track $pvbn $x_vbn [expr {1.5 * $pitch + $stripe}]
-track $pc1 $left_label [expr {-0.5 * $pitch - $stripe}]
-track $pc2 $left_label [expr {0.5 * $pitch - $stripe}]
-track $pvdda [expr {$ring_left + 0.4}] [expr {$ring_right - 0.4}]
+span $pvbp [expr {0.5 * $pitch + $stripe}] $x_vbp
+span $pc3 [expr {1.5 * $pitch - $stripe}] $x_c3
+span $pvbn $x_vbn [expr {1.5 * $pitch + $stripe}]
+span $pc1 $left_label [expr {-0.5 * $pitch - $stripe}]
+span $pc2 $left_label [expr {0.5 * $pitch - $stripe}]
+span $pvdda [expr {$ring_left + 0.4}] [expr {$ring_right - 0.4}]
 via1 [expr {$ring_left + 0.4}] $pvdda
 via1 [expr {$ring_right - 0.4}] $pvdda
 
@@ -190,13 +185,13 @@ drop [expr {$x_cln + 0.22}] [expr {$drow + 0.365}] $nvssa
 set clamp_gate [expr {$drow - 0.33}]
 rect metal1 [expr {$x_clr - 0.145}] [expr {$drow - 0.445}] [expr {$x_cln + 0.145}] [expr {$drow - 0.215}]
 via1 [expr {($x_clr + $x_cln) / 2.0}] $clamp_gate
-track $clamp_gate [expr {($x_clr + $x_cln) / 2.0}] $left_label
+span $clamp_gate [expr {($x_clr + $x_cln) / 2.0}] $left_label
 
-track $nvbn $x_vbn [expr {$x_clr - 0.22}]
-track $nvbpc [expr {0.5 * $pitch + $stripe}] $x_vbpc
-track $nvgn $left_label [expr {$x_cln - 0.22}]
-track $nnd2 $left_label [expr {0.5 * $pitch - $stripe}]
-track $nvssa [expr {$ring_left + 0.4}] [expr {$ring_right - 0.4}]
+span $nvbn $x_vbn [expr {$x_clr - 0.22}]
+span $nvbpc [expr {0.5 * $pitch + $stripe}] $x_vbpc
+span $nvgn $left_label [expr {$x_cln - 0.22}]
+span $nnd2 $left_label [expr {0.5 * $pitch - $stripe}]
+span $nvssa [expr {$ring_left + 0.4}] [expr {$ring_right - 0.4}]
 via1 [expr {$ring_left + 0.4}] $nvssa
 via1 [expr {$ring_right - 0.4}] $nvssa
 
@@ -229,8 +224,8 @@ for {set index 0} {$index < $res_count - 1} {incr index} {
 set res_x1 [expr {$res_x0 + ($res_count - 1) * $res_pitch}]
 via1 $res_x0 $res_vbp
 via1 $res_x1 $res_vbpc
-track $res_vbp $x_vbp $res_x0
-track $res_vbpc $x_vbpc $res_x1
+span $res_vbp $x_vbp $res_x0
+span $res_vbpc $x_vbpc $res_x1
 
 set rring_left 12.0
 set rring_right [expr {$res_x1 + 1.8}]

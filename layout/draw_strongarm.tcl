@@ -20,10 +20,6 @@ proc run {y x1 x2} {
     fill metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
 }
 
-proc track {y x1 x2} {
-    fill metal2 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
-}
-
 # met2 over the lower side of the n-tap ring
 proc jumper {x} {
     via1 $x $::y_below
@@ -105,17 +101,17 @@ foreach side {-1 1} {
 }
 run $y_clkc_bar -0.89 0.89
 via1 0 $y_vssa
-track $y_vssa -2.3 2.3
+span $y_vssa -2.3 2.3
 
 # clkc up the axis and over the ring to the precharge gates
 strap 0 [expr {$y_clkc_bar - 0.115}] $y_below
 via1 0 $y_below
 fill metal2 -0.2 $y_below 0.2 $y_clkc
-track $y_clkc -4.0 4.0
+span $y_clkc -4.0 4.0
 
 # the latch nodes cross between two vdda shields, so that each sees the same neighbours
-track $y_shield_low -5.5 5.5
-track $y_shield_high -5.5 5.5
+span $y_shield_low -5.5 5.5
+span $y_shield_high -5.5 5.5
 foreach side {-1 1} {
     set x [expr {$side * 2.5}]
     stripe $x [expr {$y_shield_low - 0.2}] $n_bottom
@@ -143,7 +139,7 @@ proc half {side} {
     set lat [expr {$s * 1.75}]
     stripe $drain [expr {$y_lat - 0.2}] [expr {$y_nmos - 0.405}]
     via1 $drain $y_lat
-    track $y_lat $drain $lat
+    span $y_lat $drain $lat
     via1 $lat $y_lat
     strap $lat $y_lat $y_below
     jumper $lat
@@ -152,19 +148,19 @@ proc half {side} {
         via1 $x $y_drains
     }
     stripe $drain [expr {$y_pmos + 0.43}] [expr {$y_drains + 0.2}]
-    track $y_drains $drain [expr {$s * 2.28}]
+    span $y_drains $drain [expr {$s * 2.28}]
 
     # first stage node: pair drain, strap, its precharge drain
     set din [expr {$s * 3.25}]
     via1 [expr {$s * 0.79}] $y_din
-    track $y_din [expr {$s * 0.79}] $din
+    span $y_din [expr {$s * 0.79}] $din
     via1 $din $y_din
     strap $din $y_din $y_below
     jumper $din
     strap $din $y_above $y_drains
     via1 $din $y_drains
     via1 [expr {$s * 3.78}] $y_drains
-    track $y_drains $din [expr {$s * 3.78}]
+    span $y_drains $din [expr {$s * 3.78}]
 
     # precharge of the latch node and of the first stage node
     foreach xc {2.5 4.0} {
@@ -177,7 +173,7 @@ proc half {side} {
 
     # own latch node to the other column, and out to the first inverter
     set y_cross [expr {$s < 0 ? $y_cross_high : $y_cross_low}]
-    track $y_cross [expr {$s * 5.2}] [expr {-$s * 1.01}]
+    span $y_cross [expr {$s * 5.2}] [expr {-$s * 1.01}]
     foreach x [list [expr {$s * 5.2}] $lat [expr {-$s * 1.01}]] {
         via1 $x $y_cross
     }
@@ -226,21 +222,21 @@ proc half {side} {
     # output: nmos outer drain and pmos middle stripe to its strap
     stripe [expr {$s * 8.21}] $y_din [expr {$y_nmos - 0.365}]
     via1 [expr {$s * 8.21}] $y_din
-    track $y_din [expr {$s * 8.21}] $out
+    span $y_din [expr {$s * 8.21}] $out
     via1 $out $y_din
     strap $out $y_din $y_below
     jumper $out
     strap $out $y_above $y_top
     stripe $x [expr {$y_pmos + 0.39}] $y_drains
     via1 $x $y_drains
-    track $y_drains $x $out
+    span $y_drains $x $out
     via1 $out $y_drains
     via1 $out $y_own
 
     # stack node to its capacitor
     stripe $x $y_stack [expr {$y_nmos - 0.365}]
     via1 $x $y_stack
-    track $y_stack $x $stack
+    span $y_stack $x $stack
     via1 $stack $y_stack
     strap $stack $y_stack $y_below
     jumper $stack
@@ -265,8 +261,8 @@ half -1
 half 1
 
 # outp and outn across the axis, each to the other half's outer nand finger
-track $y_out -10.6 9.95
-track $y_top 10.6 -9.95
+span $y_out -10.6 9.95
+span $y_top 10.6 -9.95
 
 # n-well with its tap ring, and the substrate ring round everything
 ring nsd nsc -14.45 $n_bottom 14.45 [expr {$n_top + 0.8}] 0.8

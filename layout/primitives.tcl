@@ -14,6 +14,23 @@ proc via1 {x y} {
     rect via1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
+# met1 strap from a source or drain stripe (or a gate pad) to its met2 track
+proc riser {x from to} {
+    set end [expr {$to > $from ? $to + 0.2 : $to - 0.2}]
+    rect metal1 [expr {$x - 0.115}] [expr {min($from, $end)}] [expr {$x + 0.115}] [expr {max($from, $end)}]
+    via1 $x $to
+}
+
+# met2 track between x1 and x2
+proc track {y x1 x2} {
+    rect metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+}
+
+# met2 track over x1 to x2 in either order, with 0.2 um past each end
+proc span {y x1 x2} {
+    rect metal2 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
+}
+
 # a port label; finish checks every pin against the metal above it
 set pins {}
 proc pin {name layer x1 y1 x2 y2} {

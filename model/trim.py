@@ -54,17 +54,18 @@ def ratio(ix, is_):
 
 
 def curvature(temps, mu, low_c=TRIM_LOW_C, high_c=TRIM_HIGH_C):
-    """Largest distance of mu(T) from its chord through low_c and high_c, in C."""
+    """Largest distance of mu(T) from its chord through low_c and high_c, in C. A ratio that falls is
+    measured through its own slope as well, so that a broken circuit gives its figure."""
     temps = np.asarray(temps, dtype=float)
     mu = np.asarray(mu, dtype=float)
     mu_low = np.interp(low_c, temps, mu)
     mu_high = np.interp(high_c, temps, mu)
     slope = (mu_high - mu_low) / (high_c - low_c)
-    if not slope > 0:
-        raise ValueError(f"mu does not rise from {low_c} to {high_c} C")
+    if not abs(slope) > 0:
+        raise ValueError(f"mu is the same at {low_c} and {high_c} C")
     inside = (temps >= low_c - 1e-9) & (temps <= high_c + 1e-9)
     chord = mu_low + slope * (temps[inside] - low_c)
-    return float(np.max(np.abs(mu[inside] - chord)) / slope)
+    return float(np.max(np.abs(mu[inside] - chord)) / abs(slope))
 
 
 def resample(temps, values, grid):

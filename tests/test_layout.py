@@ -94,7 +94,7 @@ def test_every_leaf_draws_with_the_primitives(leaf):
     text = (ROOT / f"layout/draw_{leaf}.tcl").read_text()
     assert "source layout/primitives.tcl" in text
     assert f"start {leaf}" in text and text.rstrip().endswith(f"finish {leaf}")
-    assert not re.search(r"^proc (rect|via1|pin|device|place|ring) ", text, re.MULTILINE)
+    assert not re.search(r"^proc (rect|via1|riser|track|span|pin|device|place|ring) ", text, re.MULTILINE)
 
 
 @pytest.mark.parametrize("leaf", LEAVES)

@@ -185,10 +185,18 @@ def test_curvature_of_a_known_bow(bow):
     assert trim.curvature(temps, mu) == pytest.approx(0.1225, rel=1e-6)
 
 
-def test_curvature_of_a_falling_ratio_fails():
+def test_curvature_of_a_falling_ratio_is_that_of_its_mirror():
+    temps = np.arange(0.0, 71.0, 5.0)
+    bow = 2.5e-7 * temps * (temps - 70.0)
+    rising = trim.curvature(temps, 0.46 + 1e-3 * temps + bow)
+    assert trim.curvature(temps, 0.53 - 1e-3 * temps - bow) == pytest.approx(rising, rel=1e-9)
+    assert rising == pytest.approx(0.30625, rel=1e-6)
+
+
+def test_curvature_of_a_flat_ratio_fails():
     temps = np.arange(0.0, 71.0, 5.0)
     with pytest.raises(ValueError):
-        trim.curvature(temps, 0.5 - 1e-3 * temps)
+        trim.curvature(temps, 0.5 + 1e-4 * temps * (temps - 70.0))
 
 
 def test_resample_is_linear_and_stays_inside():

@@ -26,24 +26,25 @@ Fervane is a temperature-to-digital converter IP on SKY130 for a duty-cycled wea
 
 ## Results
 
-Figures are from the whole `signoff run` of each configuration in a .ci/run on a clean clone (SIGNOFF PASS for fervane (18 of 18 items, faults 3 of 3) and for the five leaf configurations, 321 tests passed, 946 s on 8 cores from a load average of 0.39), on the schematics with the C-only extracted layouts of the five drawn leaves of the current path: ptat_core, res_array, ptat_mirror, ptat_rotate and ctat_cell. Model figures come from the real-number model fed by the same corner's transistor currents. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Codes are from 128-clock transistor conversions, before trim; errors are after the two-point trim unless a row says before trim. doc/datasheet.rst gives the timing, the transfer, the trim and the plots.
+Figures are from the whole `signoff run` of each configuration in a .ci/run on a clean clone of the commit that drew the loop (fervane: spec 19 of 19 items met, SIGNOFF PASS for the eight leaf configurations, 360 tests passed), on the schematics with the C-only extracted layouts of the eight drawn leaves: ptat_core, res_array, ptat_mirror, ptat_rotate, ctat_cell, current_switch, integrator and strongarm. In that run fervane ended SIGNOFF FAIL on its faults, because the planted swap of RP and RC stopped model_trim instead of failing its row; the bench now gives that row its figure, and the run of the final commit is named in the CI time below. Model figures come from the real-number model fed by the same corner's transistor currents. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Codes are from 128-clock transistor conversions, before trim; errors are after the two-point trim unless a row says before trim. doc/datasheet.rst gives the timing, the transfer, the trim and the plots.
 
 | row | figure | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
-| startup_time | startup.settle_us, en pin to 1% of the PTAT current, worst of 1.62 and 1.98 V | at most 10 us | 3.13 | 3.39 | 2.87 | met |
+| startup_time | startup.settle_us, en pin to 1% of the PTAT current, worst of 1.62 and 1.98 V | at most 10 us | 3.11 | 3.43 | 2.90 | met |
 | startup_path_current | startup.kick_current_nA after settling | at most 1 nA | 9e-5 | 7e-6 | 0.002 | met |
-| converting_current | conversion.idd_uA, front end at the largest of 0, 35 and 70 C plus the gate-level logic's own current | at most 20 uA at tt | 7.39 | (6.59) | (8.66) | met |
-| shutdown_current | shutdown.idd_nA, en low, clk running, gate-level logic behind the header | at most 100 nA at fast | | | 6.94 | met |
-| supply_sensitivity | supply.shift_c, 1.62 to 1.98 V at 35 C, four rotation states averaged | at most 0.5 C | 0.100 | 0.100 | 0.108 | met |
-| ota_phase_margin | ota_loop.pm_deg, reset switch open | at least 60 deg | 77.8 | 79.6 | 75.7 | met |
+| converting_current | conversion.idd_uA, front end at the largest of 0, 35 and 70 C plus the gate-level logic's own current | at most 20 uA at tt | 7.54 | (6.59) | (8.66) | met |
+| shutdown_current | shutdown.idd_nA, en low, clk running, gate-level logic behind the header | at most 100 nA at fast | | | 7.43 | met |
+| supply_sensitivity | supply.shift_c, 1.62 to 1.98 V at 35 C, four rotation states averaged | at most 0.5 C | 0.062 | 0.062 | 0.069 | met |
+| ota_phase_margin | ota_loop.pm_deg, reset switch open | at least 60 deg | 78.1 | 79.8 | 76.1 | met |
 | ctat_phase_margin | ctat_loop.pm_deg | at least 60 deg | 79.7 | 80.4 | 78.4 | met |
 | code_monotonic | conversion.code_step_min | at least 1 count | 6 | 6 | 6 | met |
 | code_span | conversion.code_span | at least 8 counts at tt | 14 | 13 | 13 | met |
-| trimmed_inaccuracy | model_trim.error_max_c, 0 to 70 C after the two-point trim, model | at most 2 C | 0.70 | 0.50 | 0.55 | met |
-| untrimmed_spread | model_trim.untrimmed_c, 3 sigma about the mean of 30 seeds at tt, before trim, model | at most 6 C | -2.89, +2.97 | | | met |
+| trimmed_inaccuracy | model_trim.error_max_c, 0 to 70 C after the two-point trim, model | at most 2 C | 0.49 | 0.64 | 0.60 | met |
+| untrimmed_spread | model_trim.untrimmed_c, 3 sigma about the mean of 30 seeds at tt, before trim, model | at most 6 C | -3.31, +3.35 | | | met |
 | model_agreement | conversion.error_max_counts, model against transistor codes at 0, 35 and 70 C | at most 2 counts | 1 | 0 | 0 | met |
-| trimmed_inaccuracy_mid (stretch) | model_trim.error_mid_max_c, 30 to 45 C after trim, model | at most 0.5 C | 0.69 | 0.50 | 0.37 | not met at tt (pending) |
-| conversion_energy (stretch) | conversion.energy_nJ | at most 30 nJ at tt | 13.6 | (10.9) | (17.5) | met |
+| trimmed_inaccuracy_mid (stretch) | model_trim.error_mid_max_c, 30 to 45 C after trim, model | at most 0.5 C | 0.49 | 0.60 | 0.43 | not met at slow (pending) |
+| loop_model_agreement (project) | conversion.loop_model_max_c, the loop's own ratio from its charge balance against the model's, as temperature, largest of 0, 35 and 70 C | at most 0.3 C | 0.07 | 0.22 | 0.29 | met |
+| conversion_energy (stretch) | conversion.energy_nJ | at most 30 nJ at tt | 13.8 | (10.9) | (17.5) | met |
 | logic_bench | logic_bench.failures, self-checking bench around the model (633 checks) | 0 | 0 | | | met |
 | logic_reset | logic_bench.unknown_outputs, Icarus reset from an unknown start | 0 | 0 | | | met |
 | flow_violations | flow.violations, routing, antenna and KLayout DRC of the routed logic | 0 | 0 | | | met |
@@ -55,19 +56,21 @@ CI runs the gate-level stretch that gives the logic's own current at tt only, wh
 
 Planted faults: small_kick (startup_time), swapped_resistor_ports (trimmed_inaccuracy: RP and RC swapped at the instance of res_array, 6.5 C at tt), ones_from_bs (logic_bench) and, in signoff/ptat_core.toml, pmos_gate_over_dummies (LVS). Each is caught.
 
-Budgets of the drawn current path, from the same run unless named:
+Budgets of the drawn signal path, from the same run unless named:
 
 | budget | figure | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| start-up within 5 us at slow | startup.settle_us | 3.13 | 3.39 | 2.87 | met |
-| converting current within 10 uA with the logic | conversion.idd_uA | 7.39 | (6.59) | (8.66) | met |
-| both phase margins at least 70 deg | ota_loop.pm_deg, ctat_loop.pm_deg | 77.8, 79.7 | 79.6, 80.4 | 75.7, 78.4 | met |
-| untrimmed 3 sigma within 4 C, 30 seeds, model | model_trim.untrimmed_c | -2.89, +2.97 | -3.25, +2.82 | -2.99, +2.73 | met; slow and fast from `signoff sim signoff/fervane.toml model_trim --corner slow --samples 30` (and fast), outside CI, on the same commit |
-| integrator output within vcm +/- 0.15 V | conversion.vint_min, vint_max | -0.125, +0.134 | -0.117, +0.120 | -0.154, +0.152 | not met at fast (pending) |
+| start-up within 5 us at slow | startup.settle_us | 3.11 | 3.43 | 2.90 | met |
+| converting current within 10 uA with the logic | conversion.idd_uA | 7.54 | (6.59) | (8.66) | met; slow and fast from the circuit before the loop was drawn, whose front end drew 6.25 and 8.06 uA against 6.38 and 8.23 uA now |
+| both phase margins at least 70 deg | ota_loop.pm_deg, ctat_loop.pm_deg | 78.1, 79.7 | 79.8, 80.4 | 76.1, 78.4 | met |
+| untrimmed 3 sigma within 4 C, 30 seeds, model | model_trim.untrimmed_c | -3.31, +3.35 | (-3.25, +2.82) | (-2.99, +2.73) | met at tt; slow and fast in brackets from `signoff sim signoff/fervane.toml model_trim --corner slow --samples 30` (and fast), outside CI, on the circuit before the loop was drawn |
+| integrator output within vcm +/- 0.15 V | conversion.vint_min, vint_max | -0.120, +0.124 | -0.115, +0.114 | -0.149, +0.146 | met as simulated, but the extraction counts 4.6% too much Cint, and at the drawn Cint the fast low side is about -0.156 V (pending) |
+| model within 1 count of the transistors | conversion.error_max_counts | 1 | 0 | 0 | met |
+| the loop's own supply shift, 1.62 to 1.98 V at 35 C | conversion.loop_supply_shift_c | 0.44 | | | printed beside supply.shift_c (0.062 C); from the CI run of the commit that drew the loop, now in `make stretch-corners` only |
 
-The 128-clock codes at 0, 35 and 70 C are 61, 67 and 75 at tt, 60, 67 and 73 at slow, and 62, 69 and 75 at fast, untrimmed, and the model gives 61, 68 and 74, 60, 67 and 73, and 62, 69 and 75 from the same corners' block currents. In each conversion the IX position is fed by each of the four units in one quarter (conversion.rotation_units = 4), and model_trim finds each of the 16 unit and position pairs conducting in exactly one state at every corner (rotation_pairs). From the en pin, en_late follows after 1.02 to 1.30 us over the corners, and the PTAT current is within 1% about 3 us after the en edge, also after a supply ramp with en low and after the shortest en-low gap of 2 us.
+The 128-clock codes at 0, 35 and 70 C are 61, 67 and 75 at tt, 60, 67 and 73 at slow, and 62, 69 and 75 at fast, untrimmed, and the model gives 61, 68 and 74, 60, 67 and 73, and 62, 69 and 75 from the same corners' block currents. The loop's own ratio, from the charge balance of the same conversions, lies -0.03 to +0.07 C from the model's at tt, -0.22 to -0.14 C at slow and +0.11 to +0.29 C at fast (doc/design_notes.rst, The loop's own ratio against the model). In each conversion the IX position is fed by each of the four units in one quarter (conversion.rotation_units = 4), and model_trim finds each of the 16 unit and position pairs conducting in exactly one state at every corner (rotation_pairs). From the en pin, en_late follows after 1.02 to 1.30 us over the corners, and the PTAT current is within 1% about 3 us after the en edge, also after a supply ramp with en low and after the shortest en-low gap of 2 us.
 
-The converting current holds the front end (6.97, 6.25 and 8.06 uA at tt, slow and fast, d_cosim logic) and the standard-cell logic's own current (0.42 uA at tt), which the conversion bench takes from a stretch of the conversion at 70 C with the synthesised netlist on the kit's cells (doc/design_notes.rst, Gate-level logic over a stretch of the conversion). The shut-down current runs the same netlist behind the header, whose own share is 0.12 nA. The logic rail dips 33.8 mV below vdda at the clock edges at tt (conversion.logic_rail_drop_mv), within the header's budget of 50 mV, and 26.0 and 45.1 mV at slow and fast in `make stretch-corners`.
+The converting current holds the front end (7.12, 6.38 and 8.23 uA at tt, slow and fast, d_cosim logic) and the standard-cell logic's own current (0.42 uA at tt), which the conversion bench takes from a stretch of the conversion at 70 C with the synthesised netlist on the kit's cells (doc/design_notes.rst, Gate-level logic over a stretch of the conversion). The shut-down current runs the same netlist behind the header, whose own share is 0.12 nA. The logic rail dips 33.8 mV below vdda at the clock edges at tt (conversion.logic_rail_drop_mv), within the header's budget of 50 mV, and 26.0 and 45.1 mV at slow and fast in `make stretch-corners`.
 
 untrimmed_c is the reading at 35 C of a mismatch sample less the same corner's reading without mismatch, both through the nominal transfer T = 0.6481 code - 316.3 C of the typical corner, so it holds the spread from pair, mirror and resistor mismatch alone, before trim. RC / RP mismatches by 0.16% at 1 sigma in the extracted res_array (res_array.ratio_mismatch, 30 samples at tt).
 
@@ -87,7 +90,7 @@ Run the tests:
 
     make test
 
-`make signoff` runs every check of `signoff/fervane.toml` at every corner, and CI (`.ci/run`) runs every configuration in `signoff/` whole. `make stretch-corners` runs the conversion bench with its gate-level stretch at slow and fast, which CI runs at tt only. `make plots` redraws the datasheet's curves from the run folders of the last whole sign-off run. `make crossings` runs the benches once at the crossings of the ranges and rewrites `doc/crossings.rst`; CI does not run it.
+`make signoff` runs every check of `signoff/fervane.toml` at every corner, and CI (`.ci/run`) runs every configuration in `signoff/` whole. `make stretch-corners` runs the conversion bench at tt, slow and fast with its gate-level stretch, which CI runs at tt only, and with two more conversions at 1.62 and 1.98 V and 35 C for the loop's own supply shift, which CI does not run. `make plots` redraws the datasheet's curves from the run folders of the last whole sign-off run. `make crossings` runs the benches once at the crossings of the ranges and rewrites `doc/crossings.rst`; CI does not run it.
 
 ## Ports
 
