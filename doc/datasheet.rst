@@ -102,7 +102,7 @@ One count is about 0.65 C. The trim removes the process shift of the nominal tra
 Electrical characteristics
 --------------------------
 
-Unless noted otherwise, the figures come from the whole `signoff run signoff/fervane.toml` of a .ci/run on a clean clone of the commit that drew the loop (19 of 19 rows met, SIGNOFF PASS for the eight leaf configurations, 360 tests passed), on the schematics with the C-only extracted layouts of the eight drawn leaves (ptat_core, res_array, ptat_mirror, ptat_rotate, ctat_cell, current_switch, integrator and strongarm); vcm_ref, ptat_kick, wake_ctrl and afe_io are schematics with estimated junction areas, and the wires between leaves are estimated loads. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Model figures come from the real-number model fed by the same corner's transistor currents. Figures in brackets are from `make stretch-corners` (`FERVANE_STRETCH=all signoff sim signoff/fervane.toml conversion --corner slow,fast`, outside CI, 21.5 minutes, on the circuit before the repairs of the drawn leaves, whose front end drew the same 6.25 and 8.06 uA at slow and fast as in the run above), since CI runs the gate-level stretch at tt only. The integrator output stays within its 0.15 V budget as simulated, but the extraction counts 4.6% too much Cint, and at the drawn Cint the low side at fast is about -0.156 V, which signoff/pending lists.
+Unless noted otherwise, the figures come from the whole `signoff run signoff/fervane.toml` of a .ci/run on a clean clone (SIGNOFF PASS for fervane (19 of 19 items, faults 3 of 3) and for the eight leaf configurations, 361 tests passed, 1674 s on 8 cores), on the schematics with the C-only extracted layouts of the eight drawn leaves (ptat_core, res_array, ptat_mirror, ptat_rotate, ctat_cell, current_switch, integrator and strongarm); vcm_ref, ptat_kick, wake_ctrl and afe_io are schematics with estimated junction areas, and the wires between leaves are estimated loads. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Model figures come from the real-number model fed by the same corner's transistor currents. Figures in brackets are from `make stretch-corners` (`FERVANE_STRETCH=all signoff sim signoff/fervane.toml conversion --corner slow,fast`, outside CI, 21.5 minutes, on the circuit before the repairs of the drawn leaves, whose front end drew the same 6.25 and 8.06 uA at slow and fast as in the run above), since CI runs the gate-level stretch at tt only. The integrator output stays within its 0.15 V budget as simulated, but the extraction counts 4.6% too much Cint, and at the drawn Cint the low side at fast is about -0.156 V, which signoff/pending lists.
 
 .. list-table::
    :header-rows: 1
@@ -239,7 +239,7 @@ Unless noted otherwise, the figures come from the whole `signoff run signoff/fer
      - 
      - 
      - 
-     - transistor conversions, `make stretch-corners`
+     - transistor conversions, the clean-clone run before the one above; now `make stretch-corners`
    * - comparator, time to resolve 1 mV (strongarm.resolve_time)
      - 4.9 ns
      - 7.5 ns
@@ -247,7 +247,7 @@ Unless noted otherwise, the figures come from the whole `signoff run signoff/fer
      - 10 ns, leaf row
      - extracted strongarm
    * - logic rail dip at the clock edges (conversion.logic_rail_drop_mv)
-     - 33.8 mV
+     - 33.9 mV
      - (26.0 mV)
      - (45.1 mV)
      - 50 mV budget

@@ -226,8 +226,13 @@ afe_io now opens both windows through one three-input gate (clk, cmp_en and vdda
 
 The rest was in the model: in a window with IS the OTA holds vg lower by its input for IX - IS, about 40 mV, and the IS cascode then gives 0.008% and 0.035% less IS than into the dump node at fast, 0 and 70 C. model_trim now takes each state's currents twice, with bs low and with bs high, and the model's IS is the current into vg of a window without IS less that of a window with it.
 
-On the drawn loop, the CI run of the commit that drew it gives the loop's own ratio against the model's as -0.03, +0.01 and +0.07 C at 0, 35 and 70 C at tt, -0.22, -0.18 and -0.14 C at slow, and +0.11, +0.17 and +0.29 C at fast (conversion.loop_model_0c to 70c, row loop_model_agreement, at most 0.3 C). Before the model took IS at the window's level, the fast figure was 0.32 C at 70 C (`signoff sim` of the conversion bench). The margin at fast is 0.008 C. Of the fast figure, about 0.03 C is the reset switch's charge at the start of the first window, which a 1024-clock conversion shares among eight times as many windows. The model's slope follows the loop's within 0.19 C over 70 C at every corner, which the two-point trim removes.
+On the drawn loop, the clean-clone CI runs give the loop's own ratio against the model's as -0.03, +0.01 and +0.07 C at 0, 35 and 70 C at tt, -0.22, -0.18 and -0.14 C at slow, and +0.11, +0.17 and +0.29 C at fast (conversion.loop_model_0c to 70c, row loop_model_agreement, at most 0.3 C). Before the model took IS at the window's level, the fast figure was 0.32 C at 70 C (`signoff sim` of the conversion bench). The margin at fast is 0.008 C. Of the fast figure, about 0.03 C is the reset switch's charge at the start of the first window, which a 1024-clock conversion shares among eight times as many windows. The model's slope follows the loop's within 0.19 C over 70 C at every corner, which the two-point trim removes.
 
-From 1.62 to 1.98 V at 35 C the loop's own ratio moves 0.44 C at tt (conversion.loop_supply_shift_c, in the same run), against 0.062 C for the current ratio (supply.shift_c). In the 32-window decks the supply shift was 0.24 C with the small switches on the old gates and 0.42 C with the new gates, and 0.33 C with the bs race removed, so part of it lies in the timing of the gates and part was not found. It is within the 0.5 C of supply_sensitivity but not judged by it, because that row is defined on the current ratio. Two more conversions at tt took CI to 1718 s, so only `make stretch-corners` runs them, at every corner.
+From 1.62 to 1.98 V at 35 C the loop's own ratio moves 0.44 C at tt (conversion.loop_supply_shift_c, in the first clean-clone run of the drawn loop), against 0.062 C for the current ratio (supply.shift_c). In the 32-window decks the supply shift was 0.24 C with the small switches on the old gates and 0.42 C with the new gates, and 0.33 C with the bs race removed, so part of it lies in the timing of the gates and part was not found. It is within the 0.5 C of supply_sensitivity but not judged by it, because that row is defined on the current ratio. Two more conversions at tt took CI to 1718 s, so only `make stretch-corners` runs them, at every corner.
 
 model_trim stopped with "mu does not rise" on the planted swap of RP and RC, because IS pulled from vg collapses when the OTA's tail, a copy of the broken PTAT current, cannot hold vg. The curvature is now measured through the chord's own slope whatever its sign, and a flat ratio still stops the bench, so the planted fault again fails trimmed_inaccuracy with its figure.
+
+CI time with the loop drawn
+---------------------------
+
+The first clean-clone run of the drawn loop took 1718 s from a load average of 2.61, with fervane's spec rows at 1266 s against 646 s before: the three extracted leaves add nodes to every transistor conversion, model_trim takes each state's currents twice, and the conversion bench ran two more conversions at 1.62 and 1.98 V at tt. Those two now run in `make stretch-corners` only, and the next clean-clone run took 1674 s from a load average of 2.38 (fervane 1420 s, its spec rows 1152 s and faults 267 s, the tests 124 s), within the 30 minutes by about two minutes.

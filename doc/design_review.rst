@@ -210,7 +210,7 @@ The whole specification stood on a clean-clone CI run (SIGNOFF PASS for fervane,
      - The loop's own ratio from the charge balance of a 128-clock conversion at tt (the integrator sampled just before each rising clock edge from the first window, IX alone, to the last, and checked against the charge through a 0 V source between current_switch and the integrator) was 0.47679, 0.52989 and 0.58243 at 0, 35 and 70 C against the model's DC ratio of 0.47662, 0.52944 and 0.58164: 0.11, 0.30 and 0.53 C high, a slope 0.59% steeper. From 1.62 to 1.98 V at 35 C it moved 0.16 C, against 0.08 C for the mid-window currents. The figure of 0.56 to 0.61% given here before came from a measurement that skipped the first window and the clock-low gaps.
      - major
      - The steering switches' channel charge (w 1, 1.5 to 4 fC at each edge) and windows of unequal length (a pmos switch on a NAND output against an nmos switch on an inverter after a second gate) were the causes. The switches are at w 0.42, afe_io opens both windows through one three-input gate and drivers of equal rise and fall, with the dump switch opening first and closing first in both pairs, and model_trim takes IS where the OTA holds vg in a window with IS (doc/design_notes.rst, The loop's own ratio against the model).
-     - conversion.loop_model_max_c at every corner (row loop_model_agreement, at most 0.3 C): -0.03 to +0.07 C at tt, -0.22 to -0.14 C at slow and +0.11 to +0.29 C at fast in the clean-clone CI run of the commit that drew the loop (0.11, 0.30 and 0.53 C at tt before). conversion.loop_supply_shift_c at tt: 0.44 C in the same run, against supply.shift_c 0.062 C for the current ratio.
+     - conversion.loop_model_max_c at every corner (row loop_model_agreement, at most 0.3 C): -0.03 to +0.07 C at tt, -0.22 to -0.14 C at slow and +0.11 to +0.29 C at fast in the clean-clone CI runs of the drawn loop (0.11, 0.30 and 0.53 C at tt before). conversion.loop_supply_shift_c at tt: 0.44 C in the first of those runs, now run by `make stretch-corners` only, against supply.shift_c 0.062 C for the current ratio.
 
 Review of the steps beyond the specification
 --------------------------------------------

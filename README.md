@@ -26,7 +26,7 @@ Fervane is a temperature-to-digital converter IP on SKY130 for a duty-cycled wea
 
 ## Results
 
-Figures are from the whole `signoff run` of each configuration in a .ci/run on a clean clone of the commit that drew the loop (fervane: spec 19 of 19 items met, SIGNOFF PASS for the eight leaf configurations, 360 tests passed), on the schematics with the C-only extracted layouts of the eight drawn leaves: ptat_core, res_array, ptat_mirror, ptat_rotate, ctat_cell, current_switch, integrator and strongarm. In that run fervane ended SIGNOFF FAIL on its faults, because the planted swap of RP and RC stopped model_trim instead of failing its row; the bench now gives that row its figure, and the run of the final commit is named in the CI time below. Model figures come from the real-number model fed by the same corner's transistor currents. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Codes are from 128-clock transistor conversions, before trim; errors are after the two-point trim unless a row says before trim. doc/datasheet.rst gives the timing, the transfer, the trim and the plots.
+Figures are from the whole `signoff run` of each configuration in a .ci/run on a clean clone (SIGNOFF PASS for fervane (19 of 19 items, faults 3 of 3) and for the eight leaf configurations, 361 tests passed, 1674 s on 8 cores from a load average of 2.38), on the schematics with the C-only extracted layouts of the eight drawn leaves: ptat_core, res_array, ptat_mirror, ptat_rotate, ctat_cell, current_switch, integrator and strongarm. The loop's own supply shift comes from the run before it, which also ran the conversions at 1.62 and 1.98 V and gave every other figure of the table unchanged. Model figures come from the real-number model fed by the same corner's transistor currents. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Codes are from 128-clock transistor conversions, before trim; errors are after the two-point trim unless a row says before trim. doc/datasheet.rst gives the timing, the transfer, the trim and the plots.
 
 | row | figure | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ Figures are from the whole `signoff run` of each configuration in a .ci/run on a
 
 CI runs the gate-level stretch that gives the logic's own current at tt only, where converting_current and conversion_energy are judged; the slow and fast figures in brackets are from `make stretch-corners` (`FERVANE_STRETCH=all signoff sim signoff/fervane.toml conversion --corner slow,fast`, outside CI, 21.5 minutes, on the circuit before the repairs of the drawn leaves, whose front end drew the same 6.25 and 8.06 uA at slow and fast as in the run above).
 
-Planted faults: small_kick (startup_time), swapped_resistor_ports (trimmed_inaccuracy: RP and RC swapped at the instance of res_array, 6.5 C at tt), ones_from_bs (logic_bench) and, in signoff/ptat_core.toml, pmos_gate_over_dummies (LVS). Each is caught.
+Planted faults: small_kick (startup_time), swapped_resistor_ports (trimmed_inaccuracy: RP and RC swapped at the instance of res_array, 10 C at tt), ones_from_bs (logic_bench) and, in signoff/ptat_core.toml, pmos_gate_over_dummies (LVS). Each is caught.
 
 Budgets of the drawn signal path, from the same run unless named:
 
@@ -66,17 +66,17 @@ Budgets of the drawn signal path, from the same run unless named:
 | untrimmed 3 sigma within 4 C, 30 seeds, model | model_trim.untrimmed_c | -3.31, +3.35 | (-3.25, +2.82) | (-2.99, +2.73) | met at tt; slow and fast in brackets from `signoff sim signoff/fervane.toml model_trim --corner slow --samples 30` (and fast), outside CI, on the circuit before the loop was drawn |
 | integrator output within vcm +/- 0.15 V | conversion.vint_min, vint_max | -0.120, +0.124 | -0.115, +0.114 | -0.149, +0.146 | met as simulated, but the extraction counts 4.6% too much Cint, and at the drawn Cint the fast low side is about -0.156 V (pending) |
 | model within 1 count of the transistors | conversion.error_max_counts | 1 | 0 | 0 | met |
-| the loop's own supply shift, 1.62 to 1.98 V at 35 C | conversion.loop_supply_shift_c | 0.44 | | | printed beside supply.shift_c (0.062 C); from the CI run of the commit that drew the loop, now in `make stretch-corners` only |
+| the loop's own supply shift, 1.62 to 1.98 V at 35 C | conversion.loop_supply_shift_c | 0.44 | | | printed beside supply.shift_c (0.062 C); from the clean-clone run before the one above, now in `make stretch-corners` only |
 
 The 128-clock codes at 0, 35 and 70 C are 61, 67 and 75 at tt, 60, 67 and 73 at slow, and 62, 69 and 75 at fast, untrimmed, and the model gives 61, 68 and 74, 60, 67 and 73, and 62, 69 and 75 from the same corners' block currents. The loop's own ratio, from the charge balance of the same conversions, lies -0.03 to +0.07 C from the model's at tt, -0.22 to -0.14 C at slow and +0.11 to +0.29 C at fast (doc/design_notes.rst, The loop's own ratio against the model). In each conversion the IX position is fed by each of the four units in one quarter (conversion.rotation_units = 4), and model_trim finds each of the 16 unit and position pairs conducting in exactly one state at every corner (rotation_pairs). From the en pin, en_late follows after 1.02 to 1.30 us over the corners, and the PTAT current is within 1% about 3 us after the en edge, also after a supply ramp with en low and after the shortest en-low gap of 2 us.
 
-The converting current holds the front end (7.12, 6.38 and 8.23 uA at tt, slow and fast, d_cosim logic) and the standard-cell logic's own current (0.42 uA at tt), which the conversion bench takes from a stretch of the conversion at 70 C with the synthesised netlist on the kit's cells (doc/design_notes.rst, Gate-level logic over a stretch of the conversion). The shut-down current runs the same netlist behind the header, whose own share is 0.12 nA. The logic rail dips 33.8 mV below vdda at the clock edges at tt (conversion.logic_rail_drop_mv), within the header's budget of 50 mV, and 26.0 and 45.1 mV at slow and fast in `make stretch-corners`.
+The converting current holds the front end (7.12, 6.38 and 8.23 uA at tt, slow and fast, d_cosim logic) and the standard-cell logic's own current (0.42 uA at tt), which the conversion bench takes from a stretch of the conversion at 70 C with the synthesised netlist on the kit's cells (doc/design_notes.rst, Gate-level logic over a stretch of the conversion). The shut-down current runs the same netlist behind the header, whose own share is 0.12 nA. The logic rail dips 33.9 mV below vdda at the clock edges at tt (conversion.logic_rail_drop_mv), within the header's budget of 50 mV, and 26.0 and 45.1 mV at slow and fast in `make stretch-corners`.
 
 untrimmed_c is the reading at 35 C of a mismatch sample less the same corner's reading without mismatch, both through the nominal transfer T = 0.6481 code - 316.3 C of the typical corner, so it holds the spread from pair, mirror and resistor mismatch alone, before trim. RC / RP mismatches by 0.16% at 1 sigma in the extracted res_array (res_array.ratio_mismatch, 30 samples at tt).
 
 The crossings of the ranges (ss with low R and C at 0 C, ff with high and with low R and C at 70 C, sf and fs at 0 and 70 C, all at 1.62 V) are recorded in doc/crossings.rst (`make crossings`, 41 minutes on 3 cores, SIGNOFF PASS). They were run before the standard-cell logic, the larger logic rail capacitor and the drawn leaves other than ptat_core, and their conversion bench had no logic stretch, so their converting current is the front end's alone.
 
-CI time: the clean-clone .ci/run above took 946 s on 8 cores, starting from a load average of 0.39 (fervane's sign-off run 779 s, its faults 132 s; the tests 96 s). .ci/run prints the load average at its start and end beside its wall time, because parallel ngspice runs slow each other down several times on a shared machine (doc/design_notes.rst, CI time on an idle machine).
+CI time: the clean-clone .ci/run above took 1674 s on 8 cores, starting from a load average of 2.38 (fervane's sign-off run 1420 s, its spec rows 1152 s and its faults 267 s; the tests 124 s), within the 30 minutes by about two minutes. Drawing the loop's leaves and taking each state's currents twice in model_trim nearly doubled the spec rows' time (646 s before), and two more conversions at 1.62 and 1.98 V took the run before it to 1718 s, so they run in `make stretch-corners` only. .ci/run prints the load average at its start and end beside its wall time, because parallel ngspice runs slow each other down several times on a shared machine (doc/design_notes.rst, CI time on an idle machine).
 
 ## Setting up
 
