@@ -147,14 +147,16 @@ def read_code(values, vdd, source):
         raise BenchError(f"{source}: done came {clocks:.2f} clocks after cmp_en, not {CONVERT_CLOCKS}")
     if values["done_at"] >= READ_US * 1e-6 or values["done_level"] < HIGH * vdd:
         raise BenchError(f"{source}: done is not high at {READ_US} us")
-    code = 0
-    for bit, name in enumerate(LEVELS):
-        level = values[name]
-        if level > HIGH * vdd:
-            code += 1 << bit
-        elif level > LOW * vdd:
-            raise BenchError(f"{source}: pin{bit} is at {level:.3f} V, neither low nor high")
-    return code
+    return sum(1 << bit for bit, name in enumerate(LEVELS) if is_high(values[name], vdd, f"{source}: pin{bit}"))
+
+
+def is_high(level, vdd, what):
+    """A logic level as high or low, and neither an error."""
+    if level > HIGH * vdd:
+        return True
+    if level <= LOW * vdd:
+        return False
+    raise BenchError(f"{what} is at {level:.3f} V, neither low nor high")
 
 
 def ix_units(values, vdd, source):
@@ -171,15 +173,7 @@ def ix_units(values, vdd, source):
 
 def pulled_windows(levels, vdd, source):
     """Whether is was pulled from vg in each window, from phs in its middle."""
-    pulled = []
-    for window, level in enumerate(levels):
-        if level > HIGH * vdd:
-            pulled.append(True)
-        elif level < LOW * vdd:
-            pulled.append(False)
-        else:
-            raise BenchError(f"{source}: phs is at {level:.3f} V in window {window}, neither low nor high")
-    return pulled
+    return [is_high(level, vdd, f"{source}: phs in window {window}") for window, level in enumerate(levels)]
 
 
 def loop_ratio(edges, pulled, source):
