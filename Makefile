@@ -53,6 +53,12 @@ signoff: all
 plots: | $(VENV)/installed
 	$(PYTHON) tools/plot_datasheet.py --runs build/signoff/fervane/spec --out doc/plots
 
+# the README's results table and the datasheet's electrical and length tables from the last whole signoff run,
+# with the bracketed figures of `make stretch-corners` when STRETCH_RUN=build/stretch_corners is given
+.PHONY: tables
+tables: | $(VENV)/installed
+	$(PYTHON) tools/write_tables.py --run build/signoff/fervane $(if $(STRETCH_RUN),--stretch $(STRETCH_RUN))
+
 test: all
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import conversion_logic  # noqa: E402
 import model_trim  # noqa: E402
+import trim  # noqa: E402
 from tools.decks import BESIDE_LONGEST, BenchError, circuit_lines, read_figures, run_ngspice  # noqa: E402
 
 CIRCUIT = ROOT / "benches/conversion.spi"
@@ -21,10 +22,12 @@ MEASURES = ROOT / "benches/conversion_run.spi"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 TEMPS_C = (0, 35, 70)
-CONVERT_CLOCKS = 128
+# the transistor conversions run the fast mode, through the length pins
+MODE = "fast"
+CONVERT_CLOCKS = trim.WINDOWS[MODE]
 CLOCK_US = 1.0
 READ_US = 155
-BITS = 10
+BITS = 13
 LEVELS = [f"level{bit}" for bit in range(BITS)]
 PIN_FIGURES = ["start_at", "done_at", "done_level", *LEVELS]
 RUN_FIGURES = ["frontend_ua", "wake_ua", "wake_us", "vint_low_v", "vint_high_v", "excursion_mv"]
@@ -67,7 +70,7 @@ def supply_name(supply):
 
 def conversion_deck(header, netlist, kit_cells, circuit, temp_c, supply=None):
     lines = [
-        f"fervane 128-clock conversion at {temp_c} C, transistors with the logic in d_cosim",
+        f"fervane conversion of the fast mode at {temp_c} C, transistors with the logic in d_cosim",
         f".include {header}",
         *([f".param vdd={supply}"] if supply is not None else []),
         f".include {netlist}",
@@ -147,7 +150,10 @@ def read_code(values, vdd, source):
         raise BenchError(f"{source}: done came {clocks:.2f} clocks after cmp_en, not {CONVERT_CLOCKS}")
     if values["done_at"] >= READ_US * 1e-6 or values["done_level"] < HIGH * vdd:
         raise BenchError(f"{source}: done is not high at {READ_US} us")
-    return sum(1 << bit for bit, name in enumerate(LEVELS) if is_high(values[name], vdd, f"{source}: pin{bit}"))
+    code = sum(1 << bit for bit, name in enumerate(LEVELS) if is_high(values[name], vdd, f"{source}: pin{bit}"))
+    if code > CONVERT_CLOCKS - 1:
+        raise BenchError(f"{source}: code {code} on the pins, more than {CONVERT_CLOCKS} windows can count")
+    return code
 
 
 def is_high(level, vdd, what):
@@ -259,8 +265,8 @@ def model_run(work, vdd):
     is_ = runs[:, :, model_trim.COLUMNS.index("is")].T
     table = work / MODEL_TABLE
     model_trim.write_table(table, temps, ix, is_)
-    image = model_trim.build_model(work, CONVERT_CLOCKS)
-    model_temps, codes = model_trim.run_model(image, table, work / MODEL_CODES)
+    image = model_trim.build_model(work)
+    model_temps, codes = model_trim.run_model(image, table, work / MODEL_CODES, MODE)
     if len(codes) != len(TEMPS_C) or not np.allclose(model_temps, TEMPS_C):
         raise BenchError("the model did not convert every temperature of the table")
 
@@ -333,17 +339,30 @@ def stretch_figures(work, header, netlist, kit_cells, vdd, conversions):
         written = stretch_run.result()
     stretch = read_figures(written[stretch_name], conversion_logic.STRETCH_FIGURES, f"{stretch_name}/{FIGURES}")
     logic_ua, clocks = conversion_logic.logic_current(stretch)
+    length = conversion_logic.captured_length(stretch, vdd)
+    if length != model_trim.LENGTH_INPUT[MODE]:
+        raise BenchError(f"the gate-level logic took length {length:02b}, not the {MODE} length "
+                         f"{model_trim.LENGTH_INPUT[MODE]:02b} on the pins")
     idd_ua = figures["frontend_uA"] + logic_ua
     energy_nj = idd_ua * vdd * CONVERSION_MS
     wake_nj = (figures["wake_uA"] + stretch["gates_wake_avg"] * 1e6) * vdd * figures["wake_us"] * 1e-3
     return figures | {
         "gates_wake_clocks": clocks,
+        "gates_length": length,
         "logic_rail_drop_mv": (vdd - stretch["rail_min"]) * 1e3,
         "logic_uA": logic_ua,
         "idd_uA": idd_ua,
         "energy_nJ": energy_nj,
         "energy_wake_nJ": energy_nj + wake_nj,
-    }
+    } | mode_energies(idd_ua, vdd, wake_nj)
+
+
+def mode_energies(idd_ua, vdd, wake_nj):
+    """Energy of a sample of each length with its wake, in nJ, at the converting current of the fast length."""
+    if not idd_ua > 0 or not vdd > 0 or wake_nj < 0:
+        raise BenchError(f"no energy from {idd_ua} uA at {vdd} V with {wake_nj} nJ of wake")
+    return {f"energy_wake_{mode}_nJ": idd_ua * vdd * windows * CLOCK_US * 1e-3 + wake_nj
+            for mode, windows in trim.WINDOWS.items()}
 
 
 def main():

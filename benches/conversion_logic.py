@@ -13,7 +13,11 @@ CLOCK_US = 1.0
 WAKE_CLOCKS = 20
 EN_EDGE_US = 1
 FIGURES = "figures.txt"
-STRETCH_FIGURES = ["en_late_at", "gates_start_at", "gates_avg", "gates_wake_avg", "rail_min"]
+STRETCH_FIGURES = ["en_late_at", "gates_start_at", "gates_avg", "gates_wake_avg", "rail_min", "mode0_level", "mode1_level"]
+# the length register of the synthesised logic, by its net names in the yosys netlist
+MODE_NETS = ["xlogic.xgates.mode.0", "xlogic.xgates.mode.1"]
+LOW = 0.2
+HIGH = 0.8
 
 
 def gate_level_circuit(circuit):
@@ -47,7 +51,7 @@ def stretch_deck(header, netlist, kit_cells, circuit, vdd):
         "",
         ".control",
         "set num_threads=1",
-        "save v(en_late) v(cmp_en) v(vddl) i(v.xlogic.vgates)",
+        f"save v(en_late) v(cmp_en) v(vddl) i(v.xlogic.vgates) {' '.join(f'v({net})' for net in MODE_NETS)}",
         f"option temp={STRETCH_TEMP_C}",
         f"tran 10n {STOP_US}u",
         "* en_late can cross half the rail for a few ns during the supply ramp, with en low",
@@ -57,6 +61,7 @@ def stretch_deck(header, netlist, kit_cells, circuit, vdd):
         "meas tran gates_avg avg i(v.xlogic.vgates) from=gates_start_at to=stretch_end",
         "meas tran rail_min min v(vddl) from=gates_start_at to=stretch_end",
         f"meas tran gates_wake_avg avg i(v.xlogic.vgates) from={EN_EDGE_US}u to=gates_start_at",
+        *(f"meas tran mode{bit}_level find v({net}) at=stretch_end" for bit, net in enumerate(MODE_NETS)),
         f"print {' '.join(STRETCH_FIGURES)} > {FIGURES}",
         ".endc",
         ".end",
@@ -77,3 +82,15 @@ def logic_current(stretch):
     if not current_ua > 0:
         raise BenchError(f"the logic's gates draw {current_ua:.4g} uA, which cannot be")
     return current_ua, clocks
+
+
+def captured_length(stretch, vdd):
+    """The length that the gate-level logic holds in its mode register, from its two levels."""
+    length = 0
+    for bit in range(len(MODE_NETS)):
+        level = stretch[f"mode{bit}_level"]
+        if level > HIGH * vdd:
+            length |= 1 << bit
+        elif level > LOW * vdd:
+            raise BenchError(f"mode[{bit}] of the gate-level logic is at {level:.3f} V, neither low nor high")
+    return length

@@ -1,5 +1,5 @@
-* one 128-clock conversion at $celsius, set by the deck that includes this
-save v(done_pin) v(pin0) v(pin1) v(pin2) v(pin3) v(pin4) v(pin5) v(pin6) v(pin7) v(pin8) v(pin9)
+* one conversion of the fast mode's 128 clocks at $celsius, set by the deck that includes this
+save v(done_pin) v(pin0) v(pin1) v(pin2) v(pin3) v(pin4) v(pin5) v(pin6) v(pin7) v(pin8) v(pin9) v(pin10) v(pin11) v(pin12)
 + v(cmp_en) v(xafe.vint) v(xafe.vcm) i(vsup) v(vdda) v(xafe.sb0) v(xafe.sb1) v(xafe.sb2) v(xafe.sb3)
 + v(xafe.phs) v(cmp_out) v(xafe.xcmp.outn) v(xafe.xcmp.setb) v(xafe.xcmp.resetb) v(xafe.xcmp.setp) v(xafe.xcmp.resetp)
 + v(xafe.xcmp.latp) v(xafe.xcmp.latn) v(xafe.xcmp.latp_inv) v(xafe.xcmp.latn_inv)
@@ -11,7 +11,7 @@ let half = v(vdda)[length(v(vdda))-1]/2
 meas tran start_at when v(cmp_en)=half rise=1
 meas tran done_at when v(done_pin)=half rise=1
 meas tran done_level find v(done_pin) at=155u
-foreach bit 0 1 2 3 4 5 6 7 8 9
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12
   meas tran level$bit find v(pin$bit) at=155u
 end
 
@@ -55,7 +55,7 @@ foreach quarter 0 1 2 3
 end
 
 * meas also prints its results, so the figures go to a file of their own
-print start_at done_at done_level level0 level1 level2 level3 level4 level5 level6 level7 level8 level9
+print start_at done_at done_level level0 level1 level2 level3 level4 level5 level6 level7 level8 level9 level10 level11 level12
 + frontend_ua wake_ua wake_us vint_low_v vint_high_v excursion_mv
 + sbq00 sbq01 sbq02 sbq03 sbq10 sbq11 sbq12 sbq13
 + sbq20 sbq21 sbq22 sbq23 sbq30 sbq31 sbq32 sbq33 > figures.txt

@@ -5,8 +5,8 @@ fervane shut-down current with en low and the clock running
 .include fervane_chip.spi
 
 * the logic as the kit's standard cells, behind the header that en_late opens
-xlogic clk en_late cmp_out afe_en int_rst cmp_en bs chop rot1 rot0 done
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vddl 0 ctrl_gates
+xlogic clk en_late cmp_out length0_l length1_l afe_en int_rst cmp_en bs chop rot1 rot0 done
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 vddl 0 ctrl_gates
 
 * the flip-flops lose edges at the default trtol of 7
 .option trtol=1
@@ -14,6 +14,11 @@ xlogic clk en_late cmp_out afe_en int_rst cmp_en bs chop rot1 rot0 done
 vsup vdda 0 pwl(0 0 10n {vdd})
 ven enp 0 0
 ren enp en 1k
+* the host holds the fast mode's length while en is low
+vlength0 length0p 0 dc {vdd}
+rlength0 length0p length0 1k
+vlength1 length1p 0 dc 0
+rlength1 length1p length1 1k
 vclk clkp 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clkp clk 1k
 

@@ -11,8 +11,8 @@ rclk clkp clk 1k
 * the logic's only path in the wake state: afe_en and int_rst follow en_late
 xlen en_late 0 0 vddl vddl afe_en_l sky130_fd_sc_hd__buf_1
 xlrst en_late 0 0 vddl vddl int_rst_l sky130_fd_sc_hd__buf_1
-xafe en clk afe_en_l int_rst_l 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ en_late cmp_out done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vddl vdda 0 fervane_afe
+xafe en clk 0 0 afe_en_l int_rst_l 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ en_late cmp_out length0_l length1_l done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 vddl vdda 0 fervane_afe
 ccmp cmp_out 0 5f
 
 * b: supply ramp of 100 us with en low, en 10 us after the ramp
@@ -21,6 +21,6 @@ venr enpr 0 pwl(0 0 110u 0 110.005u {vdd})
 renr enpr enr 1k
 xlenr en_later 0 0 vddlr vddlr afe_en_lr sky130_fd_sc_hd__buf_1
 xlrstr en_later 0 0 vddlr vddlr int_rst_lr sky130_fd_sc_hd__buf_1
-xafer enr clk afe_en_lr int_rst_lr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ en_later cmp_outr doner code0r code1r code2r code3r code4r code5r code6r code7r code8r code9r vddlr vddar 0 fervane_afe
+xafer enr clk 0 0 afe_en_lr int_rst_lr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ en_later cmp_outr length0_lr length1_lr doner code0r code1r code2r code3r code4r code5r code6r code7r code8r code9r code10r code11r code12r vddlr vddar 0 fervane_afe
 ccmpr cmp_outr 0 5f

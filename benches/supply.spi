@@ -20,6 +20,6 @@ rrot1 rot1p rot1_l 1k
 xlen en_late 0 0 vddl vddl afe_en_l sky130_fd_sc_hd__buf_1
 xlrst en_late 0 0 vddl vddl int_rst_l sky130_fd_sc_hd__buf_1
 xlcmp en_late 0 0 vddl vddl cmp_en_l sky130_fd_sc_hd__buf_1
-xafe en clk afe_en_l int_rst_l cmp_en_l 0 chop_l rot0_l rot1_l 0 0 0 0 0 0 0 0 0 0 0
-+ en_late cmp_out done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vddl vdda 0 fervane_afe
+xafe en clk 0 0 afe_en_l int_rst_l cmp_en_l 0 chop_l rot0_l rot1_l 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ en_late cmp_out length0_l length1_l done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 vddl vdda 0 fervane_afe
 ccmp cmp_out 0 5f

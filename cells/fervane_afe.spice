@@ -1,7 +1,7 @@
-.subckt fervane_afe en clk afe_en_l int_rst_l cmp_en_l bs_l chop_l rot0_l rot1_l done_l code0_l code1_l code2_l code3_l code4_l code5_l code6_l code7_l code8_l code9_l en_late cmp_out done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vddl vdda vssa
+.subckt fervane_afe en clk length0 length1 afe_en_l int_rst_l cmp_en_l bs_l chop_l rot0_l rot1_l done_l code0_l code1_l code2_l code3_l code4_l code5_l code6_l code7_l code8_l code9_l code10_l code11_l code12_l en_late cmp_out length0_l length1_l done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 vddl vdda vssa
 xwake en afe_on en_late kick kick_b vddl vdda vssa wake_ctrl
-xio en_late clk afe_en_l int_rst_l cmp_en_l bs_l chop_l rot0_l rot1_l done_l code0_l code1_l code2_l code3_l code4_l code5_l code6_l code7_l code8_l code9_l
-+ afe_on afe_on_b int_rst int_rst_b ph1 ph1_b phs phs_b clkc chop chop_b sb0 sb1 sb2 sb3 done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vdda vssa afe_io
+xio en_late clk length0 length1 afe_en_l int_rst_l cmp_en_l bs_l chop_l rot0_l rot1_l done_l code0_l code1_l code2_l code3_l code4_l code5_l code6_l code7_l code8_l code9_l code10_l code11_l code12_l
++ length0_l length1_l afe_on afe_on_b int_rst int_rst_b ph1 ph1_b phs phs_b clkc chop chop_b sb0 sb1 sb2 sb3 done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 vdda vssa afe_io
 
 * bias and currents
 xbias vbp vbpc vbn vbnc kx ky g afe_on afe_on_b kick kick_b sb0 sb1 sb2 sb3 vdda vssa ptat_bias

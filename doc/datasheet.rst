@@ -1,7 +1,7 @@
 Fervane temperature-to-digital converter
 ========================================
 
-Fervane is a temperature-to-digital converter IP on SKY130 for duty-cycled sensors. It wakes when en rises, converts for 1024 cycles of a 1 MHz clock, raises done with a 10-bit code, and sleeps until the next conversion. A weak-inversion beta-multiplier makes a PTAT current IX, started by a one-shot charge kick that leaves no current in the start-up path, and a VGS/R cell makes a CTAT current IC. A first-order charge-balancing loop integrates IX on a MIM capacitor and subtracts IS = IX + IC in every window that the comparator asks for, so the code is the ones count of a bitstream of density IX/(IX + IC). The four PTAT mirror units rotate through their four positions, a quarter of the conversion each, and the CTAT mirror and the IS sink are chopped at mid-conversion, so their mismatch averages out within one conversion. The control logic runs from a switched rail that is off while en is low.
+Fervane is a temperature-to-digital converter IP on SKY130 for duty-cycled sensors. It wakes when en rises, converts for 128, 1024 or 8192 cycles of a 1 MHz clock as its length input selects (1024 by default, the length of the specification), raises done with a 13-bit code, and sleeps until the next conversion. A weak-inversion beta-multiplier makes a PTAT current IX, started by a one-shot charge kick that leaves no current in the start-up path, and a VGS/R cell makes a CTAT current IC. A first-order charge-balancing loop integrates IX on a MIM capacitor and subtracts IS = IX + IC in every window that the comparator asks for, so the code is the ones count of a bitstream of density IX/(IX + IC). The four PTAT mirror units rotate through their four positions, a quarter of the conversion each, and the CTAT mirror and the IS sink are chopped at mid-conversion, so their mismatch averages out within one conversion. The control logic runs from a switched rail that is off while en is low.
 
 Block diagram
 -------------
@@ -17,10 +17,10 @@ Block diagram
     |  ptat_core       |            | switch       |   | (on vddl)   | |
     |  res_array (RP)  |            |  IX into vg  |   +-------------+ |
     |  ptat_mirror     |            |  while clk   |     |  ^   |      |
-    |  ptat_rotate     |<-- sb0..3 -|  is high,    |     |  |   +--> afe_io --> code[9:0], done
+    |  ptat_rotate     |<-- sb0..3 -|  is high,    |     |  |   +--> afe_io --> code[12:0], done
     |  ptat_kick       |            |  IS by bs    |     |  |
     +------------------+            |              |     |  |
-    | ctat_cell        |--- IC ---->|              |     |  |
+    | ctat_cell        |--- IC ---->|              |     |  +-- afe_io <-- length[1:0]
     |  (RC: res_array) |            +------+-------+     |  |
     +------------------+                   | vg         bs, chop, rot, int_rst, cmp_en, afe_en
     | vcm_ref, dump    |--vcm--> integrator <----+
@@ -45,9 +45,12 @@ Ports
    * - clk
      - input
      - 1 MHz conversion clock
-   * - code[9:0]
+   * - length[1:0]
+     - input
+     - conversion length: 00 1024 windows, 01 128, 10 8192, 11 (reserved) 1024. It is taken once, about 2 clocks after en_late rises, and must be steady from before en rises until then
+   * - code[12:0]
      - output
-     - ones count of the last conversion, valid while done is high, 0 while done is low
+     - ones count of the last conversion, valid while done is high, 0 while done is low. A conversion of N windows reads at most N - 1, so a default conversion uses code[9:0]
    * - done
      - output
      - high from the end of a conversion until en falls
@@ -55,7 +58,9 @@ Ports
 Operation
 ---------
 
-The host raises en and keeps the clock running. An RC delay in wake_ctrl turns en into en_late, which releases the logic's reset and opens the PTAT bias. The logic synchronises en_late in two clocks, waits 16 clocks for the bias, holds the integrator in reset for 2 clocks, and then converts for 1024 windows. Every register uses the rising edge of clk. While clk is high, IX flows into the integrator and IS joins it when bs is high. While clk is low, the comparator evaluates, and bs takes its decision at the next rising edge. The first window of a conversion integrates IX alone and is not counted, so the largest code is 1023.
+The host raises en and keeps the clock running. An RC delay in wake_ctrl turns en into en_late, which releases the logic's reset and opens the PTAT bias. The logic synchronises en_late in two clocks, takes the length on the first edge after that, waits 16 clocks for the bias, holds the integrator in reset for 2 clocks, and then converts for the windows of the length (1024 in the default length). Every register uses the rising edge of clk. While clk is high, IX flows into the integrator and IS joins it when bs is high. While clk is low, the comparator evaluates, and bs takes its decision at the next rising edge. The first window of a conversion integrates IX alone and is not counted, so the largest code is 127, 1023 or 8191. The rotation advances every quarter and chop rises at the middle of every length.
+
+afe_io holds the length pins from the logic until en_late rises, so the logic never takes the length on the en_late edge, where it would read 00, but on the first clock edge at which its synchroniser is high, the edge at which every other register starts. A later change of the length pins has no effect until the next conversion.
 
 When the count is complete, done rises, the code is held, and afe_en falls so that the front end sleeps while done is high. The host reads the code and lowers en, which clears done and code and switches the logic rail off.
 
@@ -76,33 +81,76 @@ When the count is complete, done rises, the code is held, and afe_en falls so th
      - 20
      - about 21.5 us
    * - chop rises
-     - 532
-     - about 533 us
+     - 84, 532 or 4116
+     - about 85 us, 533 us or 4.117 ms
    * - done rises, afe_en falls
-     - 1044
-     - about 1.045 ms
+     - 148, 1044 or 8212
+     - about 0.149, 1.045 or 8.213 ms
 
-The counts of edges are those of the RTL and are checked by logic_bench at 1024 and at 128 clocks (clocks_to_done_1024 = 1044, clocks_to_done_128 = 148). The gate-level logic on transistors starts its first window 19.3 us after en_late at tt (conversion.gates_wake_clocks, 20 edges, in the CI run below, and 19.2 and 19.4 us at slow and fast in `make stretch-corners`).
+The counts of edges are those of the RTL and are checked by logic_bench in every length (clocks_to_done_128 = 148, clocks_to_done_1024 = 1044, clocks_to_done_8192 = 8212, clocks_to_done_reserved = 1044). The gate-level logic on transistors starts its first window 19.3 us after en_late at tt (conversion.gates_wake_clocks, 20 edges, in the CI run below, and 19.2 and 19.4 us at slow and fast in `make stretch-corners`).
 
 en must stay low until vdda has reached 1.62 V. The RC delay and the kick capacitor are discharged while en is low, and a supply ramp with en already high would spend the kick before the core can run. Between conversions en must be low for at least 2 us, which empties the RC delay and recharges the kick. The start-up deck shows the same settling after a 2 us gap and after a 100 us supply ramp with en low (startup.short_low_settle_us, startup.ramp_settle_us).
+
+Conversion lengths
+------------------
+
+The length trades resolution for time and energy. The ones density of a conversion is the same in every length, so one count is 8 counts of the next shorter length (one count of N windows is 1/N of the density), and the trims below take the density, code / N. The figures are the largest of tt, slow and fast, from the model fed by the same corner's transistor currents (model_trim), the energy from the transistor conversion at tt (conversion.energy_wake_LENGTH_nJ), and the resolution from the noise bench, an estimate from .noise that says so (see Resolution).
+
+.. length table: begin
+.. length table: end
 
 Transfer and trim
 -----------------
 
-The ones density of a conversion is the mean of IX/IS over its four rotation states, and the code is the count of ones in 1023 windows. The nominal transfer, from the 1024-clock model at tt without mismatch (codes 488 at 0 C and 596 at 70 C, set before RCP was drawn at its schematic length; the CI run below gives 489 and 596, which the trim removes), is
+The ones density mu of a conversion is the mean of IX/IS over its four rotation states, and the code is the count of ones in N - 1 windows. The nominal transfer, from the 1024-clock model at tt without mismatch (codes 488 at 0 C and 596 at 70 C, set before RCP was drawn at its schematic length; the CI run below gives 489 and 596, which the trim removes), is
 
-   T = 0.6481 code - 316.3 (C)
+   T = 0.6481 (1024 code / N) - 316.3 (C)
 
-The host applies a two-point trim. It reads the code c0 at a known temperature T0 (0 C) and c1 at T1 (70 C), and then converts every code as
+The host applies one of two trims.
+
+Two-point trim. The host reads the code c0 at a known temperature T0 (0 C) and c1 at T1 (70 C), in the length that it will use, and then converts every code as
 
    T = T0 + (T1 - T0) (code - c0) / (c1 - c0)
 
-One count is about 0.65 C. The trim removes the process shift of the nominal transfer (model_trim.reading_35c without mismatch: 29.8 C at slow and 40.2 C at fast for 35 C, in the CI run below) and the gain and offset that mismatch leaves.
+One count is about 0.65 C at 1024 windows and 0.08 C at 8192. The trim removes the process shift of the nominal transfer (model_trim.reading_35c without mismatch: 29.8 C at slow and 40.2 C at fast for 35 C, in the CI run below) and the gain and offset that mismatch leaves.
+
+One-point trim. mu is nearly proportional to T + TI, not to the absolute temperature, because IX carries the tempco of the poly resistor: mu of the typical model extrapolates to zero at -TI. The host reads one fine conversion c0 at a known temperature T0 (35 C) and converts a code of N windows as
+
+   T = (T0 + TI) (code / N) / (c0 / 8192) - TI
+
+With TI = 273.15 the error would be 4 to 5 C at 0 and 70 C.
+
+Curvature term. After either trim the host may subtract a fixed second-order term, which is zero at 0 and 70 C:
+
+   T' = T - k T (T - 70)
+
+.. list-table:: Trim constants, from the fine length of the typical model without mismatch
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - constant
+     - value
+     - source
+   * - TI
+     - 318.6 C
+     - model_trim.ti_fit_c at tt: the two-point line of the fine codes at 0 and 70 C reaches zero density at -318.63 C (315.25 and 322.55 C at slow and fast); `signoff sim signoff/fervane.toml model_trim`, model fed by the drawn signal path
+   * - k
+     - -1.765e-4 per C
+     - model_trim.curvature_fit_per_c2 at tt: the least-squares fit of the fine length's errors after the two-point trim to T (T - 70) (-1.578e-4 and -1.640e-4 per C at slow and fast), the same runs
+
+model/trim.py holds both constants and the arithmetic (tests/test_trim.py).
+
+Resolution
+----------
+
+ngspice's devices are silent in transient, so the noise bench (benches/noise.py) estimates the resolution from .noise. It biases the front end in a window with bs low and with bs high, takes the density of every noise generator in the current into the virtual ground, and refers it to the code through the weighting of N windows of 0.5 us at 1 us: white generators by state, flicker generators correlated over the windows, and the flicker of the chopped IS sink and IC mirror halves with the sign that the chop reverses at mid-conversion. The comparator's input noise is taken as 4kT/C on the lighter integration node and enters the count once, through the last residue. The estimate errs high, because it adds each device's flicker over the two states by magnitude and leaves the PTAT rotation out. Poly resistors make their thermal noise in it (noise.poly_noise_ratio = 1.00 against 4kTR). In the fine length the chopped halves' flicker is 58% of the variance, the PTAT core's flicker 38%, the white noise 3% and the comparator 0.2% (noise.share_*_fine at tt).
 
 Electrical characteristics
 --------------------------
 
 Unless noted otherwise, the figures come from the whole `signoff run signoff/fervane.toml` of a .ci/run on a clean clone (SIGNOFF PASS for fervane (19 of 19 items, faults 3 of 3) and for the eight leaf configurations, 361 tests passed, 1674 s on 8 cores), on the schematics with the C-only extracted layouts of the eight drawn leaves (ptat_core, res_array, ptat_mirror, ptat_rotate, ctat_cell, current_switch, integrator and strongarm); vcm_ref, ptat_kick, wake_ctrl and afe_io are schematics with estimated junction areas, and the wires between leaves are estimated loads. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Model figures come from the real-number model fed by the same corner's transistor currents. Figures in brackets are from `make stretch-corners` (`FERVANE_STRETCH=all signoff sim signoff/fervane.toml conversion --corner slow,fast`, outside CI, 21.5 minutes, on the circuit before the repairs of the drawn leaves, whose front end drew the same 6.25 and 8.06 uA at slow and fast as in the run above), since CI runs the gate-level stretch at tt only. The integrator output stays within its 0.15 V budget as simulated, but the extraction counts 4.6% too much Cint, and at the drawn Cint the low side at fast is about -0.156 V, which signoff/pending lists.
+
+.. electrical table: begin
 
 .. list-table::
    :header-rows: 1
@@ -253,35 +301,17 @@ Unless noted otherwise, the figures come from the whole `signoff run signoff/fer
      - 50 mV budget
      - standard-cell logic, 16 windows at 70 C
 
+.. electrical table: end
+
 Energy per sample
 -----------------
 
-The conversion energy is the average supply current from the first window to done, times vdd, times 1.02 ms. It includes the logic's gates, whose average current is taken over the first 16 windows of a 128-clock conversion at 70 C with the standard-cell netlist and added to the front end's (conversion.logic_uA). With the wake, from the en edge to the first window, a sample costs a little more (conversion.energy_wake_nJ). Both are from the transistor circuit, with the 128-clock logic (three fewer counter flip-flops than the product's).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
-
-   * - energy per sample
-     - tt
-     - slow
-     - fast
-     - limit
-   * - conversion, first window to done (conversion.energy_nJ)
-     - 13.8 nJ
-     - (10.9 nJ)
-     - (17.5 nJ)
-     - 30 nJ at tt, stretch
-   * - with the wake, en edge to done (conversion.energy_wake_nJ)
-     - 14.2 nJ
-     - (11.2 nJ)
-     - (17.9 nJ)
-     -
+The conversion energy is the average supply current from the first window to done, times vdd, times 1.02 ms (the specification's measure, for the default length). The current includes the logic's gates, whose average is taken over the first 16 windows of a conversion at 70 C with the standard-cell netlist of the product logic, in its fast length, and added to the front end's (conversion.logic_uA). A sample of each length with its wake, from the en edge to done, costs the same current over N windows plus the wake (conversion.energy_wake_LENGTH_nJ, in the length table). Both are from the transistor circuit, and both energies are in the electrical table.
 
 Control logic
 -------------
 
-fervane_ctrl is synthesisable SystemVerilog (rtl/fervane_ctrl.sv). The self-checking logic bench (benches/logic) runs it with the real-number model at ratios 0, 0.45, 0.55, 1 and 1.2, with en falling mid-conversion, the shortest en-low gaps, and a stopped clock, and checks the code, done, the rotation and chop sequence and the clock counts (633 checks, failures = 0). The reset test starts every register and en_late unknown and counts 0 unknown outputs after reset. flow/run_flow.py takes the logic through the stock OpenROAD flow for sky130hd at its slow (ss, 1.44 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% early and late derate: the routed block has no routing, antenna or DRC violation, its worst slack is 0.568 ns at the slow corner and 0.147 ns at the fast one (a hold check of the en_late synchroniser), and it holds 197 cells after synthesis, 33 of them flip-flops, on a 66.4 by 66.4 um die.
+fervane_ctrl is synthesisable SystemVerilog (rtl/fervane_ctrl.sv, `default_nettype none`), one logic for every length: a 13-bit count and a 13-bit ones counter, and a two-bit length register. The self-checking logic bench (benches/logic) runs it with the real-number model in every length and the reserved code, at ratios 0, 0.45, 0.55, 1 and 1.2, with en falling mid-conversion, the shortest en-low gaps and a stopped clock, with the length set as en_late rises behind a model of afe_io's gate and changed in the wake and in the conversion, and checks the code, its saturation at the top code of each length, done, the rotation and chop sequence and the clock counts (1472 checks, failures = 0). A planted fault that takes the length on the en_late edge (tests/faults/length_on_en_late.patch) runs every length as 1024 windows, and the bench catches it. The reset test starts every register, en_late and the length unknown and counts 0 unknown outputs, and no unknown length register, after reset in every length. flow/run_flow.py takes the logic through the stock OpenROAD flow for sky130hd at its slow (ss, 1.44 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% early and late derate: the routed block has no routing, antenna or DRC violation, its worst slack is 0.568 ns at the slow corner and 0.147 ns at the fast one (a hold check of the en_late synchroniser), and it holds 197 cells after synthesis, 33 of them flip-flops, on a 66.4 by 66.4 um die.
 
 Plots
 -----
@@ -290,11 +320,11 @@ The curves are drawn by tools/plot_datasheet.py (`make plots`) from the run fold
 
 .. image:: plots/code_temperature.png
 
-Code against temperature before trim at the three corners, 1024-clock conversions of the model (model_trim).
+Code against temperature before trim at the three corners, default-length conversions of the model (model_trim).
 
 .. image:: plots/trimmed_error.png
 
-Error after the two-point trim at 0 and 70 C, model (model_trim).
+Error after the two-point trim at 0 and 70 C, model (model_trim): default-length conversions (pale), and fine-length conversions with the curvature term (dark).
 
 .. image:: plots/untrimmed_spread.png
 
@@ -311,13 +341,13 @@ The drawn leaves at one scale, from the left: ptat_core (56 by 54 um), res_array
 Not met and not shown
 ---------------------
 
-Every binding row of the specification is met in the run above. signoff/pending lists what is not: the stretch row trimmed_inaccuracy_mid at slow (0.60 C against 0.5 C), the integrator output at fast (about 6 mV past its 0.15 V budget at the drawn Cint), and the leaves not drawn yet. The following are not shown:
+Every binding row of the specification is met in the run above. signoff/pending lists what is not: the stretch row trimmed_inaccuracy_mid at slow (0.60 C against 0.5 C for 1024-clock conversions, while the fine length gives 0.23 C there), the stretch row fine_resolution (an estimate of 0.034 C rms against 0.03 C), the integrator output at fast (about 6 mV past its 0.15 V budget at the drawn Cint), and the leaves not drawn yet. The following are not shown:
 
 * vcm_ref, ptat_kick, wake_ctrl and afe_io are not drawn and are simulated from their schematics with estimated junction areas, the wires between leaves are estimated capacitors, and the control logic's layout exists only as the flow's own routed design, which no transistor bench simulates.
+* The transistor conversions run the fast length through the length pins. The default and fine lengths are run by the model and by logic_bench only; every length shares the transistors and the windows, and differs in the logic's count.
 * The loop's own shift from 1.62 to 1.98 V (0.44 C at tt) is larger than the current ratio's (supply.shift_c, 0.062 C), and its cause beyond the current ratio was not isolated; CI does not run it.
-* The logic's own current is taken over 16 windows of a 128-clock conversion at 70 C, not over a whole conversion, and with the 128-clock logic, which has three counter flip-flops fewer than the 1024-clock product. CI runs it at tt only.
+* The logic's own current is taken over the first 16 windows of a conversion at 70 C, not over a whole conversion. CI runs it at tt only.
 * The SR latch's internal nodes swing beyond the rails (conversion.latch_excursion_mv, 124 to 145 mV).
-* The untrimmed spread is judged at tt in CI. 30 samples at slow and at fast were run once outside CI on the same circuit (`signoff sim signoff/fervane.toml model_trim --corner slow --samples 30`, and fast; -2.57 to +2.40 C and -2.40 to +2.40 C at 3 sigma, model).
+* The untrimmed spread and the one-point spread are judged at tt in CI. 30 samples at slow and at fast were last run outside CI before the loop was drawn (untrimmed -3.25 to +2.82 C and -2.99 to +2.73 C at 3 sigma, model), and the one-point spread has not been run there.
+* The resolution is an estimate from .noise. It leaves out the noise of the OTA and of vcm in the last residue, holds the flicker density flat below 1 Hz, and takes the comparator as 4kT/C on its lighter integration node.
 * The crossings of the ranges (doc/crossings.rst) were run before the standard-cell logic, the 10.2 pF logic rail capacitor and the drawn leaves other than ptat_core, and their converting current holds the front end alone.
-* No noise figure is given. ngspice devices are silent in transient, and the integrator's noise was not estimated.
-* The one-point trim that uses the known PTAT slope is later work.

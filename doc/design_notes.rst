@@ -236,3 +236,13 @@ CI time with the loop drawn
 ---------------------------
 
 The first clean-clone run of the drawn loop took 1718 s from a load average of 2.61, with fervane's spec rows at 1266 s against 646 s before: the three extracted leaves add nodes to every transistor conversion, model_trim takes each state's currents twice, and the conversion bench ran two more conversions at 1.62 and 1.98 V at tt. Those two now run in `make stretch-corners` only, and the next clean-clone run took 1674 s from a load average of 2.38 (fervane 1420 s, its spec rows 1152 s and faults 267 s, the tests 124 s), within the 30 minutes by about two minutes.
+
+Resolution of the fine length
+-----------------------------
+
+The first noise estimate read 0.082 C rms in the fine length at tt (noise.resolution_fine_c, against the stretch row's 0.03 C), because it weighted the two states' densities as white noise, (1 - mu) S_low + mu S_high, for every generator. Flicker is correlated over the windows of a conversion, so one device's share of the charge is N Tw ((1 - mu) g_low + mu g_high) n, and the chop reverses the sign of the IS sink and IC mirror halves at mid-conversion. The bench now takes each generator's own density from .noise, keeps the white weighting for thermal and shot generators, combines each device's flicker as ((1 - mu) sqrt(S_low) + mu sqrt(S_high))^2, and gives the chopped halves' flicker the weighting of +1 for the first N/2 windows and -1 for the rest. This gives 0.060 C with the correlation alone and 0.034 C with the chop as well, at tt, and 0.034 and 0.033 C at slow and fast (benches/noise.py run on the header and netlist of each corner's model_trim run). A single chop still leaves about ln 2 of a 1/f generator's variance, so the chopped IS sink halves stay the largest share (58%) ahead of the PTAT core's flicker (38%). The estimate adds a device's flicker over the two states by magnitude and leaves the PTAT rotation out, so it errs high. A longer IS sink would lower its flicker current as 1/L^2 in moderate inversion; it would redraw current_switch and move the loop's own ratio, whose margin at fast is 0.008 C, so it was not taken in this step, and the row stays on the pending list.
+
+Mismatch samples from a coarser current sweep
+---------------------------------------------
+
+The one-point spread needs each mismatch sample's readings over 0 to 70 C, and model_trim took every sample's currents at 5 C steps, 1.7 minutes of one core each and 90% of model_trim's time in CI. The model reads the currents through linear interpolation, and the ratio's bow of 0.2 C over the range leaves under 0.01 C between points 17.5 C apart, so a sample now takes its currents at 0, 17.5, 35, 52.5 and 70 C (0.8 minutes), while the corners keep 5 C steps for the rows that they judge. untrimmed_c is read at 35 C, a point of both grids. The fine length converts once in a sample, at 35 C for its c0, and sweeps each corner without mismatch.

@@ -200,7 +200,7 @@ The whole specification stood on a clean-clone CI run (SIGNOFF PASS for fervane,
      - Stale or wrong words: the model's CINT was 4.0 pF where the integrator has 4.4 pF, the comment "saturate at 1023" in fervane_ctrl guarded a branch that cannot run at 1024 windows, the README said the code is 0 while en is low where the logic follows done, the datasheet named a 5.1 pF logic rail capacitor where wake_ctrl has 10.2 pF, and gmid_ft.png and gmid_gain.png were linked by no document.
      - minor
      - Each corrected: CINT is 4.4e-12 in model/model_trim.py and model/fervane_afe_model.sv, the comment says that the branch guards shorter or longer lengths, the README and the datasheet say 0 while done is low, the datasheet names 10.2 pF, and the README links both gm/ID plots.
-     - Read against the cells and the RTL. The saturation of the count at every length is tested with the conversion lengths (open, step 2).
+     - Read against the cells and the RTL. With the conversion lengths the branch went: the first window is never counted, so the 13-bit count stops at the top code of each length, and logic_bench reads 127, 1023 and 8191 at a ratio of 1 and 1.2 in the fast, default and fine lengths, with code[12:10] at 0 in the default one.
    * - Y4
      - benches/conversion_logic.py imported model/model_agreement.py to read the conversion deck, so a bench depended on the model's folder.
      - minor
@@ -215,7 +215,7 @@ The whole specification stood on a clean-clone CI run (SIGNOFF PASS for fervane,
 Review of the steps beyond the specification
 --------------------------------------------
 
-The plan of the two steps beyond the specification (the signal path drawn; modes and trims) was worked through with the current deck at tt, slow and fast, the model and the logic at 1024 and 8192 clocks. X1, X3 and X5 belong to the modes and trims, and are open until those are built.
+The plan of the two steps beyond the specification (the signal path drawn; modes and trims) was worked through with the current deck at tt, slow and fast, the model and the logic at 1024 and 8192 clocks. X1, X3 and X5 belong to the modes and trims, built in step 2.
 
 .. list-table::
    :header-rows: 1
@@ -226,31 +226,31 @@ The plan of the two steps beyond the specification (the signal path drawn; modes
      - severity
      - fix
      - test or run
-   * - X1 (open)
+   * - X1
      - A one-point trim at 35 C through T = (T0 + 273.15) code / c0 - 273.15 reads about 4 to 5 C off at 0 and 70 C, because IX carries the resistor's tempco and mu extrapolates to zero near -44 K.
      - blocking
-     - Open: belongs to the modes and trims (step 2), with T = (T0 + TI) code / c0 - TI and TI from the typical model.
-     - Open: model_trim is to print the one-point error at every corner and over the 30 samples.
+     - T = (T0 + TI) mu / mu0 - TI, with mu the ones density of a reading and mu0 that of one fine conversion at T0 = 35 C, and TI = 318.6 C, the intercept of the fine length's two-point line of the typical model (model_trim.ti_fit_c at tt: 318.63 C; 315.25 and 322.55 C at slow and fast). model/trim.py holds TI and the arithmetic, tested with known codes, a 273.15 in place of TI, a length read as another and missing or garbled codes (tests/test_trim.py).
+     - model_trim.one_point_max_c, default-length readings with c0 from one fine conversion at 35 C: 0.57, 0.75 and 0.87 C at tt, slow and fast (row one_point_inaccuracy, at most 1.5 C), and in the 30 mismatch samples at tt (row one_point_spread, at most 2 C in each). With fine readings 0.26, 0.49 and 0.56 C (model_trim.fine_one_point_max_c). Figures of `signoff sim signoff/fervane.toml model_trim`, model fed by the drawn signal path.
    * - X2
      - res_array from one w 0.35 unit mismatches RC / RP by about 0.35% at 1 sigma against 0.20% before, which would take the untrimmed 3 sigma over 4 C at slow.
      - major
      - One res_high_po unit of w 0.69, l 66.7 (127.8 kOhm at tt): RP is four units in series and RC 25, interleaved in one column with a dummy at each end (doc/design_notes.rst, Resistor array).
      - res_array.ratio_mismatch (30 samples at tt on the extracted leaf): 0.16% at 1 sigma. model_trim.untrimmed_c at tt in CI: -2.24 and +2.45 C at 3 sigma about the mean, before trim, model; 30 seeds at slow and fast outside CI: -2.57 and +2.40 C at slow and -2.40 and +2.40 C at fast (`signoff sim signoff/fervane.toml model_trim --corner slow --samples 30`, and fast). After the repairs of the drawn current path (Z2 to Z5): -2.89 and +2.97 C at tt in the clean-clone CI run, -3.25 and +2.82 C at slow and -2.99 and +2.73 C at fast in the same 30-seed runs outside CI. ctat_loop.pm_deg with the extracted res_array and ctat_cell: 79.7, 80.4 and 78.4 degrees at tt, slow and fast in CI.
-   * - X3 (open)
+   * - X3
      - A logic that samples the length input on the en_late edge reads the 00 that afe_io still forces, so the fine and fast modes would run 1024 windows.
      - major
-     - Open: belongs to the conversion lengths (step 2).
-     - Open: logic_bench with the length driven as en_late rises, and a planted fault that samples it on that edge.
+     - fervane_ctrl takes the length on the first clock edge at which its en_late synchroniser is high, the edge at which the wake count starts, and holds it in a register that only en_late low clears, so a change later in the conversion is ignored.
+     - logic_bench drives the length as en_late rises, behind a model of afe_io's gate that releases it 1 ns after en_late, and changes it in the wake and in the conversion: clocks_to_done_128 = 148, clocks_to_done_1024 = 1044, clocks_to_done_8192 = 8212 and clocks_to_done_reserved = 1044 (1472 checks, failures = 0). The planted fault length_on_en_late (a register clocked by en_late) is caught by logic_bench. The gate-level stretch reads the synthesised mode register (conversion.gates_length = 1, the fast length on the pins).
    * - X4
      - ptat_mirror given ptat_bias's line capacitors (cbp, cgn, cbn), ideal capacitors that no layout holds, could not match its layout.
      - minor
      - They stay in ptat_bias as wire estimates; the drawn leaves hold no capacitor of their own.
      - LVS in signoff/ptat_mirror.toml, and in every analog configuration of a drawn leaf: SIGNOFF PASS in each of three clean-clone CI runs.
-   * - X5 (open)
+   * - X5
      - An 8192-clock model sweep of 281 temperatures costs about 14 s of one core, so the fine mode on all 90 mismatch samples would add about 21 core-minutes to CI.
      - minor
-     - Open: belongs to the modes (step 2); the fine mode is to run only on each corner's table without mismatch.
-     - Open: the wall time that .ci/run prints.
+     - The fine length sweeps each corner's table without mismatch. A mismatch sample converts once in the fine length, at 35 C for its c0, and sweeps the default length from currents taken every 17.5 C, which moves its readings by under 0.01 C and halves its time.
+     - The wall time that .ci/run prints (see the README).
 
 Review of the drawn current path
 --------------------------------

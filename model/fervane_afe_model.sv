@@ -1,3 +1,4 @@
+`default_nettype none
 `timescale 1ns / 1ps
 
 module fervane_afe_model #(
@@ -81,3 +82,5 @@ module fervane_afe_model #(
     end
 
 endmodule
+
+`default_nettype wire

@@ -1,22 +1,23 @@
+`default_nettype none
 `timescale 1ns / 1ps
 
 module fervane_model_top #(
-    parameter int CONVERT_CLOCKS = 1024,
     parameter real PERIOD_NS = 1000.0
 );
 
     localparam int STATES = 4;
     localparam int COLUMNS = 1 + 2 * STATES;
-    localparam int TIMEOUT_CLOCKS = CONVERT_CLOCKS + 64;
+    localparam int TIMEOUT_CLOCKS = 8192 + 64;
 
     logic clk = 1'b0;
     logic en_late = 1'b0;
     logic cmp_out, afe_en, int_rst, cmp_en, bs, chop, done;
     logic [1:0] rot;
-    logic [9:0] code;
+    logic [1:0] length = 2'b00;
+    logic [12:0] code;
 
-    fervane_ctrl #(.CONVERT_CLOCKS(CONVERT_CLOCKS)) ctrl (
-        .clk, .en_late, .cmp_out, .afe_en, .int_rst, .cmp_en, .bs, .chop, .rot, .done, .code
+    fervane_ctrl ctrl (
+        .clk, .en_late, .cmp_out, .length, .afe_en, .int_rst, .cmp_en, .bs, .chop, .rot, .done, .code
     );
 
     fervane_afe_model afe (
@@ -26,7 +27,7 @@ module fervane_model_top #(
     always #(PERIOD_NS / 2) clk = ~clk;
 
     string table_path, codes_path, line;
-    int table_file, codes_file, fields, clocks, conversions;
+    int table_file, codes_file, fields, clocks, conversions, selected;
     real temp_c;
     real current [2 * STATES];
 
@@ -37,6 +38,12 @@ module fervane_model_top #(
             $fatal(1, "no +table=FILE");
         if (!$value$plusargs("codes=%s", codes_path))
             $fatal(1, "no +codes=FILE");
+        // the length pins, 0 to 3, held for every conversion
+        if ($value$plusargs("length=%d", selected)) begin
+            if (selected < 0 || selected > 3)
+                $fatal(1, "+length=%0d is not a two-bit length", selected);
+            length = 2'(selected);
+        end
         table_file = $fopen(table_path, "r");
         if (table_file == 0)
             $fatal(1, "cannot read %s", table_path);
@@ -86,3 +93,5 @@ module fervane_model_top #(
     end
 
 endmodule
+
+`default_nettype wire

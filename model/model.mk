@@ -1,6 +1,6 @@
 MODEL_DIR := build/model
 MODEL_RTL := model/fervane_model_top.sv model/fervane_afe_model.sv rtl/fervane_ctrl.sv
-MODEL_VVP := $(MODEL_DIR)/fervane_model.vvp $(MODEL_DIR)/fervane_model_128.vvp
+MODEL_VVP := $(MODEL_DIR)/fervane_model.vvp
 
 .PHONY: model test-model
 
@@ -9,11 +9,6 @@ model: $(MODEL_VVP)
 $(MODEL_DIR)/fervane_model.vvp: $(MODEL_RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s fervane_model_top -o $@ $(MODEL_RTL)
-
-# the transistor conversion bench runs 128 clocks
-$(MODEL_DIR)/fervane_model_128.vvp: $(MODEL_RTL)
-	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -s fervane_model_top -Pfervane_model_top.CONVERT_CLOCKS=128 -o $@ $(MODEL_RTL)
 
 test-model: | $(VENV)/installed
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_trim.py

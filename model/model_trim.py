@@ -28,10 +28,14 @@ PULLED_COLUMNS = COLUMNS[:2]
 READ_C = trim.READ_C
 
 SPICE_STEP_C = 5
+# A mismatch sample needs the range for its one-point error only: linear steps of 17.5 C between the
+# currents move the reading of a bow of 0.2 C by under 0.01 C, at a third of the sweep's time.
+SAMPLE_STEP_C = 17.5
 MODEL_STEP_C = 0.25
 GOOD_STATE_MV = 30.0
 CONDUCTING = 0.5
-CONVERT_CLOCKS = 1024
+# the model's +length, as the two length pins
+LENGTH_INPUT = {"default": 0, "fast": 1, "fine": 2}
 
 
 def switch_devices(netlist):
@@ -86,8 +90,8 @@ def deck(header, netlist, vdd, switches, currents, step_c=SPICE_STEP_C, nominal=
         level = "{vdd}" if net in ("afe_en", "int_rst", "cmp_en") else "0"
         lines += [f"v{net} {net}p 0 dc {level}", f"r{net} {net}p {net}_l 1k"]
     lines += [
-        "xafe en clk afe_en_l int_rst_l cmp_en_l bs_l chop_l rot0_l rot1_l 0 0 0 0 0 0 0 0 0 0 0",
-        "+ en_late cmp_out done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vddl vdda 0 fervane_afe",
+        "xafe en clk 0 0 afe_en_l int_rst_l cmp_en_l bs_l chop_l rot0_l rot1_l 0 0 0 0 0 0 0 0 0 0 0 0 0 0",
+        "+ en_late cmp_out length0_l length1_l done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 vddl vdda 0 fervane_afe",
         "ccmp cmp_out 0 5f",
         "",
         "* good state of the self-biased core",
@@ -228,10 +232,9 @@ def rotation_pairs(runs):
     return int(np.all(once, axis=0).sum())
 
 
-def build_model(work, convert_clocks=CONVERT_CLOCKS):
-    image = work / f"fervane_model_{convert_clocks}.vvp"
-    command = ["iverilog", "-g2012", "-Wall", "-s", "fervane_model_top",
-               f"-Pfervane_model_top.CONVERT_CLOCKS={convert_clocks}", "-o", str(image),
+def build_model(work):
+    image = work / "fervane_model.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-s", "fervane_model_top", "-o", str(image),
                *(str(ROOT / source) for source in MODEL_SOURCES)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not image.is_file():
@@ -245,32 +248,61 @@ def write_table(path, temps, ix, is_):
     path.write_text("\n".join(rows) + "\n")
 
 
-def run_model(image, table, codes, extra=()):
+def run_model(image, table, codes, mode="default", extra=()):
     codes.unlink(missing_ok=True)
-    result = subprocess.run(["vvp", "-n", str(image), f"+table={table}", f"+codes={codes}", *extra],
-                            capture_output=True, text=True)
+    if mode not in LENGTH_INPUT:
+        raise BenchError(f"no conversion length {mode!r}")
+    result = subprocess.run(["vvp", "-n", str(image), f"+table={table}", f"+codes={codes}",
+                             f"+length={LENGTH_INPUT[mode]}", *extra], capture_output=True, text=True)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise BenchError(f"model failed: {result.stdout}{result.stderr}")
-    return read_codes(codes)
+    return read_codes(codes, trim.WINDOWS[mode])
 
 
-def read_codes(path):
+def read_codes(path, windows=trim.WINDOWS["default"]):
     if not path.is_file() or path.stat().st_size == 0:
         raise BenchError(f"{path} was not written")
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 2 or len(data) == 0:
         raise BenchError(f"{path} is not a list of temperatures and codes")
     codes = data[:, 1]
-    if np.any(codes != np.round(codes)) or codes.min() < 0 or codes.max() > 1023:
-        raise BenchError(f"{path} holds a code that is not 10 bits")
+    if np.any(codes != np.round(codes)) or codes.min() < 0 or codes.max() > windows - 1:
+        raise BenchError(f"{path} holds a code that a conversion of {windows} windows cannot give")
     return data[:, 0], codes.astype(int)
+
+
+def convert(image, table, work, mode, grid):
+    temps, codes = run_model(image, table, work / f"codes_{mode}.txt", mode)
+    if len(codes) != len(grid) or not np.allclose(temps, grid):
+        raise BenchError(f"the model did not convert every temperature of the table in the {mode} length")
+    return temps, codes
+
+
+def mode_figures(temps, sweeps, c0):
+    """Largest error from 0 to 70 C of each length after the two-point trim, with the curvature term
+    and after the one-point trim with c0 from the fine length, and the fine length's own TI and
+    curvature term."""
+    figures = {}
+    for mode, codes in sweeps.items():
+        readings = trim.trimmed_readings(temps, codes)
+        one_point = trim.one_point(codes, trim.WINDOWS[mode], c0, trim.WINDOWS["fine"])
+        for name, values in (("two_point", readings), ("corrected", trim.corrected(readings)),
+                             ("one_point", one_point), ("one_point_corrected", trim.corrected(one_point))):
+            figures[f"{mode}_{name}_max_c"] = trim.max_abs_between(temps, values - temps, trim.TRIM_LOW_C,
+                                                                   trim.TRIM_HIGH_C)
+        figures[f"{mode}_mid_max_c"] = trim.max_abs_between(temps, readings - temps, trim.MID_LOW_C, trim.MID_HIGH_C)
+    fine = sweeps["fine"]
+    figures["ti_fit_c"] = trim.intercept(temps, fine, trim.WINDOWS["fine"])
+    figures["curvature_fit_per_c2"] = trim.curvature_fit(temps, trim.trimmed_errors(temps, fine))
+    return figures
 
 
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
-    temps, runs, nominal = simulate(work, vdd)
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    temps, runs, nominal = simulate(work, vdd, SAMPLE_STEP_C if sample else SPICE_STEP_C)
     ns2_min_mv, enl_min = bias_levels(runs, nominal)
     print(f"ns2_min_mv = {ns2_min_mv:.3f}")
     print(f"rotation_pairs = {rotation_pairs(runs)}")
@@ -292,9 +324,7 @@ def main():
     table = work / "currents.tbl"
     write_table(table, grid, ix_grid, is_grid)
     image = build_model(work)
-    model_temps, codes = run_model(image, table, work / "codes.txt")
-    if len(codes) != len(grid) or not np.allclose(model_temps, grid):
-        raise BenchError("the model did not convert every temperature of the table")
+    model_temps, codes = convert(image, table, work, "default", grid)
 
     errors = trim.trimmed_errors(model_temps, codes)
     code_low = trim.code_at(model_temps, codes, trim.TRIM_LOW_C)
@@ -305,6 +335,24 @@ def main():
     print(f"code_70c = {code_high}")
     print(f"error_max_c = {trim.max_abs_between(model_temps, errors, trim.TRIM_LOW_C, trim.TRIM_HIGH_C):.4f}")
     print(f"error_mid_max_c = {trim.max_abs_between(model_temps, errors, trim.MID_LOW_C, trim.MID_HIGH_C):.4f}")
+
+    # A mismatch sample takes c0 from one fine conversion at 35 C and reads the default length;
+    # a corner runs every length over the whole range.
+    if sample:
+        read_table = work / "read.tbl"
+        middle_grid = int(np.argmin(np.abs(grid - trim.READ_C)))
+        write_table(read_table, grid[[middle_grid]], ix_grid[[middle_grid]], is_grid[[middle_grid]])
+        _, c0 = convert(image, read_table, work, "fine", grid[[middle_grid]])
+        c0 = int(c0[0])
+    else:
+        sweeps = {"default": codes}
+        sweeps |= {mode: convert(image, table, work, mode, grid)[1] for mode in ("fine", "fast")}
+        c0 = trim.code_at(grid, sweeps["fine"], trim.READ_C)
+        for mode, figure in mode_figures(grid, sweeps, c0).items():
+            print(f"{mode} = {figure:.6g}")
+    print(f"c0_fine = {c0}")
+    one_point = trim.one_point(codes, trim.WINDOWS["default"], c0, trim.WINDOWS["fine"]) - grid
+    print(f"one_point_max_c = {trim.max_abs_between(grid, one_point, trim.TRIM_LOW_C, trim.TRIM_HIGH_C):.4f}")
 
     # The spread is taken about the corner's own reading without mismatch, because
     # the nominal transfer leaves the process shift of slow and fast in every sample.

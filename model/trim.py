@@ -8,10 +8,70 @@ MID_LOW_C = 30.0
 MID_HIGH_C = 45.0
 READ_C = 35.0
 
+# windows of each conversion length
+WINDOWS = {"default": 1024, "fast": 128, "fine": 8192}
+
 # Nominal transfer T = a code + b, from the two-point trim of the 1024-clock model at
 # tt without mismatch (model_trim at tt, codes 488 at 0 C and 596 at 70 C).
 NOMINAL_GAIN_C = 70.0 / (596 - 488)
 NOMINAL_OFFSET_C = -NOMINAL_GAIN_C * 488
+
+
+# The ones density extrapolates to zero at -TI, not at 0 K, because IX carries the resistor's tempco.
+# TI and the second-order term come from the fine mode of the typical model without mismatch
+# (model_trim at tt prints ti_fit_c and curvature_fit_per_c2).
+ONE_POINT_TI_C = 318.6
+CURVATURE_PER_C2 = -1.765e-4
+
+
+def density(code, windows):
+    """Ones density of a code of a conversion of the given length."""
+    if windows not in WINDOWS.values():
+        raise ValueError(f"no conversion length of {windows} windows")
+    code = np.asarray(code, dtype=float)
+    if not np.all(np.isfinite(code)) or (code < 0).any() or (code > windows - 1).any():
+        raise ValueError(f"a code of {windows} windows lies between 0 and {windows - 1}")
+    return code / windows
+
+
+def nominal(code, windows):
+    """Untrimmed reading of a code of any length, through the nominal transfer of the default length."""
+    return reading(density(code, windows) * WINDOWS["default"], NOMINAL_GAIN_C, NOMINAL_OFFSET_C)
+
+
+def one_point(code, windows, c0, c0_windows, t0=READ_C, ti=ONE_POINT_TI_C):
+    """Reading after the one-point trim, T = (T0 + TI) mu / mu0 - TI, with mu0 the density of c0 at T0."""
+    mu0 = float(density(c0, c0_windows))
+    if not mu0 > 0:
+        raise ValueError("the trim code c0 is zero")
+    return (t0 + ti) * density(code, windows) / mu0 - ti
+
+
+def corrected(value, per_c2=CURVATURE_PER_C2, low_c=TRIM_LOW_C, high_c=TRIM_HIGH_C):
+    """A trimmed reading less the second-order term, which is zero at both trim temperatures."""
+    value = np.asarray(value, dtype=float)
+    if not np.all(np.isfinite(value)):
+        raise ValueError("a reading is not finite")
+    return value - per_c2 * (value - low_c) * (value - high_c)
+
+
+def intercept(temps, codes, windows):
+    """TI of a sweep: the two-point line through 0 and 70 C of the density reaches zero at -TI."""
+    low = float(density(code_at(temps, codes, TRIM_LOW_C), windows))
+    high = float(density(code_at(temps, codes, TRIM_HIGH_C), windows))
+    gain, offset = two_point(low, high)
+    return -offset
+
+
+def curvature_fit(temps, errors, low_c=TRIM_LOW_C, high_c=TRIM_HIGH_C):
+    """Least-squares second-order term of the errors after the two-point trim."""
+    temps = np.asarray(temps, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    inside = (temps >= low_c - 1e-9) & (temps <= high_c + 1e-9)
+    shape = (temps[inside] - low_c) * (temps[inside] - high_c)
+    if len(shape) < 3 or not np.all(np.isfinite(errors[inside])):
+        raise ValueError("the fit needs three finite errors between the trim temperatures")
+    return float(np.dot(shape, errors[inside]) / np.dot(shape, shape))
 
 
 def two_point(code_low, code_high, low_c=TRIM_LOW_C, high_c=TRIM_HIGH_C):
@@ -33,9 +93,13 @@ def code_at(temps, codes, temp_c):
     return int(codes[hits[0]])
 
 
-def trimmed_errors(temps, codes):
+def trimmed_readings(temps, codes):
     gain, offset = two_point(code_at(temps, codes, TRIM_LOW_C), code_at(temps, codes, TRIM_HIGH_C))
-    return reading(codes, gain, offset) - np.asarray(temps, dtype=float)
+    return reading(codes, gain, offset)
+
+
+def trimmed_errors(temps, codes):
+    return trimmed_readings(temps, codes) - np.asarray(temps, dtype=float)
 
 
 def max_abs_between(temps, errors, low_c, high_c):

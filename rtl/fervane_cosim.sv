@@ -1,25 +1,28 @@
+`default_nettype none
 `timescale 1ns / 1ps
 
 module fervane_cosim (
-    input  logic [2:0]  din,
-    output logic [17:0] dout
+    input  logic [4:0]  din,
+    output logic [20:0] dout
 );
 
     fervane_ctrl #(
-        .CONVERT_CLOCKS(128),
         .WAKE_CLOCKS(16)
     ) ctrl (
-        .clk     (din[2]),
-        .en_late (din[1]),
-        .cmp_out (din[0]),
-        .afe_en  (dout[17]),
-        .int_rst (dout[16]),
-        .cmp_en  (dout[15]),
-        .bs      (dout[14]),
-        .chop    (dout[13]),
-        .rot     (dout[12:11]),
-        .done    (dout[10]),
-        .code    (dout[9:0])
+        .clk     (din[4]),
+        .en_late (din[3]),
+        .cmp_out (din[2]),
+        .length  (din[1:0]),
+        .afe_en  (dout[20]),
+        .int_rst (dout[19]),
+        .cmp_en  (dout[18]),
+        .bs      (dout[17]),
+        .chop    (dout[16]),
+        .rot     (dout[15:14]),
+        .done    (dout[13]),
+        .code    (dout[12:0])
     );
 
 endmodule
+
+`default_nettype wire

@@ -1,25 +1,29 @@
+`default_nettype none
 `timescale 1ns / 1ps
 
 module fervane_ctrl #(
-    parameter int CONVERT_CLOCKS = 1024,
     parameter int WAKE_CLOCKS = 16
 ) (
-    input  logic       clk,
-    input  logic       en_late,
-    input  logic       cmp_out,
-    output logic       afe_en,
-    output logic       int_rst,
-    output logic       cmp_en,
-    output logic       bs,
-    output logic       chop,
-    output logic [1:0] rot,
-    output logic       done,
-    output logic [9:0] code
+    input  logic        clk,
+    input  logic        en_late,
+    input  logic        cmp_out,
+    input  logic [1:0]  length,
+    output logic        afe_en,
+    output logic        int_rst,
+    output logic        cmp_en,
+    output logic        bs,
+    output logic        chop,
+    output logic [1:0]  rot,
+    output logic        done,
+    output logic [12:0] code
 );
 
     localparam int RESET_CLOCKS = 2;
-    localparam int QUARTER_CLOCKS = CONVERT_CLOCKS / 4;
-    localparam int COUNT_BITS = (CONVERT_CLOCKS > WAKE_CLOCKS) ? $clog2(CONVERT_CLOCKS) : $clog2(WAKE_CLOCKS);
+    localparam int COUNT_BITS = 13;
+
+    // conversion lengths; 2'b11 is reserved and runs the default
+    localparam logic [1:0] LENGTH_FAST = 2'b01;
+    localparam logic [1:0] LENGTH_FINE = 2'b10;
 
     typedef enum logic [1:0] {
         S_WAKE    = 2'd0,
@@ -30,9 +34,23 @@ module fervane_ctrl #(
 
     state_t state;
     logic [1:0] sync;
+    logic [1:0] mode;
     logic [COUNT_BITS-1:0] count;
-    logic [10:0] ones;
+    logic [COUNT_BITS-1:0] ones;
+    logic [COUNT_BITS-1:0] last;
+    logic [COUNT_BITS-1:0] quarter_mask;
     logic started;
+
+    // last window of the captured length
+    always_comb
+        case (mode)
+            LENGTH_FAST: last = COUNT_BITS'(127);
+            LENGTH_FINE: last = COUNT_BITS'(8191);
+            default:     last = COUNT_BITS'(1023);
+        endcase
+
+    // every length is a power of two, so a quarter ends where the low bits of count are all ones
+    assign quarter_mask = last >> 2;
 
     // en_late synchroniser
     always_ff @(posedge clk or negedge en_late)
@@ -46,6 +64,7 @@ module fervane_ctrl #(
     always_ff @(posedge clk or negedge en_late) begin
         if (!en_late) begin
             state   <= S_WAKE;
+            mode    <= 2'b00;
             count   <= '0;
             ones    <= '0;
             started <= 1'b0;
@@ -56,13 +75,18 @@ module fervane_ctrl #(
             done    <= 1'b0;
         end else if (sync[1]) begin
             case (state)
-                S_WAKE:
+                S_WAKE: begin
+                    // afe_io holds length low until en_late rises, so it is taken two edges later,
+                    // on the first edge of the wake, and kept to the end of the conversion
+                    if (count == '0)
+                        mode <= length;
                     if (count == COUNT_BITS'(WAKE_CLOCKS - 1)) begin
                         state <= S_RESET;
                         count <= '0;
                     end else begin
                         count <= count + 1'b1;
                     end
+                end
 
                 S_RESET:
                     if (count == COUNT_BITS'(RESET_CLOCKS - 1)) begin
@@ -77,7 +101,7 @@ module fervane_ctrl #(
                     end
 
                 S_CONVERT:
-                    if (count == COUNT_BITS'(CONVERT_CLOCKS - 1)) begin
+                    if (count == last) begin
                         state  <= S_DONE;
                         cmp_en <= 1'b0;
                         bs     <= 1'b0;
@@ -87,12 +111,13 @@ module fervane_ctrl #(
                     end else begin
                         count <= count + 1'b1;
                         bs    <= cmp_out;
-                        ones  <= ones + {10'd0, cmp_out};
-                        if (count == COUNT_BITS'(CONVERT_CLOCKS / 2 - 1))
+                        // one decision a window after the first, so ones stops at last, the top code of the length
+                        ones  <= ones + COUNT_BITS'(cmp_out);
+                        if (count == last >> 1)
                             chop <= 1'b1;
 
                         // gray order 0, 1, 3, 2, so one rot line moves at each quarter
-                        if ((count + 1'b1) % COUNT_BITS'(QUARTER_CLOCKS) == '0)
+                        if ((count & quarter_mask) == quarter_mask)
                             rot <= {rot[0], ~rot[1]};
                     end
 
@@ -106,7 +131,8 @@ module fervane_ctrl #(
     assign afe_en  = en_late & ~done;
     assign int_rst = en_late & ~started;
 
-    // zero until done; ones stays under 1024 at 1024 windows, and the clamp holds longer conversions at 1023
-    assign code = done ? (ones[10] ? 10'h3ff : ones[9:0]) : 10'd0;
+    assign code = done ? ones : '0;
 
 endmodule
+
+`default_nettype wire

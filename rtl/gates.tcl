@@ -1,14 +1,13 @@
-# usage: yosys -c rtl/gates.tcl -- CONVERT_CLOCKS OUTPUT
+# usage: yosys -c rtl/gates.tcl -- OUTPUT
 yosys -import
 
-set clocks [lindex $argv 0]
-set output [lindex $argv 1]
+set output [lindex $argv 0]
 set library $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 set liberty $library/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set avoid {-dont_use *lpflow* -dont_use *probe*}
 
 # synthesis
-read_slang rtl/fervane_ctrl.sv --top fervane_ctrl -G CONVERT_CLOCKS=$clocks
+read_slang rtl/fervane_ctrl.sv --top fervane_ctrl
 synth -top fervane_ctrl -flatten
 dfflibmap -liberty $liberty {*}$avoid
 abc -liberty $liberty {*}$avoid

@@ -5,16 +5,16 @@ COSIM_RTL := rtl/fervane_cosim.sv rtl/fervane_ctrl.sv
 
 .PHONY: cosim gates test-cosim
 
-GATES := build/gates/fervane_ctrl_128.spice
+GATES := build/gates/fervane_ctrl.spice
 
 cosim: $(COSIM_VVP) $(COSIM_SO)
 
 gates: $(GATES)
 
-# the 128-clock logic of the conversion deck, as the kit's standard cells
+# the product logic as the kit's standard cells, for the gate-level stretch of the conversion deck
 $(GATES): rtl/gates.tcl rtl/fervane_ctrl.sv
 	@mkdir -p $(@D)
-	yosys -q -l $(@D)/yosys.log -c rtl/gates.tcl -- 128 $@
+	yosys -q -l $(@D)/yosys.log -c rtl/gates.tcl -- $@
 
 $(COSIM_VVP): $(COSIM_RTL)
 	@mkdir -p $(@D)

@@ -20,7 +20,7 @@ LOW_LINES = [0, 1, 3, 2]
 
 def pins(code, start=START_S, done=DONE_S, done_level=VDD, levels=None):
     if levels is None:
-        levels = [VDD - 0.01 if code >> bit & 1 else 0.003 for bit in range(10)]
+        levels = [VDD - 0.01 if code >> bit & 1 else 0.003 for bit in range(13)]
     values = {"start_at": start, "done_at": done, "done_level": done_level}
     return values | {f"level{bit}": level for bit, level in enumerate(levels)}
 
@@ -62,13 +62,16 @@ def written(code, temp, **changes):
 
 # code from the pins
 
-@pytest.mark.parametrize("code", [75, 840, 1, 512, 0, 1023])
+@pytest.mark.parametrize("code", [75, 1, 64, 0, 127])
 def test_pins_give_their_code(code):
     assert conversion.read_code(pins(code), VDD, "figures.txt") == code
 
 
 @pytest.mark.parametrize("values", [
-    pins(67, levels=[VDD] * 5 + [0.8] + [0.0] * 4),
+    pins(67, levels=[VDD] * 5 + [0.8] + [0.0] * 7),
+    pins(128),
+    pins(1023),
+    pins(8191),
     pins(67, done_level=0.2),
     pins(67, done=156e-6, start=28e-6),
     pins(67, done=DONE_S - 1e-6),
@@ -191,7 +194,7 @@ def test_deck_of_one_temperature(tmp_path):
     assert "$ROOT" not in (tmp_path / "ctrl_link.spi").read_text()
     text = conversion.conversion_deck("header.spice", "cells.spice", "kit.spice", circuit, 70)
     lines = text.splitlines()
-    assert lines[0].startswith("fervane 128-clock conversion at 70 C")
+    assert lines[0].startswith("fervane conversion of the fast mode at 70 C")
     assert "set num_threads=1" in lines and "set celsius=70" in lines
     assert f".include {conversion.MEASURES}" in lines
 
@@ -382,8 +385,9 @@ def state_runs(temps, ix_ua, is_ua):
 def model_setting(monkeypatch, temps, codes=(61, 67, 75)):
     runs = state_runs(temps, [0.45, 0.52, 0.60], [0.98, 0.99, 1.0])
     monkeypatch.setattr(model_trim, "simulate", lambda work, vdd, step_c, nominal: (np.array(temps, float), runs, None))
-    monkeypatch.setattr(model_trim, "build_model", lambda work, clocks: work / "model.vvp")
-    monkeypatch.setattr(model_trim, "run_model", lambda image, table, out: (np.array(temps, float), np.array(codes)))
+    monkeypatch.setattr(model_trim, "build_model", lambda work: work / "model.vvp")
+    monkeypatch.setattr(model_trim, "run_model", lambda image, table, out, mode: (np.array(temps, float), np.array(codes))
+                        if mode == "fast" else None)
 
 
 def test_model_run_prints_codes_and_currents(tmp_path, monkeypatch):
@@ -409,3 +413,16 @@ def test_model_run_with_a_missing_code_fails(tmp_path, monkeypatch):
     model_setting(monkeypatch, [0, 35, 70], codes=(61, 67))
     with pytest.raises(BenchError):
         conversion.model_run(tmp_path, VDD)
+
+
+def test_energy_of_each_length():
+    energies = conversion.mode_energies(7.5, 1.8, 0.25)
+    assert energies["energy_wake_default_nJ"] == pytest.approx(7.5 * 1.8 * 1.024 + 0.25)
+    assert energies["energy_wake_fine_nJ"] == pytest.approx(7.5 * 1.8 * 8.192 + 0.25)
+    assert energies["energy_wake_fast_nJ"] == pytest.approx(7.5 * 1.8 * 0.128 + 0.25)
+
+
+@pytest.mark.parametrize("idd_ua, vdd, wake_nj", [(0.0, 1.8, 0.2), (-7.5, 1.8, 0.2), (7.5, 1.8, -0.2), (float("nan"), 1.8, 0.2)])
+def test_energy_of_impossible_currents_fails(idd_ua, vdd, wake_nj):
+    with pytest.raises(BenchError):
+        conversion.mode_energies(idd_ua, vdd, wake_nj)

@@ -61,3 +61,23 @@ def test_stretch_deck_prints_its_figures_to_a_file():
     assert "set num_threads=1" in text and ".option trtol=1" in text
     assert f"print {' '.join(conversion_logic.STRETCH_FIGURES)} > {conversion_logic.FIGURES}" in text
     assert "meas tran en_late_at when v(en_late)=0.9 rise=1 td=1u" in text
+
+
+@pytest.mark.parametrize("levels, length", [((1.8, 0.0), 1), ((0.0, 1.8), 2), ((0.0, 0.0), 0), ((1.8, 1.8), 3)])
+def test_captured_length_reads_the_mode_register(levels, length):
+    values = {"mode0_level": levels[0], "mode1_level": levels[1]}
+    assert conversion_logic.captured_length(values, 1.8) == length
+
+
+def test_captured_length_between_levels_fails():
+    with pytest.raises(BenchError):
+        conversion_logic.captured_length({"mode0_level": 0.9, "mode1_level": 0.0}, 1.8)
+    with pytest.raises(KeyError):
+        conversion_logic.captured_length({"mode0_level": 1.8}, 1.8)
+
+
+def test_stretch_deck_reads_the_mode_register():
+    deck = conversion_logic.stretch_deck("h.spice", "n.spice", "k.spice", ["xlogic a b ctrl_gates"], 1.8)
+    for net in conversion_logic.MODE_NETS:
+        assert f"v({net})" in deck
+    assert "meas tran mode1_level find v(xlogic.xgates.mode.1) at=stretch_end" in deck

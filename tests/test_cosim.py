@@ -14,7 +14,7 @@ SMOKE_DECK = ROOT / "tests/cases/cosim_smoke.sp"
 LINK = ROOT / "benches/ctrl_link.spi"
 
 SIGNALS = ["clk", "en_late", "cmp_out", "afe_en", "int_rst", "cmp_en", "bs", "chop", "rot1", "rot0", "done"]
-SIGNALS += [f"code{bit}" for bit in range(10)]
+SIGNALS += [f"code{bit}" for bit in range(13)]
 OUTPUTS = SIGNALS[3:]
 VDD = 1.8
 HALF = VDD / 2
@@ -111,7 +111,7 @@ def test_codes(smoke):
     assert abs(codes[0] - 32) <= 1
     assert codes[1:] == [code for _, code in CASES[1:]]
     for run, code in zip(runs, codes):
-        bits = [level_at(run, f"code{bit}", 152.0) > HALF for bit in range(10)]
+        bits = [level_at(run, f"code{bit}", 152.0) > HALF for bit in range(13)]
         assert sum(2**bit for bit, high in enumerate(bits) if high) == code
 
 

@@ -26,6 +26,14 @@ def test_codes_rejects_garbled(tmp_path, text):
         plot_datasheet.read_codes(path)
 
 
+def test_codes_of_the_fine_length(tmp_path):
+    path = tmp_path / "codes_fine.txt"
+    path.write_text("0.0000 3910\n70.0000 4768\n")
+    assert list(plot_datasheet.read_codes(path, 8192)[1]) == [3910, 4768]
+    with pytest.raises(PlotError):
+        plot_datasheet.read_codes(path)
+
+
 def test_codes_rejects_missing(tmp_path):
     with pytest.raises(PlotError):
         plot_datasheet.read_codes(tmp_path / "codes.txt")

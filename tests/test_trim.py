@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -14,43 +15,62 @@ TEMPS = [0.0, 35.0, 70.0]
 
 
 @pytest.fixture(scope="module")
-def images(tmp_path_factory):
-    work = tmp_path_factory.mktemp("model")
-    return {clocks: model_trim.build_model(work, clocks) for clocks in (128, 1024)}
+def image(tmp_path_factory):
+    return model_trim.build_model(tmp_path_factory.mktemp("model"))
 
 
-def convert(image, tmp_path, ratios, is_a=1.0e-6, temps=TEMPS, extra=()):
+def convert(image, tmp_path, ratios, is_a=1.0e-6, temps=TEMPS, extra=(), mode="default"):
     ix = np.tile(np.asarray(ratios, dtype=float) * is_a, (len(temps), 1))
     is_ = np.full_like(ix, is_a)
     table = tmp_path / "currents.tbl"
     model_trim.write_table(table, temps, ix, is_)
-    return model_trim.run_model(image, table, tmp_path / "codes.txt", extra)
+    return model_trim.run_model(image, table, tmp_path / "codes.txt", mode, extra)
 
 
 # model against known ratios
 
 @pytest.mark.parametrize("ratio, code", [(0.25, 256), (0.529, 541.7), (0.6, 614.4)])
-def test_known_ratio_gives_its_code(images, tmp_path, ratio, code):
-    temps, codes = convert(images[1024], tmp_path, [ratio] * 4)
+def test_known_ratio_gives_its_code(image, tmp_path, ratio, code):
+    temps, codes = convert(image, tmp_path, [ratio] * 4)
     assert np.allclose(temps, TEMPS)
     assert np.all(np.abs(codes - code) <= 1)
 
 
-def test_code_follows_the_mean_ratio_of_the_four_states(images, tmp_path):
-    _, codes = convert(images[1024], tmp_path, [0.2, 0.3, 0.4, 0.5])
+def test_code_follows_the_mean_ratio_of_the_four_states(image, tmp_path):
+    _, codes = convert(image, tmp_path, [0.2, 0.3, 0.4, 0.5])
     assert np.all(np.abs(codes - 358.4) <= 1)
 
 
-def test_code_does_not_depend_on_current_scale(images, tmp_path):
-    _, small = convert(images[1024], tmp_path, [0.53] * 4, is_a=0.5e-6)
-    _, large = convert(images[1024], tmp_path, [0.53] * 4, is_a=1.5e-6)
+def test_code_does_not_depend_on_current_scale(image, tmp_path):
+    _, small = convert(image, tmp_path, [0.53] * 4, is_a=0.5e-6)
+    _, large = convert(image, tmp_path, [0.53] * 4, is_a=1.5e-6)
     assert np.all(np.abs(small - 542.7) <= 1)
     assert np.all(np.abs(large - 542.7) <= 1)
 
 
-def test_short_conversion(images, tmp_path):
-    _, codes = convert(images[128], tmp_path, [0.5] * 4)
+def test_short_conversion(image, tmp_path):
+    _, codes = convert(image, tmp_path, [0.5] * 4, mode="fast")
     assert np.all(np.abs(codes - 64) <= 1)
+
+
+@pytest.mark.parametrize("mode, code", [("fast", 63.5), ("default", 511.5), ("fine", 4095.5)])
+def test_each_length_counts_its_windows(image, tmp_path, mode, code):
+    _, codes = convert(image, tmp_path, [0.5] * 4, temps=[35.0], mode=mode)
+    assert abs(codes[0] - code) <= 1
+
+
+def test_full_scale_reads_the_top_code_of_each_length(image, tmp_path):
+    for mode, windows in trim.WINDOWS.items():
+        _, codes = convert(image, tmp_path, [1.2] * 4, temps=[35.0], mode=mode)
+        assert codes[0] == windows - 1
+
+
+def test_unknown_length_fails(image, tmp_path):
+    with pytest.raises(model_trim.BenchError):
+        convert(image, tmp_path, [0.5] * 4, mode="medium")
+    result = subprocess.run(["vvp", "-n", str(image), f"+table={tmp_path / 'currents.tbl'}",
+                             f"+codes={tmp_path / 'codes.txt'}", "+length=4"], capture_output=True, text=True)
+    assert "not a two-bit length" in result.stdout + result.stderr
 
 
 def reference_count(ratio, clocks, first, charge=0.0, threshold=0.0):
@@ -65,8 +85,8 @@ def reference_count(ratio, clocks, first, charge=0.0, threshold=0.0):
 
 # the first window integrates ix alone, so the reference starts from bit 0
 @pytest.mark.parametrize("ratio", [0.0123, 0.3137, 0.5291, 0.9311])
-def test_short_conversion_matches_a_reference_loop(images, tmp_path, ratio):
-    _, codes = convert(images[128], tmp_path, [ratio] * 4)
+def test_short_conversion_matches_a_reference_loop(image, tmp_path, ratio):
+    _, codes = convert(image, tmp_path, [ratio] * 4, mode="fast")
     assert np.all(codes == reference_count(ratio, 128, 0))
 
 
@@ -76,8 +96,8 @@ def test_short_conversion_matches_a_reference_loop(images, tmp_path, ratio):
     ("+reset_offset_mv=-200", 1.76, 0.0),
     ("+comparator_offset_mv=100", 0.0, -0.88),
 ])
-def test_offsets_move_the_start_of_the_loop(images, tmp_path, plusarg, charge, threshold):
-    _, codes = convert(images[128], tmp_path, [0.3137] * 4, extra=[plusarg])
+def test_offsets_move_the_start_of_the_loop(image, tmp_path, plusarg, charge, threshold):
+    _, codes = convert(image, tmp_path, [0.3137] * 4, extra=[plusarg], mode="fast")
     expected = reference_count(0.3137, 128, 0, charge, threshold)
     assert expected != reference_count(0.3137, 128, 0)
     assert np.all(codes == expected)
@@ -94,9 +114,9 @@ def test_reference_loop_counts_the_first_decision():
 
 # missing or garbled inputs
 
-def test_missing_table_fails(images, tmp_path):
+def test_missing_table_fails(image, tmp_path):
     with pytest.raises(model_trim.BenchError):
-        model_trim.run_model(images[128], tmp_path / "absent.tbl", tmp_path / "codes.txt")
+        model_trim.run_model(image, tmp_path / "absent.tbl", tmp_path / "codes.txt")
 
 
 @pytest.mark.parametrize("text", [
@@ -106,19 +126,28 @@ def test_missing_table_fails(images, tmp_path):
     "35.0 5e-07 1e-06 5e-07 1e-06 5e-07 1e-06 5e-07 -1e-06\n",
     "35.0 5e-07 1e-06 5e-07 1e-06 5e-07 1e-06 5e-07 nan\n",
 ])
-def test_garbled_table_fails(images, tmp_path, text):
+def test_garbled_table_fails(image, tmp_path, text):
     table = tmp_path / "currents.tbl"
     table.write_text(text)
     with pytest.raises(model_trim.BenchError):
-        model_trim.run_model(images[128], table, tmp_path / "codes.txt")
+        model_trim.run_model(image, table, tmp_path / "codes.txt")
 
 
-@pytest.mark.parametrize("text", ["", "0.0 488 1\n", "0.0 48.5\n", "0.0 1024\n", "0.0 abc\n"])
+@pytest.mark.parametrize("text", ["", "0.0 488 1\n", "0.0 48.5\n", "0.0 1024\n", "0.0 -1\n", "0.0 abc\n"])
 def test_garbled_codes_fail(tmp_path, text):
     path = tmp_path / "codes.txt"
     path.write_text(text)
     with pytest.raises((model_trim.BenchError, ValueError)):
         model_trim.read_codes(path)
+
+
+def test_codes_past_the_fast_length_fail(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text("0.0 127\n")
+    assert model_trim.read_codes(path, 128)[1][0] == 127
+    path.write_text("0.0 128\n")
+    with pytest.raises(model_trim.BenchError):
+        model_trim.read_codes(path, 128)
 
 
 # two-point trim
@@ -349,3 +378,101 @@ def test_state_file_of_the_wrong_shape_fails(tmp_path):
         model_trim.read_state(path, [0.0])
     with pytest.raises(model_trim.BenchError):
         model_trim.read_state(tmp_path / "absent.dat", [0.0])
+
+
+# trims of the host
+
+def test_density_of_each_length():
+    assert trim.density(512, 1024) == pytest.approx(0.5)
+    assert trim.density(4096, 8192) == pytest.approx(0.5)
+    assert trim.density(64, 128) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("code, windows", [(1024, 1024), (-1, 128), (float("nan"), 8192), (100, 2048), (100, 512)])
+def test_density_of_an_impossible_code_fails(code, windows):
+    with pytest.raises(ValueError):
+        trim.density(code, windows)
+
+
+def test_nominal_transfer_of_each_length_agrees():
+    assert trim.nominal(543, 1024) == pytest.approx(trim.nominal(543 * 8, 8192))
+    assert trim.nominal(488 // 8, 128) == pytest.approx(0.0)
+    assert trim.nominal(596, 1024) == pytest.approx(70.0)
+
+
+def test_one_point_reads_its_own_temperature():
+    assert trim.one_point(4342, 8192, 4342, 8192) == pytest.approx(35.0)
+    assert trim.one_point(543, 1024, 4344, 8192) == pytest.approx(35.0)
+
+
+def test_one_point_known_answer():
+    # with TI 300 and c0 at 35 C, a density 10% higher reads 335 * 1.1 - 300 = 68.5 C
+    assert trim.one_point(4400, 8192, 4000, 8192, ti=300.0) == pytest.approx(68.5)
+    assert trim.one_point(550, 1024, 4000, 8192, ti=300.0) == pytest.approx(68.5)
+
+
+def test_one_point_with_absolute_zero_is_not_the_design_intercept():
+    temps = np.array([0.0, 70.0])
+    # densities of a line that reaches zero at -318.6 C, read with c0 at 35 C
+    mu = 0.53 * (temps + trim.ONE_POINT_TI_C) / (35.0 + trim.ONE_POINT_TI_C)
+    codes = mu * 8192
+    c0 = 0.53 * 8192
+    assert trim.one_point(codes, 8192, c0, 8192) == pytest.approx(temps)
+    kelvin = trim.one_point(codes, 8192, c0, 8192, ti=273.15)
+    assert abs(kelvin[0] - 0.0) > 4 and abs(kelvin[1] - 70.0) > 4
+
+
+def test_one_point_of_the_wrong_length_fails_or_reads_far_off():
+    assert trim.one_point(68, 128, 4344, 8192) == pytest.approx(35.0, abs=2.0)
+    assert trim.one_point(68, 1024, 4344, 8192) < -200
+    with pytest.raises(ValueError):
+        trim.one_point(543, 8192, 4344, 1024)
+
+
+def test_one_point_with_zero_c0_fails():
+    with pytest.raises(ValueError):
+        trim.one_point(500, 1024, 0, 8192)
+
+
+def test_correction_is_zero_at_the_trim_temperatures():
+    assert trim.corrected([0.0, 70.0], per_c2=1e-3) == pytest.approx([0.0, 70.0])
+
+
+def test_correction_known_answer_and_sign():
+    # a reading bowed by k T (T - 70) is straightened by the same k
+    per_c2 = -1.765e-4
+    temps = np.array([10.0, 35.0, 60.0])
+    bowed = temps + per_c2 * temps * (temps - 70.0)
+    assert trim.corrected(bowed, per_c2) == pytest.approx(temps, abs=2e-3)
+    assert trim.corrected([35.0], per_c2)[0] == pytest.approx(35.0 - 0.2162, abs=1e-3)
+    assert trim.corrected([35.0], -per_c2)[0] == pytest.approx(35.0 + 0.2162, abs=1e-3)
+
+
+def test_correction_of_a_garbled_reading_fails():
+    with pytest.raises(ValueError):
+        trim.corrected([float("nan")])
+
+
+def test_curvature_fit_known_answer():
+    temps = np.arange(0.0, 70.5, 0.5)
+    errors = 2e-4 * temps * (temps - 70.0)
+    assert trim.curvature_fit(temps, errors) == pytest.approx(2e-4)
+    assert trim.curvature_fit(temps, -errors) == pytest.approx(-2e-4)
+
+
+def test_curvature_fit_needs_finite_errors():
+    with pytest.raises(ValueError):
+        trim.curvature_fit([0.0, 35.0, 70.0], [0.0, float("nan"), 0.0])
+    with pytest.raises(ValueError):
+        trim.curvature_fit([0.0, 70.0], [0.0, 0.0])
+
+
+def test_intercept_known_answer():
+    temps = np.array([0.0, 35.0, 70.0])
+    codes = np.round(8192 * 0.5 * (temps + 300.0) / 335.0)
+    assert trim.intercept(temps, codes, 8192) == pytest.approx(300.0, abs=0.1)
+    codes = np.round(1024 * 0.5 * (temps + 300.0) / 335.0)
+    # a count of 1024 windows moves TI by about 3 C
+    assert trim.intercept(temps, codes, 1024) == pytest.approx(300.0, abs=5.0)
+    with pytest.raises(ValueError):
+        trim.intercept(temps, codes, 128)

@@ -26,10 +26,10 @@ class PlotError(Exception):
     pass
 
 
-def read_codes(path):
-    """Temperature and 10-bit code of each model conversion, as model_trim writes them."""
+def read_codes(path, windows=trim.WINDOWS["default"]):
+    """Temperature and code of each model conversion of one length, as model_trim writes them."""
     try:
-        temps, codes = model_trim.read_codes(path)
+        temps, codes = model_trim.read_codes(path, windows)
     except (BenchError, ValueError) as error:
         raise PlotError(str(error)) from None
     if len(temps) < 2 or np.any(np.diff(temps) <= 0):
@@ -86,7 +86,7 @@ def finish(figure, axes, out, xlabel, ylabel, title):
 def plot_codes(runs, out):
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     for corner in CORNERS:
-        temps, codes = read_codes(runs / "model_trim" / corner / "codes.txt")
+        temps, codes = read_codes(runs / "model_trim" / corner / "codes_default.txt")
         axes.plot(temps, codes, color=COLOURS[corner], label=corner)
     finish(figure, axes, out, "temperature (C)", "code", "1024-clock code before trim, model")
 
@@ -94,10 +94,15 @@ def plot_codes(runs, out):
 def plot_error(runs, out):
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     for corner in CORNERS:
-        temps, codes = read_codes(runs / "model_trim" / corner / "codes.txt")
-        axes.plot(temps, trim.trimmed_errors(temps, codes), color=COLOURS[corner], label=corner)
-    axes.axhline(2, color="grey", linestyle="--")
-    axes.axhline(-2, color="grey", linestyle="--")
+        folder = runs / "model_trim" / corner
+        temps, codes = read_codes(folder / "codes_default.txt")
+        axes.plot(temps, trim.trimmed_errors(temps, codes), color=COLOURS[corner], alpha=0.35, linewidth=0.8,
+                  label=f"{corner}, 1024 windows")
+        temps, codes = read_codes(folder / "codes_fine.txt", trim.WINDOWS["fine"])
+        axes.plot(temps, trim.corrected(trim.trimmed_readings(temps, codes)) - temps, color=COLOURS[corner],
+                  label=f"{corner}, 8192 windows, curvature term")
+    for bound in (-0.5, 0.5):
+        axes.axhline(bound, color="grey", linestyle="--")
     finish(figure, axes, out, "temperature (C)", "error (C)", "error after the two-point trim at 0 and 70 C, model")
 
 

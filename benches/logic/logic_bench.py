@@ -11,7 +11,7 @@ SOURCES = ["model/fervane_afe_model.sv", "rtl/fervane_ctrl.sv"]
 # top module, its file, the counts it must print, and counts it may print
 BENCHES = {
     "logic_bench": ("benches/logic/logic_bench.sv", ["failures", "checks"],
-                    ["clocks_to_done_1024", "clocks_to_done_128"]),
+                    ["clocks_to_done_128", "clocks_to_done_1024", "clocks_to_done_8192", "clocks_to_done_reserved"]),
     "reset_bench": ("benches/logic/reset_bench.sv", ["failures", "unknown_outputs"], []),
 }
 

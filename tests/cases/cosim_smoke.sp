@@ -1,4 +1,4 @@
-fervane_ctrl through ctrl_link, three 128-clock conversions in one run
+fervane_ctrl through ctrl_link, three conversions of the fast mode's 128 clocks in one run
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -17,12 +17,16 @@ rclk clk_s clk 1k
 ven en_s 0 pwl(0 0 2u 0 2.005u {vdd} 155u {vdd} 155.005u 0)
 ren en_s en_late 1k
 
+* length 01, the fast mode's 128 windows
+rlength0 vdd length0 1k
+rlength1 length1 0 1k
+
 * high for one clock in four, moving in the middle of clk low
 vcmp cmp_s 0 pulse({cmp_low} {cmp_high} 1.25u 5n 5n 995n 4u)
 rcmp cmp_s cmp_out 1k
 
-xlink clk en_late cmp_out afe_en int_rst cmp_en bs chop rot1 rot0 done
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 vdd 0 ctrl_link
+xlink clk en_late cmp_out length0 length1 afe_en int_rst cmp_en bs chop rot1 rot0 done
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 vdd 0 ctrl_link
 
 * next-stage gates
 xl_afe afe_en 0 0 vdd vdd n_afe sky130_fd_sc_hd__inv_1
@@ -43,12 +47,15 @@ xl_c6 code6 0 0 vdd vdd n_c6 sky130_fd_sc_hd__inv_1
 xl_c7 code7 0 0 vdd vdd n_c7 sky130_fd_sc_hd__inv_1
 xl_c8 code8 0 0 vdd vdd n_c8 sky130_fd_sc_hd__inv_1
 xl_c9 code9 0 0 vdd vdd n_c9 sky130_fd_sc_hd__inv_1
+xl_c10 code10 0 0 vdd vdd n_c10 sky130_fd_sc_hd__inv_1
+xl_c11 code11 0 0 vdd vdd n_c11 sky130_fd_sc_hd__inv_1
+xl_c12 code12 0 0 vdd vdd n_c12 sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
 set appendwrite
 save clk en_late cmp_out afe_en int_rst cmp_en bs chop rot1 rot0 done
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12
 
 * one in four at 0 C, tied high at 35 C, tied low at 70 C
 * option temp must follow reset, which restores the netlist temperature
@@ -71,7 +78,7 @@ foreach case 0 1 2
   let done_us = done_s * 1e6
   let code = 0
   let weight = 1
-  foreach bit 0 1 2 3 4 5 6 7 8 9
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12
     let level = -1
     meas tran level find v(code$bit) at=152u
     let code = code + weight * (level gt 0.9)
@@ -79,7 +86,7 @@ foreach case 0 1 2
   end
   print code done_us
   wrdata waves.txt v(clk) v(en_late) v(cmp_out) v(afe_en) v(int_rst) v(cmp_en) v(bs) v(chop) v(rot1) v(rot0) v(done)
-  + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
+  + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)
 end
 .endc
 

@@ -1,6 +1,6 @@
 # Fervane
 
-Fervane is a temperature-to-digital converter IP on SKY130 for a duty-cycled wearable patch. It wakes on `en`, converts for 1024 clocks of a 1 MHz clock, raises `done` with a 10-bit code, and sleeps. A weak-inversion beta-multiplier PTAT bias, started by a one-shot charge kick that leaves no current in the start-up path, and a VGS/R CTAT cell feed a first-order charge-balancing loop. The loop integrates a PTAT copy IX on a MIM capacitor and subtracts IS = IX + IC whenever the comparator asks, so the ones density of its bitstream is IX/(IX + IC). The four PTAT mirror units (both core sides and the IX and IX' copies) rotate through their four positions, a quarter of the conversion each, the CTAT mirror and IS sink halves are chopped at mid-conversion, and the logic is powered down while `en` is low.
+Fervane is a temperature-to-digital converter IP on SKY130 for a duty-cycled wearable patch. It wakes on `en`, converts for 1024 clocks of a 1 MHz clock, raises `done` with the code, and sleeps. A two-bit length input selects a conversion of 128 (fast), 1024 (default, the specification's) or 8192 clocks (fine), and the code has 13 bits, of which a default conversion uses the low 10. A weak-inversion beta-multiplier PTAT bias, started by a one-shot charge kick that leaves no current in the start-up path, and a VGS/R CTAT cell feed a first-order charge-balancing loop. The loop integrates a PTAT copy IX on a MIM capacitor and subtracts IS = IX + IC whenever the comparator asks, so the ones density of its bitstream is IX/(IX + IC). The four PTAT mirror units (both core sides and the IX and IX' copies) rotate through their four positions, a quarter of the conversion each, the CTAT mirror and IS sink halves are chopped at mid-conversion, and the logic is powered down while `en` is low. The host trims the code with a two-point trim, or with a one-point trim at one known temperature, and may add a fixed curvature term after either.
 
 ```
  vdda ---+------------------------------------------------------------+
@@ -13,9 +13,9 @@ Fervane is a temperature-to-digital converter IP on SKY130 for a duty-cycled wea
    |  res_array  (RP) |            |  IX into vg  |   |  vddl rail) |  |
    |  ptat_mirror     |            |  while clk   |   +-------------+  |
    |  ptat_rotate     |<-- sb0..3 -|  is high     |     |  ^   |       |
-   |  ptat_kick       |            |  IS steered  |     |  |   +--> afe_io --> code[9:0], done
+   |  ptat_kick       |            |  IS steered  |     |  |   +--> afe_io --> code[12:0], done
    +------------------+            |  by bs       |     |  |        (rot decoded to sb0..3)
-   | ctat_cell        |--- IC ---->|              |     |  |
+   | ctat_cell        |--- IC ---->|              |     |  +-- afe_io <-- length[1:0]
    |  RC in res_array |            +------+-------+     |  |
    +------------------+                   |             |  |
    +------------+                         | vg       bs, chop, rot, int_rst, cmp_en, afe_en
@@ -28,6 +28,7 @@ Fervane is a temperature-to-digital converter IP on SKY130 for a duty-cycled wea
 
 Figures are from the whole `signoff run` of each configuration in a .ci/run on a clean clone (SIGNOFF PASS for fervane (19 of 19 items, faults 3 of 3) and for the eight leaf configurations, 361 tests passed, 1674 s on 8 cores from a load average of 2.38), on the schematics with the C-only extracted layouts of the eight drawn leaves: ptat_core, res_array, ptat_mirror, ptat_rotate, ctat_cell, current_switch, integrator and strongarm. The loop's own supply shift comes from the run before it, which also ran the conversions at 1.62 and 1.98 V and gave every other figure of the table unchanged. Model figures come from the real-number model fed by the same corner's transistor currents. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Codes are from 128-clock transistor conversions, before trim; errors are after the two-point trim unless a row says before trim. doc/datasheet.rst gives the timing, the transfer, the trim and the plots.
 
+<!-- results table: begin -->
 | row | figure | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
 | startup_time | startup.settle_us, en pin to 1% of the PTAT current, worst of 1.62 and 1.98 V | at most 10 us | 3.11 | 3.43 | 2.90 | met |
@@ -51,6 +52,8 @@ Figures are from the whole `signoff run` of each configuration in a .ci/run on a
 | flow_slack_slow | flow.slack_slow_ns, worst setup or hold slack, ss 1.44 V -40 C Liberty | at least 0 ns | 0.568 | | | met |
 | flow_slack_fast | flow.slack_fast_ns, worst setup or hold slack, ff 1.95 V -40 C Liberty | at least 0 ns | 0.147 | | | met |
 | flow_derate | flow.derate_pct, early and late, read back from the final timing session | at least 5% | 5 | | | met |
+
+<!-- results table: end -->
 
 CI runs the gate-level stretch that gives the logic's own current at tt only, where converting_current and conversion_energy are judged; the slow and fast figures in brackets are from `make stretch-corners` (`FERVANE_STRETCH=all signoff sim signoff/fervane.toml conversion --corner slow,fast`, outside CI, 21.5 minutes, on the circuit before the repairs of the drawn leaves, whose front end drew the same 6.25 and 8.06 uA at slow and fast as in the run above).
 
@@ -82,7 +85,7 @@ CI time: the clean-clone .ci/run above took 1674 s on 8 cores, starting from a l
 
 The machine needs GNU make, ngspice 45 with its XSPICE code models, Icarus Verilog, Verilator, Yosys with its built-in read_slang, Magic, KLayout, the OpenROAD flow scripts under `$FLOW_HOME` (sky130hd platform), the sky130A kit under `$PDK_ROOT`, Python 3 with its venv module, and the sign-off command `signoff`. The Python packages of `requirements.txt` are installed by make into `build/venv`. `signoff` is the project's sign-off: only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is on the pending list.
 
-Run a conversion at the typical corner (three 128-clock conversions at 0, 35 and 70 C, transistors with the logic in d_cosim, beside a 16-window stretch with the standard-cell logic that adds the logic's own current and the current sweep that feeds the model, as five ngspice processes of one thread each, and then the model against the codes; 9.3 minutes on a quiet machine):
+Run a conversion at the typical corner (three conversions of the fast length, 128 clocks selected on the length pins, at 0, 35 and 70 C, transistors with the logic in d_cosim, beside a 16-window stretch with the standard-cell logic that adds the logic's own current and the current sweep that feeds the model, as five ngspice processes of one thread each, and then the model against the codes; about 18 minutes on a quiet machine, most of it the stretch):
 
     make conversion
 
@@ -90,7 +93,7 @@ Run the tests:
 
     make test
 
-`make signoff` runs every check of `signoff/fervane.toml` at every corner, and CI (`.ci/run`) runs every configuration in `signoff/` whole. `make stretch-corners` runs the conversion bench at tt, slow and fast with its gate-level stretch, which CI runs at tt only, and with two more conversions at 1.62 and 1.98 V and 35 C for the loop's own supply shift, which CI does not run. `make plots` redraws the datasheet's curves from the run folders of the last whole sign-off run. `make crossings` runs the benches once at the crossings of the ranges and rewrites `doc/crossings.rst`; CI does not run it.
+`make signoff` runs every check of `signoff/fervane.toml` at every corner, and CI (`.ci/run`) runs every configuration in `signoff/` whole. `make stretch-corners` runs the conversion bench at tt, slow and fast with its gate-level stretch, which CI runs at tt only, and with two more conversions at 1.62 and 1.98 V and 35 C for the loop's own supply shift, which CI does not run. `make plots` redraws the datasheet's curves, and `make tables` rewrites the README's results table and the datasheet's electrical and length tables (tools/write_tables.py), from the run folders of the last whole sign-off run. `make crossings` runs the benches once at the crossings of the ranges and rewrites `doc/crossings.rst`; CI does not run it.
 
 ## Ports
 
@@ -99,21 +102,22 @@ Run the tests:
 | vdda, vssa | supply | the only supply, 1.62 to 1.98 V; the logic runs from vdda through a header |
 | en | input | enable, active high; must stay low until vdda has reached 1.62 V, and low for at least 2 us between conversions |
 | clk | input | 1 MHz conversion clock |
-| code[9:0] | output | ones count of the last conversion, valid while done is high, 0 while done is low |
+| length[1:0] | input | conversion length: 00 1024 windows, 01 128 (fast), 10 8192 (fine), 11 reserved, runs 1024; taken once, about 2 clocks after en_late rises, so it must be steady from before en rises |
+| code[12:0] | output | ones count of the last conversion, valid while done is high, 0 while done is low; a conversion of N windows reads at most N - 1, so the default length uses code[9:0] |
 | done | output | high from the end of a conversion until en falls |
 
-A conversion takes 1044 clocks from en_late (en delayed by 1 to 2 us) to done: 2 to synchronise, 16 of wake, 2 of integrator reset and 1024 of conversion.
+A conversion takes 148, 1044 or 8212 clocks from en_late (en delayed by 1 to 2 us) to done in the fast, default and fine lengths: 2 to synchronise, 16 of wake, 2 of integrator reset and the 128, 1024 or 8192 windows of the conversion. doc/datasheet.rst gives the lengths' resolution, energy and errors after each trim, and the trims as the host applies them: the two-point trim at 0 and 70 C, the one-point trim at 35 C from one fine conversion with the design constant TI = 318.6 C, and the curvature term k = -1.765e-4 per C that the host may subtract after either.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit a block; afe_io.spice is typed out by afe_io.py. ptat_bias and fervane_afe hold only instances and estimated wire loads |
-| benches | ngspice decks, one a bench, the includes they share, the command benches that write their decks (conversion.py with its logic stretch in conversion_logic.py and the model against its codes, startup.py and supply.py, which find devices by their nets), the decks of the drawn leaves' own configurations, and the logic bench (benches/logic) |
+| benches | ngspice decks, one a bench, the includes they share, the command benches that write their decks (conversion.py with its logic stretch in conversion_logic.py and the model against its codes, startup.py and supply.py, which find devices by their nets, and noise.py, the resolution estimate from .noise), the decks of the drawn leaves' own configurations, and the logic bench (benches/logic) |
 | rtl | fervane_ctrl, its d_cosim wrapper, and the Yosys script that writes it as the kit's standard cells |
-| model | the real-number model of the front end around fervane_ctrl, and the model_trim bench with its trim arithmetic |
-| layout | one Magic script a drawn leaf (ptat_core, res_array, ptat_mirror, ptat_rotate, ctat_cell), the drawing primitives they share (primitives.tcl) and their make rules |
-| tools | the gm/ID table tool, the reader of decks and printed figures (decks.py), and the plot scripts |
+| model | the real-number model of the front end around fervane_ctrl, which runs every length, and the model_trim bench with the trim arithmetic of the host (two-point, one-point, curvature term) |
+| layout | one Magic script a drawn leaf (ptat_core, res_array, ptat_mirror, ptat_rotate, ctat_cell, current_switch, integrator, strongarm), the drawing primitives they share (primitives.tcl) and their make rules |
+| tools | the gm/ID table tool, the reader of decks and printed figures (decks.py), the plot scripts, and the writer of the README's and the datasheet's tables from a sign-off run (write_tables.py) |
 | signoff | the configurations (fervane and one for each drawn leaf), the locked limits and the pending list |
 | flow | the OpenROAD flow configuration of fervane_ctrl and the script that runs it and reads its reports |
 | crossings | the configuration of the crossings runs and the writer of their record |
@@ -132,7 +136,7 @@ The transit frequency and the intrinsic gain gm ro against gm/ID of the four dev
 
 ## Layout
 
-Five leaves of the current path are drawn, each by one Magic script in layout/ with the kit's device generators (`make layout` writes build/gds/LEAF.gds): ptat_core, res_array, ptat_mirror, ptat_rotate and ctat_cell. Every script sources the drawing primitives of layout/primitives.tcl, whose closing step writes the GDS, runs Magic's full rule check and refuses a leaf with a pin under another net's metal on the layer above. Every leaf ties its substrate with a p-tap ring and has vssa as a port. Each has a configuration of kind analog in signoff/ that runs DRC, LVS and C-only extraction and one row on the extracted leaf alone, and in signoff/fervane.toml every bench simulates them from their extraction. current_switch, integrator, strongarm, vcm_ref, ptat_kick, wake_ctrl and afe_io are simulated from their schematics, and the wires between leaves are estimated capacitors in ptat_bias and fervane_afe.
+Eight leaves of the current path and the loop are drawn, each by one Magic script in layout/ with the kit's device generators (`make layout` writes build/gds/LEAF.gds): ptat_core, res_array, ptat_mirror, ptat_rotate, ctat_cell, current_switch, integrator and strongarm. Every script sources the drawing primitives of layout/primitives.tcl, whose closing step writes the GDS, runs Magic's full rule check and refuses a leaf with a pin under another net's metal on the layer above. Every leaf ties its substrate with a p-tap ring and has vssa as a port. Each has a configuration of kind analog in signoff/ that runs DRC, LVS and C-only extraction and one row on the extracted leaf alone, and in signoff/fervane.toml every bench simulates them from their extraction. vcm_ref, ptat_kick, wake_ctrl and afe_io are simulated from their schematics, and the wires between leaves are estimated capacitors in ptat_bias and fervane_afe.
 
 | leaf | size | matching | row of its own configuration | limit | tt | slow | fast |
 |---|---|---|---|---|---|---|---|
@@ -141,13 +145,16 @@ Five leaves of the current path are drawn, each by one Magic script in layout/ w
 | ptat_mirror | 42.5 x 36.4 um | cascodes in one row between dummies, NMOS cascode pair between dummies, RCP as 24 units of l 19.07, listed as such in the schematic | vbp_line | at most 0.15 pF | 0.086 | 0.084 | 0.088 |
 | ptat_rotate | 21.0 x 31.1 um | 4 x 4 switch matrix, unit (p - k) mod 4 in row p and column k, dummies at the row ends, p-tap ring on vssa outside the n-well | switch_nodes, largest unit or position node | at most 0.1 pF | 0.023 | 0.023 | 0.023 |
 | ctat_cell | 54.9 x 33.1 um | Mc in five fingers between dummies, mirror halves a b b a between l 8 dummies on one diffusion, equal tracks to both halves | ctat_loop_margin, CTAT loop with this leaf extracted | at least 70 deg | 79.9 | 80.6 | 78.7 |
+| current_switch | 54.6 x 25.8 um | steering switches of w 0.42, IS sink halves a b b a on one diffusion between l 8 dummies, cascodes between dummies | virtual_ground_load, vg capacitance of the leaf | at most 0.05 pF | 0.0112 | 0.0080 | 0.0111 |
+| integrator | 88.7 x 52.0 um | input pair xm2 xm1 xm1 xm2 and mirror xm4 xm3 xm3 xm4 between dummies, Cint as two halves of two 23.5 um MIM units side by side, bottom plates on vint | integrator_loop_margin, loop margin with the switch open | at least 70 deg | 78.2 | 80.0 | 76.3 |
+| strongarm | 32.1 x 18.1 um | input pair between end dummies on one diffusion, the halves mirrored about one axis, the latch nodes crossing between vdda shields | resolve_time, 1 mV resolved | at most 10 ns | 4.93 | 7.50 | 3.95 |
 
 Each row comes from the configuration's whole `signoff run` in the same CI run, on the extracted leaf (SIGNOFF PASS for each, with zero DRC errors and an LVS match).
 
-From the left: ptat_core, res_array, ptat_mirror (RCP on its right), ptat_rotate and ctat_cell, at one scale (`make layout-plot`, which writes doc/plots/layout.png from the GDS files with tools/plot_layout.py).
+From the left: ptat_core, res_array, ptat_mirror (RCP on its right), ptat_rotate, ctat_cell, current_switch, integrator (the four Cint units on its right) and strongarm, at one scale (`make layout-plot`, which writes doc/plots/layout.png from the GDS files with tools/plot_layout.py).
 
 ![drawn leaves](doc/plots/layout.png)
 
 ## Known limits
 
-The logic's own current enters the converting current from a stretch of the conversion (en to the 16th window at 70 C) with the 128-clock logic, and a whole conversion with the standard-cell logic is not run, because it takes about seven times as long as the d_cosim conversion; CI runs the stretch at tt only. Only the current path is drawn: current_switch, integrator, strongarm, vcm_ref, ptat_kick, wake_ctrl and afe_io are simulated from their schematics, and signoff/pending lists them. The untrimmed reading at 35 C through the typical transfer moves by -5.2 C at slow and +5.2 C at fast (model_trim.reading_35c, model, without mismatch), which the two-point trim removes.
+The logic's own current enters the converting current from a stretch of the conversion (en to the 16th window at 70 C) with the standard-cell netlist of the product logic in its fast length, and a whole conversion with the standard-cell logic is not run, because it takes many times as long as the d_cosim conversion; CI runs the stretch at tt only. The transistor conversions run the fast length; the default and fine lengths are run by the model and the logic bench. vcm_ref, ptat_kick, wake_ctrl and afe_io are simulated from their schematics, and signoff/pending lists them. The untrimmed reading at 35 C through the typical transfer moves by -5.2 C at slow and +5.2 C at fast (model_trim.reading_35c, model, without mismatch), which either trim removes. The resolution is an estimate from .noise, because ngspice's devices are silent in transient, and the fine length's estimate (0.034 C rms) misses its stretch row of 0.03 C.
