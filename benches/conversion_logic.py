@@ -4,11 +4,11 @@ from tools.decks import BenchError
 
 LINK = re.compile(r"\bctrl_link\s*$")
 
-# the stretch: en, wake and reset, then the first 16 windows of a 128-clock conversion
+# the stretch: en, wake and reset, then the first 8 windows of a conversion in the fast length
 STRETCH = "stretch"
 STRETCH_TEMP_C = 70
-STRETCH_WINDOWS = 16
-STOP_US = 42
+STRETCH_WINDOWS = 8
+STOP_US = 34
 CLOCK_US = 1.0
 WAKE_CLOCKS = 20
 EN_EDGE_US = 1

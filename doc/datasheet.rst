@@ -306,7 +306,7 @@ Unless noted otherwise, the figures come from the whole `signoff run signoff/fer
 Energy per sample
 -----------------
 
-The conversion energy is the average supply current from the first window to done, times vdd, times 1.02 ms (the specification's measure, for the default length). The current includes the logic's gates, whose average is taken over the first 16 windows of a conversion at 70 C with the standard-cell netlist of the product logic, in its fast length, and added to the front end's (conversion.logic_uA). A sample of each length with its wake, from the en edge to done, costs the same current over N windows plus the wake (conversion.energy_wake_LENGTH_nJ, in the length table). Both are from the transistor circuit, and both energies are in the electrical table.
+The conversion energy is the average supply current from the first window to done, times vdd, times 1.02 ms (the specification's measure, for the default length). The current includes the logic's gates, whose average is taken over the first 8 windows of a conversion at 70 C with the standard-cell netlist of the product logic, in its fast length, and added to the front end's (conversion.logic_uA). A sample of each length with its wake, from the en edge to done, costs the same current over N windows plus the wake (conversion.energy_wake_LENGTH_nJ, in the length table). Both are from the transistor circuit, and both energies are in the electrical table.
 
 Control logic
 -------------
@@ -346,7 +346,7 @@ Every binding row of the specification is met in the run above. signoff/pending 
 * vcm_ref, ptat_kick, wake_ctrl and afe_io are not drawn and are simulated from their schematics with estimated junction areas, the wires between leaves are estimated capacitors, and the control logic's layout exists only as the flow's own routed design, which no transistor bench simulates.
 * The transistor conversions run the fast length through the length pins. The default and fine lengths are run by the model and by logic_bench only; every length shares the transistors and the windows, and differs in the logic's count.
 * The loop's own shift from 1.62 to 1.98 V (0.44 C at tt) is larger than the current ratio's (supply.shift_c, 0.062 C), and its cause beyond the current ratio was not isolated; CI does not run it.
-* The logic's own current is taken over the first 16 windows of a conversion at 70 C, not over a whole conversion. CI runs it at tt only.
+* The logic's own current is taken over the first 8 windows of a conversion at 70 C, not over a whole conversion. CI runs it at tt only.
 * The SR latch's internal nodes swing beyond the rails (conversion.latch_excursion_mv, 124 to 145 mV).
 * The untrimmed spread and the one-point spread are judged at tt in CI. 30 samples at slow and at fast were last run outside CI before the loop was drawn (untrimmed -3.25 to +2.82 C and -2.99 to +2.73 C at 3 sigma, model), and the one-point spread has not been run there.
 * The resolution is an estimate from .noise. It leaves out the noise of the OTA and of vcm in the last residue, holds the flicker density flat below 1 Hz, and takes the comparator as 4kT/C on its lighter integration node.

@@ -246,3 +246,8 @@ Mismatch samples from a coarser current sweep
 ---------------------------------------------
 
 The one-point spread needs each mismatch sample's readings over 0 to 70 C, and model_trim took every sample's currents at 5 C steps, 1.7 minutes of one core each and 90% of model_trim's time in CI. The model reads the currents through linear interpolation, and the ratio's bow of 0.2 C over the range leaves under 0.01 C between points 17.5 C apart, so a sample now takes its currents at 0, 17.5, 35, 52.5 and 70 C (0.8 minutes), while the corners keep 5 C steps for the rows that they judge. untrimmed_c is read at 35 C, a point of both grids. The fine length converts once in a sample, at 35 C for its c0, and sweeps each corner without mismatch.
+
+Gate-level stretch with the wider logic
+---------------------------------------
+
+The logic of every length has 179 cells with 40 flip-flops, against 121 and 30 for the 128-clock logic that the conversion deck synthesised before, and the gate-level stretch (en, the wake and 16 windows at 70 C) took 17.5 minutes of one core at tt, longer than the three conversions beside it (6 minutes each), which would have taken CI past 30 minutes. ngspice's reltol of 1e-3 in place of the project's 1e-4 cut it to 6.6 minutes, but the flip-flops then lost edges and cmp_en never rose. The stretch now covers 8 windows after the wake: 11.3 minutes, with the gates' average current 1.2% above the 16-window figure (0.555 against 0.549 uA), since the logic draws nearly the same current in the wake as in the conversion (0.554 uA), where its clock tree dominates.

@@ -408,7 +408,7 @@ EXTRACTED = "schematic with extracted signal path"
 ELECTRICAL = [
     Parameter("supply current while converting, whole IP (conversion.idd_uA)", row("converting_current") | stretch("conversion.idd_uA"), "uA", "20 uA at tt", f"{EXTRACTED}, logic gates over the stretch"),
     Parameter("of which the front end, largest of 0, 35 and 70 C (conversion.frontend_uA)", figure("conversion.frontend_uA"), "uA", "", f"{EXTRACTED}, d_cosim logic"),
-    Parameter("of which the logic's gates (conversion.logic_uA)", figure("conversion.logic_uA") | stretch("conversion.logic_uA"), "uA", "", "standard-cell logic, 16 windows at 70 C"),
+    Parameter("of which the logic's gates (conversion.logic_uA)", figure("conversion.logic_uA") | stretch("conversion.logic_uA"), "uA", "", "standard-cell logic, 8 windows at 70 C"),
     Parameter("supply current during the wake, front end (conversion.wake_uA)", figure("conversion.wake_uA"), "uA", "", EXTRACTED),
     Parameter("shut-down current, en low, clk running (shutdown.idd_nA)", row("shutdown_current"), "nA", "100 nA at fast", f"{EXTRACTED}, standard-cell logic"),
     Parameter("en edge to PTAT current within 1%, worst of 1.62 and 1.98 V (startup.settle_us)", row("startup_time"), "us", "10 us", EXTRACTED),
@@ -434,7 +434,7 @@ ELECTRICAL = [
     Parameter("comparator, time to resolve 1 mV (strongarm.resolve_time)", row("strongarm:resolve_time"), "ns", "10 ns, leaf row", "extracted strongarm, run of signoff/strongarm.toml"),
     Parameter("conversion energy, first window to done (conversion.energy_nJ)", row("conversion_energy") | stretch("conversion.energy_nJ"), "nJ", "30 nJ at tt, stretch", f"{EXTRACTED}, logic gates over the stretch"),
     Parameter("energy with the wake, en edge to done (conversion.energy_wake_nJ)", figure("conversion.energy_wake_nJ") | stretch("conversion.energy_wake_nJ"), "nJ", "", f"{EXTRACTED}, logic gates over the stretch"),
-    Parameter("logic rail dip at the clock edges (conversion.logic_rail_drop_mv)", figure("conversion.logic_rail_drop_mv") | stretch("conversion.logic_rail_drop_mv"), "mV", "50 mV budget", "standard-cell logic, 16 windows at 70 C"),
+    Parameter("logic rail dip at the clock edges (conversion.logic_rail_drop_mv)", figure("conversion.logic_rail_drop_mv") | stretch("conversion.logic_rail_drop_mv"), "mV", "50 mV budget", "standard-cell logic, 8 windows at 70 C"),
 ]
 
 # doc/datasheet.rst, conversion lengths

@@ -85,7 +85,7 @@ CI time: the clean-clone .ci/run above took 1674 s on 8 cores, starting from a l
 
 The machine needs GNU make, ngspice 45 with its XSPICE code models, Icarus Verilog, Verilator, Yosys with its built-in read_slang, Magic, KLayout, the OpenROAD flow scripts under `$FLOW_HOME` (sky130hd platform), the sky130A kit under `$PDK_ROOT`, Python 3 with its venv module, and the sign-off command `signoff`. The Python packages of `requirements.txt` are installed by make into `build/venv`. `signoff` is the project's sign-off: only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is on the pending list.
 
-Run a conversion at the typical corner (three conversions of the fast length, 128 clocks selected on the length pins, at 0, 35 and 70 C, transistors with the logic in d_cosim, beside a 16-window stretch with the standard-cell logic that adds the logic's own current and the current sweep that feeds the model, as five ngspice processes of one thread each, and then the model against the codes; about 18 minutes on a quiet machine, most of it the stretch):
+Run a conversion at the typical corner (three conversions of the fast length, 128 clocks selected on the length pins, at 0, 35 and 70 C, transistors with the logic in d_cosim, beside an 8-window stretch with the standard-cell logic that adds the logic's own current and the current sweep that feeds the model, as five ngspice processes of one thread each, and then the model against the codes; about 18 minutes on a quiet machine, most of it the stretch):
 
     make conversion
 
@@ -157,4 +157,4 @@ From the left: ptat_core, res_array, ptat_mirror (RCP on its right), ptat_rotate
 
 ## Known limits
 
-The logic's own current enters the converting current from a stretch of the conversion (en to the 16th window at 70 C) with the standard-cell netlist of the product logic in its fast length, and a whole conversion with the standard-cell logic is not run, because it takes many times as long as the d_cosim conversion; CI runs the stretch at tt only. The transistor conversions run the fast length; the default and fine lengths are run by the model and the logic bench. vcm_ref, ptat_kick, wake_ctrl and afe_io are simulated from their schematics, and signoff/pending lists them. The untrimmed reading at 35 C through the typical transfer moves by -5.2 C at slow and +5.2 C at fast (model_trim.reading_35c, model, without mismatch), which either trim removes. The resolution is an estimate from .noise, because ngspice's devices are silent in transient, and the fine length's estimate (0.034 C rms) misses its stretch row of 0.03 C.
+The logic's own current enters the converting current from a stretch of the conversion (en to the 8th window at 70 C) with the standard-cell netlist of the product logic in its fast length, and a whole conversion with the standard-cell logic is not run, because it takes many times as long as the d_cosim conversion; CI runs the stretch at tt only. The transistor conversions run the fast length; the default and fine lengths are run by the model and the logic bench. vcm_ref, ptat_kick, wake_ctrl and afe_io are simulated from their schematics, and signoff/pending lists them. The untrimmed reading at 35 C through the typical transfer moves by -5.2 C at slow and +5.2 C at fast (model_trim.reading_35c, model, without mismatch), which either trim removes. The resolution is an estimate from .noise, because ngspice's devices are silent in transient, and the fine length's estimate (0.034 C rms) misses its stretch row of 0.03 C.
