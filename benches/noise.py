@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from tools.decks import BenchError, Nets, command_files, find_devices, run_ngspice, subcircuit_lines  # noqa: E402
+from tools.decks import BenchError, Nets, command_files, find_devices, held_front_end, run_ngspice, subcircuit_lines  # noqa: E402
 
 NAME = "noise"
 TITLE = "fervane noise estimate: current into the virtual ground and one poly unit"
@@ -138,27 +138,13 @@ def deck(header, netlist, sensed, vdd, unit):
         *(f".include {parent}" for parent in PARENTS),
         f".include {sensed}",
         "",
-        "vsup vdda 0 dc {vdd} ac 1",
-        "ven enp 0 dc {vdd}",
-        "ren enp en 1k",
-        "vclk clkp 0 dc {vdd}",
-        "rclk clkp clk 1k",
     ]
-    for net in ("afe_en", "int_rst", "cmp_en", "bs", "chop", "rot0", "rot1"):
-        level = "{vdd}" if net in ("afe_en", "int_rst", "cmp_en") else "0"
-        lines += [f"v{net} {net}p 0 dc {level}", f"r{net} {net}p {net}_l 1k"]
+    lines += held_front_end("dc {vdd} ac 1")
     lines += [
-        "xafe en clk 0 0 afe_en_l int_rst_l cmp_en_l bs_l chop_l rot0_l rot1_l 0 0 0 0 0 0 0 0 0 0 0 0 0 0",
-        "+ en_late cmp_out length0_l length1_l done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 vddl vdda 0 fervane_afe",
-        "ccmp cmp_out 0 5f",
         "",
         "* one poly unit of res_array",
         f"ipoly 0 rtop dc {POLY_CURRENT} ac 1",
         f"xpoly rtop 0 0 sky130_fd_pr__res_high_po w={width} l={length}",
-        "",
-        ".nodeset v(xafe.vbp)={vdd-0.6} v(xafe.vbpc)={vdd-0.84} v(xafe.vbnc)=1.1 v(xafe.vbn)=0.63",
-        "+ v(xafe.xbias.vgn)=0.47 v(xafe.xbias.nd2)=0.47 v(xafe.xbias.ns2)=0.065 v(xafe.cd)=0.9",
-        "+ v(xafe.g)=0.38 v(xafe.vcg)={vdd-0.6} v(xafe.ic)=0.72 v(xafe.vcm)=0.87 v(xafe.dump)=0.84",
         "",
         ".control",
         "set num_threads=1",

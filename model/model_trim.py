@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
 import trim  # noqa: E402
-from tools.decks import BESIDE_LONGEST, BenchError, run_ngspice, subcircuit_lines, switch_currents  # noqa: E402
+from tools.decks import BESIDE_LONGEST, BenchError, held_front_end, run_ngspice, subcircuit_lines, switch_currents  # noqa: E402
 
 PARENTS = ["cells/ptat_bias.spice", "cells/fervane_afe.spice"]
 MODEL_SOURCES = ["model/fervane_model_top.sv", "model/fervane_afe_model.sv", "rtl/fervane_ctrl.sv"]
@@ -77,27 +77,10 @@ def deck(header, netlist, vdd, switches, currents, step_c=SPICE_STEP_C, nominal=
         f".include {netlist}",
         includes,
         "",
-        "vsup vdda 0 dc {vdd}",
-        "* enable and the logic's nets, each from a source through 1 kOhm",
-        "ven enp 0 dc {vdd}",
-        "ren enp en 1k",
-        "* clk high: ix into vg, and is into the dump node with bs low or out of vg with bs high;",
-        "* int_rst holds cint shorted, so vg stands where the ota holds it in a window of either kind",
-        "vclk clkp 0 dc {vdd}",
-        "rclk clkp clk 1k",
+        "* clk high: ix into vg, and is into the dump node with bs low or out of vg with bs high",
     ]
-    for net in ("afe_en", "int_rst", "cmp_en", "bs", "chop", "rot0", "rot1"):
-        level = "{vdd}" if net in ("afe_en", "int_rst", "cmp_en") else "0"
-        lines += [f"v{net} {net}p 0 dc {level}", f"r{net} {net}p {net}_l 1k"]
+    lines += held_front_end()
     lines += [
-        "xafe en clk 0 0 afe_en_l int_rst_l cmp_en_l bs_l chop_l rot0_l rot1_l 0 0 0 0 0 0 0 0 0 0 0 0 0 0",
-        "+ en_late cmp_out length0_l length1_l done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 vddl vdda 0 fervane_afe",
-        "ccmp cmp_out 0 5f",
-        "",
-        "* good state of the self-biased core",
-        ".nodeset v(xafe.vbp)={vdd-0.6} v(xafe.vbpc)={vdd-0.84} v(xafe.vbnc)=1.1 v(xafe.vbn)=0.63",
-        "+ v(xafe.xbias.vgn)=0.47 v(xafe.xbias.nd2)=0.47 v(xafe.xbias.ns2)=0.065 v(xafe.cd)=0.9",
-        "+ v(xafe.g)=0.38 v(xafe.vcg)={vdd-0.6} v(xafe.ic)=0.72 v(xafe.vcm)=0.87 v(xafe.dump)=0.84",
         "",
         ".control",
         "set num_threads=1",

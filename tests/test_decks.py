@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -122,3 +123,14 @@ def test_run_ngspice_lowers_the_priority_it_is_given(tmp_path, monkeypatch):
 def test_run_ngspice_fails_without_a_deck(tmp_path):
     with pytest.raises(BenchError):
         decks.run_ngspice(tmp_path, "absent")
+
+
+def test_held_front_end_wires_every_port_of_fervane_afe():
+    lines = decks.held_front_end()
+    text = (ROOT / "cells/fervane_afe.spice").read_text()
+    ports = re.search(r"(?m)^\.subckt fervane_afe (.*)$", text)[1].split()
+    first = next(index for index, line in enumerate(lines) if line.startswith("xafe "))
+    nodes = lines[first].split()[1:] + lines[first + 1].lstrip("+").split()[:-1]
+    assert len(nodes) == len(ports)
+    assert dict(zip(ports, nodes))["int_rst_l"] == "int_rst_l"
+    assert "vsup vdda 0 dc {vdd} ac 1" in decks.held_front_end("dc {vdd} ac 1")

@@ -189,6 +189,33 @@ def switch_currents(netlist, path=SWITCH_PATH, pull=False):
     return tuple(device_vector(path, find_device(netlist, nets), "id") for nets in switches)
 
 
+def held_front_end(supply="dc {vdd}"):
+    """fervane_afe converting with clk held high, as a DC bench takes its currents: en, clk and the logic's
+    nets each from a source through 1 kOhm, in state 0 with bs low and int_rst high, and the core's good
+    state as nodesets. int_rst keeps Cint shorted, so vg stands where the OTA holds it in a window."""
+    lines = [
+        f"vsup vdda 0 {supply}",
+        "ven enp 0 dc {vdd}",
+        "ren enp en 1k",
+        "vclk clkp 0 dc {vdd}",
+        "rclk clkp clk 1k",
+    ]
+    for net in ("afe_en", "int_rst", "cmp_en", "bs", "chop", "rot0", "rot1"):
+        level = "{vdd}" if net in ("afe_en", "int_rst", "cmp_en") else "0"
+        lines += [f"v{net} {net}p 0 dc {level}", f"r{net} {net}p {net}_l 1k"]
+    return lines + [
+        "xafe en clk 0 0 afe_en_l int_rst_l cmp_en_l bs_l chop_l rot0_l rot1_l 0 0 0 0 0 0 0 0 0 0 0 0 0 0",
+        "+ en_late cmp_out length0_l length1_l done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9"
+        " code10 code11 code12 vddl vdda 0 fervane_afe",
+        "ccmp cmp_out 0 5f",
+        "",
+        "* good state of the self-biased core",
+        ".nodeset v(xafe.vbp)={vdd-0.6} v(xafe.vbpc)={vdd-0.84} v(xafe.vbnc)=1.1 v(xafe.vbn)=0.63",
+        "+ v(xafe.xbias.vgn)=0.47 v(xafe.xbias.nd2)=0.47 v(xafe.xbias.ns2)=0.065 v(xafe.cd)=0.9",
+        "+ v(xafe.g)=0.38 v(xafe.vcg)={vdd-0.6} v(xafe.ic)=0.72 v(xafe.vcm)=0.87 v(xafe.dump)=0.84",
+    ]
+
+
 def printed_values(text):
     """The lines name = value of an ngspice log, which signoff takes as a deck's figures."""
     return [line.strip() for line in text.splitlines() if re.match(r"\s*[A-Za-z_]\w*\s*=\s*\S", line)]
