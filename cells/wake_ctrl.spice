@@ -47,6 +47,6 @@ xnk3 kick kick_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 
 * logic rail header, on with en so that the rail is up before en_late ends the reset
 xhdr vddl en_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ hvt, 16 pA off at ff 70 C where pfet_01v8 w 20 leaks 0.5 uA
-xcdl vssa vddl vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ 10.2 pF, the clock-edge dip of the gates is 46 mV at fast against 78 mV with 5.1 pF
+xcdl vssa vddl vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ 13.6 pF, the clock-edge dip of the gates of every length at fast, 56 mV with 10.2 pF
 crc rc vssa 5f
 .ends wake_ctrl

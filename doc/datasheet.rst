@@ -311,7 +311,7 @@ The conversion energy is the average supply current from the first window to don
 Control logic
 -------------
 
-fervane_ctrl is synthesisable SystemVerilog (rtl/fervane_ctrl.sv, `default_nettype none`), one logic for every length: a 13-bit count and a 13-bit ones counter, and a two-bit length register. The self-checking logic bench (benches/logic) runs it with the real-number model in every length and the reserved code, at ratios 0, 0.45, 0.55, 1 and 1.2, with en falling mid-conversion, the shortest en-low gaps and a stopped clock, with the length set as en_late rises behind a model of afe_io's gate and changed in the wake and in the conversion, and checks the code, its saturation at the top code of each length, done, the rotation and chop sequence and the clock counts (1472 checks, failures = 0). A planted fault that takes the length on the en_late edge (tests/faults/length_on_en_late.patch) runs every length as 1024 windows, and the bench catches it. The reset test starts every register, en_late and the length unknown and counts 0 unknown outputs, and no unknown length register, after reset in every length. flow/run_flow.py takes the logic through the stock OpenROAD flow for sky130hd at its slow (ss, 1.44 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% early and late derate: the routed block has no routing, antenna or DRC violation, its worst slack is 0.568 ns at the slow corner and 0.147 ns at the fast one (a hold check of the en_late synchroniser), and it holds 197 cells after synthesis, 33 of them flip-flops, on a 66.4 by 66.4 um die.
+fervane_ctrl is synthesisable SystemVerilog (rtl/fervane_ctrl.sv, `default_nettype none`), one logic for every length: a 13-bit count and a 13-bit ones counter, and a two-bit length register. The self-checking logic bench (benches/logic) runs it with the real-number model in every length and the reserved code, at ratios 0, 0.45, 0.55, 1 and 1.2, with en falling mid-conversion, the shortest en-low gaps and a stopped clock, with the length set as en_late rises behind a model of afe_io's gate and changed in the wake and in the conversion, and checks the code, its saturation at the top code of each length, done, the rotation and chop sequence and the clock counts (1472 checks, failures = 0). A planted fault that takes the length on the en_late edge (tests/faults/length_on_en_late.patch) runs every length as 1024 windows, and the bench catches it. The reset test starts every register, en_late and the length unknown and counts 0 unknown outputs, and no unknown length register, after reset in every length. flow/run_flow.py takes the logic through the stock OpenROAD flow for sky130hd at its slow (ss, 1.44 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5% early and late derate: the routed block has no routing, antenna or DRC violation, its worst slack is 0.599 ns at the slow corner and 0.164 ns at the fast one (a hold check of the en_late synchroniser), and it holds 314 cells after synthesis, 40 of them flip-flops, on a 76.9 by 76.9 um die (the flow bench, `signoff sim signoff/fervane.toml flow`).
 
 Plots
 -----
@@ -350,4 +350,4 @@ Every binding row of the specification is met in the run above. signoff/pending 
 * The SR latch's internal nodes swing beyond the rails (conversion.latch_excursion_mv, 124 to 145 mV).
 * The untrimmed spread and the one-point spread are judged at tt in CI. 30 samples at slow and at fast were last run outside CI before the loop was drawn (untrimmed -3.25 to +2.82 C and -2.99 to +2.73 C at 3 sigma, model), and the one-point spread has not been run there.
 * The resolution is an estimate from .noise. It leaves out the noise of the OTA and of vcm in the last residue, holds the flicker density flat below 1 Hz, and takes the comparator as 4kT/C on its lighter integration node.
-* The crossings of the ranges (doc/crossings.rst) were run before the standard-cell logic, the 10.2 pF logic rail capacitor and the drawn leaves other than ptat_core, and their converting current holds the front end alone.
+* The crossings of the ranges (doc/crossings.rst) were run before the standard-cell logic, the larger logic rail capacitor and the drawn leaves other than ptat_core, and their converting current holds the front end alone.

@@ -121,6 +121,8 @@ With the standard-cell logic on vddl, the rail fell 116 mV below vdda at the clo
 
 The capacitor is now 10.2 pF with the W 10 header, which keeps the header's leakage where it was. The clean-clone CI run gives 35, 31 and 46 mV at tt, slow and fast.
 
+The logic of every length (40 flip-flops against 30) took the dip at fast to 56.1 mV with 10.2 pF, and 36.9 and 28.4 mV at tt and slow (`make stretch-corners`, extracted signal path). The capacitor is now 13.6 pF (W 80, L 20), which gives 44.5 mV at fast (the same stretch deck with only that capacitor changed, run alone) with the gates' current unchanged at 0.837 uA.
+
 en_late during the supply ramp
 ------------------------------
 
