@@ -94,9 +94,51 @@ en must stay low until vdda has reached 1.62 V. The RC delay and the kick capaci
 Conversion lengths
 ------------------
 
-The length trades resolution for time and energy. The ones density of a conversion is the same in every length, so one count is 8 counts of the next shorter length (one count of N windows is 1/N of the density), and the trims below take the density, code / N. The figures are the largest of tt, slow and fast, from the model fed by the same corner's transistor currents (model_trim), the energy from the transistor conversion at tt (conversion.energy_wake_LENGTH_nJ), and the resolution from the noise bench, an estimate from .noise that says so (see Resolution).
+The length trades resolution for time and energy. The ones density of a conversion is the same in every length, so one count of a length is worth 8 counts of the next longer one, and the trims below take the density, code / N. The errors are the largest of tt, slow and fast, from the model fed by the same corner's transistor currents (model_trim), after trim; the energy is from the transistor conversion at tt (conversion.energy_wake_LENGTH_nJ), and the resolution, the largest of the three corners, from the noise bench, an estimate from .noise (see Resolution). The one-point errors take c0 from one fine conversion at 35 C.
 
 .. length table: begin
+.. written by tools/write_tables.py from build/signoff/fervane/spec/values.csv, with the bracketed figures from build/stretch_corners/spec, not to be edited by hand
+
+.. list-table::
+   :header-rows: 1
+
+   * - length (pins)
+     - windows
+     - LSB at tt
+     - en_late to done
+     - energy with the wake at tt
+     - error after the two-point trim
+     - with the curvature term
+     - after the one-point trim
+     - rms resolution, estimate
+   * - fast (01)
+     - 128
+     - 5.21 C
+     - 148 clocks
+     - 2.12 nJ
+     - 4.87 C
+     - 4.80 C
+     - 3.43 C
+     - 0.128 C
+   * - default (00 or 11)
+     - 1024
+     - 0.651 C
+     - 1044 clocks
+     - 14.5 nJ
+     - 0.637 C
+     - 0.604 C
+     - 0.866 C
+     - 0.0466 C
+   * - fine (10)
+     - 8192
+     - 0.0814 C
+     - 8212 clocks
+     - 114 nJ
+     - 0.253 C
+     - 0.0720 C
+     - 0.563 C
+     - 0.0341 C
+
 .. length table: end
 
 Transfer and trim
@@ -112,7 +154,7 @@ Two-point trim. The host reads the code c0 at a known temperature T0 (0 C) and c
 
    T = T0 + (T1 - T0) (code - c0) / (c1 - c0)
 
-One count is about 0.65 C at 1024 windows and 0.08 C at 8192. The trim removes the process shift of the nominal transfer (model_trim.reading_35c without mismatch: 29.8 C at slow and 40.2 C at fast for 35 C, in the CI run below) and the gain and offset that mismatch leaves.
+One count is about 0.65 C at 1024 windows and 0.08 C at 8192. The trim removes the process shift of the nominal transfer (model_trim.reading_35c without mismatch: 29.8 C at slow and 40.8 C at fast for 35 C, in the CI run below) and the gain and offset that mismatch leaves.
 
 One-point trim. mu is nearly proportional to T + TI, not to the absolute temperature, because IX carries the tempco of the poly resistor: mu of the typical model extrapolates to zero at -TI. The host reads one fine conversion c0 at a known temperature T0 (35 C) and converts a code of N windows as
 
@@ -148,9 +190,10 @@ ngspice's devices are silent in transient, so the noise bench (benches/noise.py)
 Electrical characteristics
 --------------------------
 
-Unless noted otherwise, the figures come from the whole `signoff run signoff/fervane.toml` of a .ci/run on a clean clone (SIGNOFF PASS for fervane (19 of 19 items, faults 3 of 3) and for the eight leaf configurations, 361 tests passed, 1674 s on 8 cores), on the schematics with the C-only extracted layouts of the eight drawn leaves (ptat_core, res_array, ptat_mirror, ptat_rotate, ctat_cell, current_switch, integrator and strongarm); vcm_ref, ptat_kick, wake_ctrl and afe_io are schematics with estimated junction areas, and the wires between leaves are estimated loads. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Model figures come from the real-number model fed by the same corner's transistor currents. Figures in brackets are from `make stretch-corners` (`FERVANE_STRETCH=all signoff sim signoff/fervane.toml conversion --corner slow,fast`, outside CI, 21.5 minutes, on the circuit before the repairs of the drawn leaves, whose front end drew the same 6.25 and 8.06 uA at slow and fast as in the run above), since CI runs the gate-level stretch at tt only. The integrator output stays within its 0.15 V budget as simulated, but the extraction counts 4.6% too much Cint, and at the drawn Cint the low side at fast is about -0.156 V, which signoff/pending lists.
+Unless noted otherwise, the figures come from the whole `signoff run signoff/fervane.toml` of a .ci/run on a clean clone (SIGNOFF PASS for fervane (23 of 23 items, faults 4 of 4) and for the eight leaf configurations, 523 tests passed, 1465 s on 8 cores), on the schematics with the C-only extracted layouts of the eight drawn leaves (ptat_core, res_array, ptat_mirror, ptat_rotate, ctat_cell, current_switch, integrator and strongarm); vcm_ref, ptat_kick, wake_ctrl and afe_io are schematics with estimated junction areas, and the wires between leaves are estimated loads. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Model figures come from the real-number model fed by the same corner's transistor currents. Figures in brackets are from `make stretch-corners` (`FERVANE_STRETCH=all signoff sim signoff/fervane.toml conversion --corner tt,slow,fast`, outside CI, on the same circuit), since CI runs the gate-level stretch at tt only. The integrator output stays within its 0.15 V budget as simulated, but the extraction counts 4.6% too much Cint, and at the drawn Cint the low side at fast is about -0.156 V, which signoff/pending lists.
 
 .. electrical table: begin
+.. written by tools/write_tables.py from build/signoff/fervane/spec/values.csv, with the bracketed figures from build/stretch_corners/spec, not to be edited by hand
 
 .. list-table::
    :header-rows: 1
@@ -163,9 +206,9 @@ Unless noted otherwise, the figures come from the whole `signoff run signoff/fer
      - limit
      - source
    * - supply current while converting, whole IP (conversion.idd_uA)
-     - 7.54 uA
-     - (6.59 uA)
-     - (8.66 uA)
+     - 7.68 uA
+     - (6.81 uA)
+     - (9.07 uA)
      - 20 uA at tt
      - schematic with extracted signal path, logic gates over the stretch
    * - of which the front end, largest of 0, 35 and 70 C (conversion.frontend_uA)
@@ -175,45 +218,45 @@ Unless noted otherwise, the figures come from the whole `signoff run signoff/fer
      - 
      - schematic with extracted signal path, d_cosim logic
    * - of which the logic's gates (conversion.logic_uA)
-     - 0.42 uA
-     - (0.34 uA)
-     - (0.60 uA)
+     - 0.557 uA
+     - (0.427 uA)
+     - (0.836 uA)
      - 
-     - standard-cell logic, 16 windows at 70 C
+     - standard-cell logic, 8 windows at 70 C
    * - supply current during the wake, front end (conversion.wake_uA)
-     - 8.66 uA
-     - 7.51 uA
-     - 10.20 uA
+     - 8.89 uA
+     - 7.71 uA
+     - 10.5 uA
      - 
      - schematic with extracted signal path
    * - shut-down current, en low, clk running (shutdown.idd_nA)
      - 
      - 
-     - 7.43 nA
+     - 7.49 nA
      - 100 nA at fast
      - schematic with extracted signal path, standard-cell logic
    * - en edge to PTAT current within 1%, worst of 1.62 and 1.98 V (startup.settle_us)
-     - 3.11 us
+     - 3.17 us
      - 3.43 us
-     - 2.90 us
+     - 2.91 us
      - 10 us
      - schematic with extracted signal path
    * - current in the start-up path once settled (startup.kick_current_nA)
-     - 9e-5 nA
-     - 7e-6 nA
-     - 0.002 nA
+     - 9.40e-5 nA
+     - 7.13e-6 nA
+     - 0.00202 nA
      - 1 nA
      - schematic with extracted signal path
    * - en edge to en_late (startup.en_late_us, 1.62 and 1.98 V)
-     - 1.11, 1.20 us
-     - 1.28, 1.30 us
-     - 1.03, 1.07 us
+     - 1.17, 1.19 us
+     - 1.28, 1.29 us
+     - 1.04, 1.05 us
      - 
      - schematic with extracted signal path
    * - ratio shift from 1.62 to 1.98 V at 35 C, as temperature (supply.shift_c)
-     - 0.062 C
-     - 0.062 C
-     - 0.069 C
+     - 0.0621 C
+     - 0.0621 C
+     - 0.0691 C
      - 0.5 C
      - schematic with extracted signal path
    * - integrator loop phase margin, reset switch open (ota_loop.pm_deg)
@@ -228,48 +271,72 @@ Unless noted otherwise, the figures come from the whole `signoff run signoff/fer
      - 78.4 deg
      - 60 deg
      - schematic with extracted signal path
-   * - 128-clock codes at 0, 35 and 70 C, before trim (conversion.code_0c to code_70c)
+   * - fast-length codes at 0, 35 and 70 C, before trim (conversion.code_0c to code_70c)
      - 61, 67, 75
      - 60, 67, 73
      - 62, 69, 75
      - rising
      - schematic with extracted signal path
-   * - smallest code step, 128 clocks (conversion.code_step_min)
+   * - smallest code step, fast length (conversion.code_step_min)
      - 6
      - 6
      - 6
      - 1
      - schematic with extracted signal path
-   * - model code against transistor code, 128 clocks (conversion.error_max_counts)
+   * - model code against transistor code, fast length (conversion.error_max_counts)
      - 1
      - 0
      - 0
      - 2
      - model and transistors
    * - largest error from 0 to 70 C after trim (model_trim.error_max_c)
-     - 0.49 C
-     - 0.64 C
-     - 0.60 C
+     - 0.486 C
+     - 0.637 C
+     - 0.596 C
      - 2 C
      - model, 1024 clocks
    * - largest error from 30 to 45 C after trim (model_trim.error_mid_max_c)
-     - 0.49 C
-     - 0.60 C
-     - 0.43 C
+     - 0.486 C
+     - 0.604 C
+     - 0.428 C
      - 0.5 C, stretch
      - model, 1024 clocks
    * - curvature of the ratio from its 0 to 70 C chord (model_trim.curvature_c)
-     - 0.21 C
-     - 0.19 C
-     - 0.19 C
+     - 0.206 C
+     - 0.193 C
+     - 0.190 C
      - 
      - transistor currents
+   * - largest error from 0 to 70 C after the one-point trim (model_trim.one_point_max_c)
+     - 0.565 C
+     - 0.745 C
+     - 0.866 C
+     - 1.5 C, project row
+     - model, c0 fine, readings 1024 clocks
+   * - largest error from 0 to 70 C after the two-point trim, fine length (model_trim.fine_two_point_max_c)
+     - 0.253 C
+     - 0.234 C
+     - 0.239 C
+     - 0.35 C, project row
+     - model, 8192 clocks
+   * - the same with the curvature term (model_trim.fine_corrected_max_c)
+     - 0.0720 C
+     - 0.0621 C
+     - 0.0582 C
+     - 0.15 C, project row
+     - model, 8192 clocks
+   * - rms resolution, fine length (noise.resolution_fine_c)
+     - 0.0336 C
+     - 0.0341 C
+     - 0.0331 C
+     - 0.03 C, stretch
+     - estimate from .noise, errs high
    * - spread at 35 C before trim, 3 sigma about the mean of 30 samples (model_trim.untrimmed_c)
-     - -3.31, +3.35 C
-     - (-3.25, +2.82 C)
-     - (-2.99, +2.73 C)
+     - -3.51, +2.99 C
+     - not run in CI
+     - not run in CI
      - 6 C at tt
-     - model fed by transistor mismatch; slow and fast in brackets from 30-seed runs outside CI on the circuit before the loop was drawn
+     - model fed by transistor mismatch, 30 samples in CI at tt only
    * - integrator output about vcm (conversion.vint_min, vint_max)
      - -0.120, +0.124 V
      - -0.115, +0.114 V
@@ -277,29 +344,41 @@ Unless noted otherwise, the figures come from the whole `signoff run signoff/fer
      - 0.15 V budget
      - schematic with extracted signal path
    * - the loop's own ratio against the model's, as temperature, 0 to 70 C (conversion.loop_model_0c to 70c)
-     - -0.03 to +0.07 C
-     - -0.22 to -0.14 C
-     - +0.11 to +0.29 C
+     - -0.0296 to +0.0703 C
+     - -0.185 to -0.146 C
+     - +0.112 to +0.293 C
      - 0.3 C, project row
      - transistor conversions against the model
    * - the loop's own shift from 1.62 to 1.98 V at 35 C (conversion.loop_supply_shift_c)
-     - 0.44 C
+     - (0.441 C)
+     - (0.441 C)
+     - (0.484 C)
      - 
-     - 
-     - 
-     - transistor conversions, the clean-clone run before the one above; now `make stretch-corners`
+     - transistor conversions at 1.62 and 1.98 V, `make stretch-corners`
    * - comparator, time to resolve 1 mV (strongarm.resolve_time)
-     - 4.9 ns
-     - 7.5 ns
-     - 4.0 ns
+     - 4.93 ns
+     - 7.50 ns
+     - 3.95 ns
      - 10 ns, leaf row
-     - extracted strongarm
+     - extracted strongarm, run of signoff/strongarm.toml
+   * - conversion energy, first window to done (conversion.energy_nJ)
+     - 14.1 nJ
+     - (11.3 nJ)
+     - (18.3 nJ)
+     - 30 nJ at tt, stretch
+     - schematic with extracted signal path, logic gates over the stretch
+   * - energy with the wake, en edge to done (conversion.energy_wake_nJ)
+     - 14.4 nJ
+     - (11.5 nJ)
+     - (18.8 nJ)
+     - 
+     - schematic with extracted signal path, logic gates over the stretch
    * - logic rail dip at the clock edges (conversion.logic_rail_drop_mv)
-     - 33.9 mV
-     - (26.0 mV)
-     - (45.1 mV)
+     - 29.0 mV
+     - (22.5 mV)
+     - (44.5 mV)
      - 50 mV budget
-     - standard-cell logic, 16 windows at 70 C
+     - standard-cell logic, 8 windows at 70 C
 
 .. electrical table: end
 
@@ -324,7 +403,7 @@ Code against temperature before trim at the three corners, default-length conver
 
 .. image:: plots/trimmed_error.png
 
-Error after the two-point trim at 0 and 70 C, model (model_trim): default-length conversions (pale), and fine-length conversions with the curvature term (dark).
+Error after the two-point trim at 0 and 70 C, model (model_trim): default-length conversions (thin lines), and fine-length conversions with the curvature term (thick lines).
 
 .. image:: plots/untrimmed_spread.png
 

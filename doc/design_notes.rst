@@ -253,3 +253,8 @@ Gate-level stretch with the wider logic
 ---------------------------------------
 
 The logic of every length has 179 cells with 40 flip-flops, against 121 and 30 for the 128-clock logic that the conversion deck synthesised before, and the gate-level stretch (en, the wake and 16 windows at 70 C) took 17.5 minutes of one core at tt, longer than the three conversions beside it (6 minutes each), which would have taken CI past 30 minutes. ngspice's reltol of 1e-3 in place of the project's 1e-4 cut it to 6.6 minutes, but the flip-flops then lost edges and cmp_en never rose. The stretch now covers 8 windows after the wake: 11.3 minutes, with the gates' average current 1.2% above the 16-window figure (0.555 against 0.549 uA), since the logic draws nearly the same current in the wake as in the conversion (0.554 uA), where its clock tree dominates.
+
+CI time with the modes
+----------------------
+
+The modes add the fine and fast sweeps of the model at each corner, the noise bench, the logic bench's lengths and a fault, and the wider logic slows the gate-level stretch. With the stretch at 8 windows and the mismatch samples on the coarser sweep, the clean-clone run of the modes took 1465 s from a load average of 0.24 (fervane's sign-off run 1218 s, its spec rows 965 s and its faults 252 s, the tests 122 s), against 1651 s before them.

@@ -230,7 +230,7 @@ The plan of the two steps beyond the specification (the signal path drawn; modes
      - A one-point trim at 35 C through T = (T0 + 273.15) code / c0 - 273.15 reads about 4 to 5 C off at 0 and 70 C, because IX carries the resistor's tempco and mu extrapolates to zero near -44 K.
      - blocking
      - T = (T0 + TI) mu / mu0 - TI, with mu the ones density of a reading and mu0 that of one fine conversion at T0 = 35 C, and TI = 318.6 C, the intercept of the fine length's two-point line of the typical model (model_trim.ti_fit_c at tt: 318.63 C; 315.25 and 322.55 C at slow and fast). model/trim.py holds TI and the arithmetic, tested with known codes, a 273.15 in place of TI, a length read as another and missing or garbled codes (tests/test_trim.py).
-     - model_trim.one_point_max_c, default-length readings with c0 from one fine conversion at 35 C: 0.57, 0.75 and 0.87 C at tt, slow and fast (row one_point_inaccuracy, at most 1.5 C), and in the 30 mismatch samples at tt (row one_point_spread, at most 2 C in each). With fine readings 0.26, 0.49 and 0.56 C (model_trim.fine_one_point_max_c). Figures of `signoff sim signoff/fervane.toml model_trim`, model fed by the drawn signal path.
+     - model_trim.one_point_max_c, default-length readings with c0 from one fine conversion at 35 C: 0.57, 0.75 and 0.87 C at tt, slow and fast (row one_point_inaccuracy, at most 1.5 C), and at most 1.29 C in the 30 mismatch samples at tt (row one_point_spread, at most 2 C in each). With fine readings 0.26, 0.49 and 0.56 C (model_trim.fine_one_point_max_c). Figures of the clean-clone CI run of the modes, model fed by the drawn signal path, c0 quantised as one fine conversion.
    * - X2
      - res_array from one w 0.35 unit mismatches RC / RP by about 0.35% at 1 sigma against 0.20% before, which would take the untrimmed 3 sigma over 4 C at slow.
      - major
@@ -240,7 +240,7 @@ The plan of the two steps beyond the specification (the signal path drawn; modes
      - A logic that samples the length input on the en_late edge reads the 00 that afe_io still forces, so the fine and fast modes would run 1024 windows.
      - major
      - fervane_ctrl takes the length on the first clock edge at which its en_late synchroniser is high, the edge at which the wake count starts, and holds it in a register that only en_late low clears, so a change later in the conversion is ignored.
-     - logic_bench drives the length as en_late rises, behind a model of afe_io's gate that releases it 1 ns after en_late, and changes it in the wake and in the conversion: clocks_to_done_128 = 148, clocks_to_done_1024 = 1044, clocks_to_done_8192 = 8212 and clocks_to_done_reserved = 1044 (1472 checks, failures = 0). The planted fault length_on_en_late (a register clocked by en_late) is caught by logic_bench. The gate-level stretch reads the synthesised mode register (conversion.gates_length = 1, the fast length on the pins).
+     - logic_bench drives the length as en_late rises, behind a model of afe_io's gate that releases it 1 ns after en_late, and changes it in the wake and in the conversion: clocks_to_done_128 = 148, clocks_to_done_1024 = 1044, clocks_to_done_8192 = 8212 and clocks_to_done_reserved = 1044 (1472 checks, failures = 0). The planted fault length_on_en_late (a register clocked by en_late) is caught by logic_bench. The gate-level stretch reads the synthesised mode register: conversion.gates_length = 1, the fast length on the pins, at tt in CI and at slow and fast in `make stretch-corners`.
    * - X4
      - ptat_mirror given ptat_bias's line capacitors (cbp, cgn, cbn), ideal capacitors that no layout holds, could not match its layout.
      - minor
@@ -250,7 +250,7 @@ The plan of the two steps beyond the specification (the signal path drawn; modes
      - An 8192-clock model sweep of 281 temperatures costs about 14 s of one core, so the fine mode on all 90 mismatch samples would add about 21 core-minutes to CI.
      - minor
      - The fine length sweeps each corner's table without mismatch. A mismatch sample converts once in the fine length, at 35 C for its c0, and sweeps the default length from currents taken every 17.5 C, which moves its readings by under 0.01 C and halves its time.
-     - The wall time that .ci/run prints (see the README).
+     - The wall time that .ci/run prints: 1465 s from a load average of 0.24 in the clean-clone CI run of the modes, with fervane's spec rows at 965 s against 1156 s before the modes.
 
 Review of the drawn current path
 --------------------------------

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import io
 import sys
 from pathlib import Path
 
@@ -8,6 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -80,7 +82,12 @@ def finish(figure, axes, out, xlabel, ylabel, title):
     if axes.get_legend_handles_labels()[0]:
         axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
-    figure.savefig(out)
+    # a palette of 64 colours keeps the committed plots small
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    plt.close(figure)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(out, optimize=True)
 
 
 def plot_codes(runs, out):
@@ -96,7 +103,7 @@ def plot_error(runs, out):
     for corner in CORNERS:
         folder = runs / "model_trim" / corner
         temps, codes = read_codes(folder / "codes_default.txt")
-        axes.plot(temps, trim.trimmed_errors(temps, codes), color=COLOURS[corner], alpha=0.35, linewidth=0.8,
+        axes.plot(temps, trim.trimmed_errors(temps, codes), color=COLOURS[corner], linewidth=0.5,
                   label=f"{corner}, 1024 windows")
         temps, codes = read_codes(folder / "codes_fine.txt", trim.WINDOWS["fine"])
         axes.plot(temps, trim.corrected(trim.trimmed_readings(temps, codes)) - temps, color=COLOURS[corner],

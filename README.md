@@ -26,60 +26,67 @@ Fervane is a temperature-to-digital converter IP on SKY130 for a duty-cycled wea
 
 ## Results
 
-Figures are from the whole `signoff run` of each configuration in a .ci/run on a clean clone (SIGNOFF PASS for fervane (19 of 19 items, faults 3 of 3) and for the eight leaf configurations, 361 tests passed, 1674 s on 8 cores from a load average of 2.38), on the schematics with the C-only extracted layouts of the eight drawn leaves: ptat_core, res_array, ptat_mirror, ptat_rotate, ctat_cell, current_switch, integrator and strongarm. The loop's own supply shift comes from the run before it, which also ran the conversions at 1.62 and 1.98 V and gave every other figure of the table unchanged. Model figures come from the real-number model fed by the same corner's transistor currents. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Codes are from 128-clock transistor conversions, before trim; errors are after the two-point trim unless a row says before trim. doc/datasheet.rst gives the timing, the transfer, the trim and the plots.
+Figures are from the whole `signoff run` of each configuration in a .ci/run on a clean clone (SIGNOFF PASS for fervane (23 of 23 items, faults 4 of 4) and for the eight leaf configurations, 523 tests passed, 1465 s on 8 cores from a load average of 0.24), on the schematics with the C-only extracted layouts of the eight drawn leaves: ptat_core, res_array, ptat_mirror, ptat_rotate, ctat_cell, current_switch, integrator and strongarm. Model figures come from the real-number model fed by the same corner's transistor currents. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). Codes are from transistor conversions of the fast length (128 clocks), before trim; errors are after trim unless a row says before trim, the two-point trim at 0 and 70 C of 1024-clock conversions unless a row names another. doc/datasheet.rst gives the timing, the lengths, the transfer, the trims, the resolution and the plots.
 
 <!-- results table: begin -->
+<!-- written by tools/write_tables.py from build/signoff/fervane/spec/values.csv, with the bracketed figures from build/stretch_corners/spec, not to be edited by hand -->
 | row | figure | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
-| startup_time | startup.settle_us, en pin to 1% of the PTAT current, worst of 1.62 and 1.98 V | at most 10 us | 3.11 | 3.43 | 2.90 | met |
-| startup_path_current | startup.kick_current_nA after settling | at most 1 nA | 9e-5 | 7e-6 | 0.002 | met |
-| converting_current | conversion.idd_uA, front end at the largest of 0, 35 and 70 C plus the gate-level logic's own current | at most 20 uA at tt | 7.54 | (6.59) | (8.66) | met |
-| shutdown_current | shutdown.idd_nA, en low, clk running, gate-level logic behind the header | at most 100 nA at fast | | | 7.43 | met |
-| supply_sensitivity | supply.shift_c, 1.62 to 1.98 V at 35 C, four rotation states averaged | at most 0.5 C | 0.062 | 0.062 | 0.069 | met |
+| startup_time | startup.settle_us, en pin to 1% of the PTAT current, worst of 1.62 and 1.98 V | at most 10 us | 3.17 | 3.43 | 2.91 | met |
+| startup_path_current | startup.kick_current_nA after settling | at most 1 nA | 9.40e-5 | 7.13e-6 | 0.00202 | met |
+| converting_current | conversion.idd_uA, front end at the largest of 0, 35 and 70 C plus the gate-level logic's own current | at most 20 uA at tt | 7.68 | (6.81) | (9.07) | met |
+| shutdown_current | shutdown.idd_nA, en low, clk running, gate-level logic behind the header | at most 100 nA at fast | | | 7.49 | met |
+| supply_sensitivity | supply.shift_c, 1.62 to 1.98 V at 35 C, four rotation states averaged | at most 0.5 C | 0.0621 | 0.0621 | 0.0691 | met |
 | ota_phase_margin | ota_loop.pm_deg, reset switch open | at least 60 deg | 78.1 | 79.8 | 76.1 | met |
 | ctat_phase_margin | ctat_loop.pm_deg | at least 60 deg | 79.7 | 80.4 | 78.4 | met |
 | code_monotonic | conversion.code_step_min | at least 1 count | 6 | 6 | 6 | met |
 | code_span | conversion.code_span | at least 8 counts at tt | 14 | 13 | 13 | met |
-| trimmed_inaccuracy | model_trim.error_max_c, 0 to 70 C after the two-point trim, model | at most 2 C | 0.49 | 0.64 | 0.60 | met |
-| untrimmed_spread | model_trim.untrimmed_c, 3 sigma about the mean of 30 seeds at tt, before trim, model | at most 6 C | -3.31, +3.35 | | | met |
+| trimmed_inaccuracy | model_trim.error_max_c, 0 to 70 C after the two-point trim, model | at most 2 C | 0.486 | 0.637 | 0.596 | met |
+| untrimmed_spread | model_trim.untrimmed_c, 3 sigma about the mean of 30 seeds at tt, before trim, model | at most 6 C | -3.51, +2.99 | | | met |
 | model_agreement | conversion.error_max_counts, model against transistor codes at 0, 35 and 70 C | at most 2 counts | 1 | 0 | 0 | met |
-| trimmed_inaccuracy_mid (stretch) | model_trim.error_mid_max_c, 30 to 45 C after trim, model | at most 0.5 C | 0.49 | 0.60 | 0.43 | not met at slow (pending) |
-| loop_model_agreement (project) | conversion.loop_model_max_c, the loop's own ratio from its charge balance against the model's, as temperature, largest of 0, 35 and 70 C | at most 0.3 C | 0.07 | 0.22 | 0.29 | met |
-| conversion_energy (stretch) | conversion.energy_nJ | at most 30 nJ at tt | 13.8 | (10.9) | (17.5) | met |
-| logic_bench | logic_bench.failures, self-checking bench around the model (633 checks) | 0 | 0 | | | met |
+| one_point_inaccuracy (project) | model_trim.one_point_max_c, 0 to 70 C after the one-point trim, c0 from a fine conversion at 35 C, 1024-clock readings, model | at most 1.5 C | 0.565 | 0.745 | 0.866 | met |
+| one_point_spread (project) | model_trim.one_point_max_c, the same in each of 30 mismatch samples at tt, largest, model | at most 2 C in each | 1.29 | | | met |
+| fine_inaccuracy (project) | model_trim.fine_two_point_max_c, 0 to 70 C after the two-point trim, 8192-clock conversions, model | at most 0.35 C | 0.253 | 0.234 | 0.239 | met |
+| fine_corrected_inaccuracy (project) | model_trim.fine_corrected_max_c, the same with the curvature term, model | at most 0.15 C | 0.0720 | 0.0621 | 0.0582 | met |
+| fine_resolution (stretch) | noise.resolution_fine_c, rms in the fine length, an estimate from .noise | at most 0.03 C | 0.0336 | 0.0341 | 0.0331 | not met (pending) |
+| trimmed_inaccuracy_mid (stretch) | model_trim.error_mid_max_c, 30 to 45 C after trim, model | at most 0.5 C | 0.486 | 0.604 | 0.428 | not met at slow (pending) |
+| loop_model_agreement (project) | conversion.loop_model_max_c, the loop's own ratio from its charge balance against the model's, as temperature, largest of 0, 35 and 70 C | at most 0.3 C | 0.0703 | 0.185 | 0.293 | met |
+| conversion_energy (stretch) | conversion.energy_nJ | at most 30 nJ at tt | 14.1 | (11.3) | (18.3) | met |
+| logic_bench | logic_bench.failures, self-checking bench around the model, every length | 0 | 0 | | | met |
 | logic_reset | logic_bench.unknown_outputs, Icarus reset from an unknown start | 0 | 0 | | | met |
 | flow_violations | flow.violations, routing, antenna and KLayout DRC of the routed logic | 0 | 0 | | | met |
-| flow_slack_slow | flow.slack_slow_ns, worst setup or hold slack, ss 1.44 V -40 C Liberty | at least 0 ns | 0.568 | | | met |
-| flow_slack_fast | flow.slack_fast_ns, worst setup or hold slack, ff 1.95 V -40 C Liberty | at least 0 ns | 0.147 | | | met |
+| flow_slack_slow | flow.slack_slow_ns, worst setup or hold slack, ss 1.44 V -40 C Liberty | at least 0 ns | 0.599 | | | met |
+| flow_slack_fast | flow.slack_fast_ns, worst setup or hold slack, ff 1.95 V -40 C Liberty | at least 0 ns | 0.164 | | | met |
 | flow_derate | flow.derate_pct, early and late, read back from the final timing session | at least 5% | 5 | | | met |
 
 <!-- results table: end -->
 
-CI runs the gate-level stretch that gives the logic's own current at tt only, where converting_current and conversion_energy are judged; the slow and fast figures in brackets are from `make stretch-corners` (`FERVANE_STRETCH=all signoff sim signoff/fervane.toml conversion --corner slow,fast`, outside CI, 21.5 minutes, on the circuit before the repairs of the drawn leaves, whose front end drew the same 6.25 and 8.06 uA at slow and fast as in the run above).
+CI runs the gate-level stretch that gives the logic's own current at tt only, where converting_current and conversion_energy are judged; the slow and fast figures in brackets are from `make stretch-corners` (`FERVANE_STRETCH=all signoff sim signoff/fervane.toml conversion --corner tt,slow,fast`, outside CI, 23.6 minutes on 8 cores, on the same circuit, with the same tt figures as CI).
 
-Planted faults: small_kick (startup_time), swapped_resistor_ports (trimmed_inaccuracy: RP and RC swapped at the instance of res_array, 10 C at tt), ones_from_bs (logic_bench) and, in signoff/ptat_core.toml, pmos_gate_over_dummies (LVS). Each is caught.
+Planted faults: small_kick (startup_time), swapped_resistor_ports (trimmed_inaccuracy: RP and RC swapped at the instance of res_array, 10 C at tt), ones_from_bs and length_on_en_late (logic_bench: the length taken on the en_late edge, where afe_io still holds it low) and, in signoff/ptat_core.toml, pmos_gate_over_dummies (LVS). Each is caught.
 
 Budgets of the drawn signal path, from the same run unless named:
 
 | budget | figure | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| start-up within 5 us at slow | startup.settle_us | 3.11 | 3.43 | 2.90 | met |
-| converting current within 10 uA with the logic | conversion.idd_uA | 7.54 | (6.59) | (8.66) | met; slow and fast from the circuit before the loop was drawn, whose front end drew 6.25 and 8.06 uA against 6.38 and 8.23 uA now |
+| start-up within 5 us at slow | startup.settle_us | 3.17 | 3.43 | 2.91 | met |
+| converting current within 10 uA with the logic | conversion.idd_uA | 7.68 | (6.81) | (9.07) | met; slow and fast from `make stretch-corners` |
 | both phase margins at least 70 deg | ota_loop.pm_deg, ctat_loop.pm_deg | 78.1, 79.7 | 79.8, 80.4 | 76.1, 78.4 | met |
-| untrimmed 3 sigma within 4 C, 30 seeds, model | model_trim.untrimmed_c | -3.31, +3.35 | (-3.25, +2.82) | (-2.99, +2.73) | met at tt; slow and fast in brackets from `signoff sim signoff/fervane.toml model_trim --corner slow --samples 30` (and fast), outside CI, on the circuit before the loop was drawn |
+| untrimmed 3 sigma within 4 C, 30 seeds, model | model_trim.untrimmed_c | -3.51, +2.99 | (-3.25, +2.82) | (-2.99, +2.73) | met at tt; slow and fast in brackets from `signoff sim signoff/fervane.toml model_trim --corner slow --samples 30` (and fast), outside CI, on the circuit before the loop was drawn |
 | integrator output within vcm +/- 0.15 V | conversion.vint_min, vint_max | -0.120, +0.124 | -0.115, +0.114 | -0.149, +0.146 | met as simulated, but the extraction counts 4.6% too much Cint, and at the drawn Cint the fast low side is about -0.156 V (pending) |
 | model within 1 count of the transistors | conversion.error_max_counts | 1 | 0 | 0 | met |
-| the loop's own supply shift, 1.62 to 1.98 V at 35 C | conversion.loop_supply_shift_c | 0.44 | | | printed beside supply.shift_c (0.062 C); from the clean-clone run before the one above, now in `make stretch-corners` only |
+| header drop of the logic rail within 50 mV | conversion.logic_rail_drop_mv | 29.0 | (22.5) | (44.5) | met; slow and fast from `make stretch-corners` |
+| the loop's own supply shift, 1.62 to 1.98 V at 35 C | conversion.loop_supply_shift_c | (0.44) | (0.44) | (0.48) | printed beside supply.shift_c (0.062 to 0.069 C); from `make stretch-corners` |
 
-The 128-clock codes at 0, 35 and 70 C are 61, 67 and 75 at tt, 60, 67 and 73 at slow, and 62, 69 and 75 at fast, untrimmed, and the model gives 61, 68 and 74, 60, 67 and 73, and 62, 69 and 75 from the same corners' block currents. The loop's own ratio, from the charge balance of the same conversions, lies -0.03 to +0.07 C from the model's at tt, -0.22 to -0.14 C at slow and +0.11 to +0.29 C at fast (doc/design_notes.rst, The loop's own ratio against the model). In each conversion the IX position is fed by each of the four units in one quarter (conversion.rotation_units = 4), and model_trim finds each of the 16 unit and position pairs conducting in exactly one state at every corner (rotation_pairs). From the en pin, en_late follows after 1.02 to 1.30 us over the corners, and the PTAT current is within 1% about 3 us after the en edge, also after a supply ramp with en low and after the shortest en-low gap of 2 us.
+The fast length's codes at 0, 35 and 70 C are 61, 67 and 75 at tt, 60, 67 and 73 at slow, and 62, 69 and 75 at fast, untrimmed, and the model gives 61, 68 and 74, 60, 67 and 73, and 62, 69 and 75 from the same corners' block currents. The loop's own ratio, from the charge balance of the same conversions, lies -0.03 to +0.07 C from the model's at tt, -0.19 to -0.15 C at slow and +0.11 to +0.29 C at fast (doc/design_notes.rst, The loop's own ratio against the model). In each conversion the IX position is fed by each of the four units in one quarter (conversion.rotation_units = 4), and model_trim finds each of the 16 unit and position pairs conducting in exactly one state at every corner (rotation_pairs). The gate-level logic holds the fast length that the pins set in its mode register at every corner (conversion.gates_length = 1). From the en pin, en_late follows after 1.02 to 1.30 us over the corners, and the PTAT current is within 1% about 3 us after the en edge, also after a supply ramp with en low and after the shortest en-low gap of 2 us.
 
-The converting current holds the front end (7.12, 6.38 and 8.23 uA at tt, slow and fast, d_cosim logic) and the standard-cell logic's own current (0.42 uA at tt), which the conversion bench takes from a stretch of the conversion at 70 C with the synthesised netlist on the kit's cells (doc/design_notes.rst, Gate-level logic over a stretch of the conversion). The shut-down current runs the same netlist behind the header, whose own share is 0.12 nA. The logic rail dips 33.9 mV below vdda at the clock edges at tt (conversion.logic_rail_drop_mv), within the header's budget of 50 mV, and 26.0 and 45.1 mV at slow and fast in `make stretch-corners`.
+The converting current holds the front end (7.12, 6.38 and 8.23 uA at tt, slow and fast, d_cosim logic) and the standard-cell logic's own current (0.557 uA at tt, 0.427 and 0.836 uA at slow and fast), which the conversion bench takes from a stretch of the conversion at 70 C with the synthesised netlist of the product logic on the kit's cells (doc/design_notes.rst, Gate-level logic over a stretch of the conversion, and Gate-level stretch with the wider logic). The shut-down current runs the same netlist behind the header. The logic rail dips 29.0 mV below vdda at the clock edges at tt (conversion.logic_rail_drop_mv), within the header's budget of 50 mV, with the 13.6 pF rail capacitor that the wider logic needs (doc/design_notes.rst, Logic rail dip at the clock edge).
 
-untrimmed_c is the reading at 35 C of a mismatch sample less the same corner's reading without mismatch, both through the nominal transfer T = 0.6481 code - 316.3 C of the typical corner, so it holds the spread from pair, mirror and resistor mismatch alone, before trim. RC / RP mismatches by 0.16% at 1 sigma in the extracted res_array (res_array.ratio_mismatch, 30 samples at tt).
+untrimmed_c is the reading at 35 C of a mismatch sample less the same corner's reading without mismatch, both through the nominal transfer T = 0.6481 code - 316.3 C of the typical corner, so it holds the spread from pair, mirror and resistor mismatch alone, before trim. The 30 samples are other draws than in the run before the modes (-3.31 and +3.35 C then): with the same seeds, sample 1 gives mu_35c 0.52984 against 0.53125 before, while tt without mismatch gives 0.53005 in both, and the netlist now holds the length gates and the isolation of code[12:10] in afe_io ahead of the current path. RC / RP mismatches by 0.16% at 1 sigma in the extracted res_array (res_array.ratio_mismatch, 30 samples at tt).
 
 The crossings of the ranges (ss with low R and C at 0 C, ff with high and with low R and C at 70 C, sf and fs at 0 and 70 C, all at 1.62 V) are recorded in doc/crossings.rst (`make crossings`, 41 minutes on 3 cores, SIGNOFF PASS). They were run before the standard-cell logic, the larger logic rail capacitor and the drawn leaves other than ptat_core, and their conversion bench had no logic stretch, so their converting current is the front end's alone.
 
-CI time: the clean-clone .ci/run above took 1674 s on 8 cores, starting from a load average of 2.38 (fervane's sign-off run 1420 s, its spec rows 1152 s and its faults 267 s; the tests 124 s), within the 30 minutes by about two minutes. Drawing the loop's leaves and taking each state's currents twice in model_trim nearly doubled the spec rows' time (646 s before), and two more conversions at 1.62 and 1.98 V took the run before it to 1718 s, so they run in `make stretch-corners` only. .ci/run prints the load average at its start and end beside its wall time, because parallel ngspice runs slow each other down several times on a shared machine (doc/design_notes.rst, CI time on an idle machine).
+CI time: the clean-clone .ci/run above took 1465 s on 8 cores, starting from a load average of 0.24 (fervane's sign-off run 1218 s, its spec rows 965 s and its faults 252 s; the tests 122 s), within the 30 minutes by about five and a half minutes. The modes add model sweeps, a bench and a fault, and the wider logic slows the gate-level stretch, which now covers 8 windows; the mismatch samples take their currents every 17.5 C, which halves model_trim's time (doc/design_notes.rst, Mismatch samples from a coarser current sweep, and CI time with the modes). .ci/run prints the load average at its start and end beside its wall time, because parallel ngspice runs slow each other down several times on a shared machine (doc/design_notes.rst, CI time on an idle machine).
 
 ## Setting up
 
@@ -157,4 +164,4 @@ From the left: ptat_core, res_array, ptat_mirror (RCP on its right), ptat_rotate
 
 ## Known limits
 
-The logic's own current enters the converting current from a stretch of the conversion (en to the 8th window at 70 C) with the standard-cell netlist of the product logic in its fast length, and a whole conversion with the standard-cell logic is not run, because it takes many times as long as the d_cosim conversion; CI runs the stretch at tt only. The transistor conversions run the fast length; the default and fine lengths are run by the model and the logic bench. vcm_ref, ptat_kick, wake_ctrl and afe_io are simulated from their schematics, and signoff/pending lists them. The untrimmed reading at 35 C through the typical transfer moves by -5.2 C at slow and +5.2 C at fast (model_trim.reading_35c, model, without mismatch), which either trim removes. The resolution is an estimate from .noise, because ngspice's devices are silent in transient, and the fine length's estimate (0.034 C rms) misses its stretch row of 0.03 C.
+The logic's own current enters the converting current from a stretch of the conversion (en to the 8th window at 70 C) with the standard-cell netlist of the product logic in its fast length, and a whole conversion with the standard-cell logic is not run, because it takes many times as long as the d_cosim conversion; CI runs the stretch at tt only. The transistor conversions run the fast length; the default and fine lengths are run by the model and the logic bench. vcm_ref, ptat_kick, wake_ctrl and afe_io are simulated from their schematics, and signoff/pending lists them. The untrimmed reading at 35 C through the typical transfer moves by -5.2 C at slow and +5.8 C at fast (model_trim.reading_35c, model, without mismatch), which either trim removes. The resolution is an estimate from .noise, because ngspice's devices are silent in transient, and the fine length's estimate (0.034 C rms) misses its stretch row of 0.03 C.
