@@ -242,7 +242,7 @@ The first clean-clone run of the drawn loop took 1718 s from a load average of 2
 Resolution of the fine length
 -----------------------------
 
-The first noise estimate read 0.082 C rms in the fine length at tt (noise.resolution_fine_c, against the stretch row's 0.03 C), because it weighted the two states' densities as white noise, (1 - mu) S_low + mu S_high, for every generator. Flicker is correlated over the windows of a conversion, so one device's share of the charge is N Tw ((1 - mu) g_low + mu g_high) n, and the chop reverses the sign of the IS sink and IC mirror halves at mid-conversion. The bench now takes each generator's own density from .noise, keeps the white weighting for thermal and shot generators, combines each device's flicker as ((1 - mu) sqrt(S_low) + mu sqrt(S_high))^2, and gives the chopped halves' flicker the weighting of +1 for the first N/2 windows and -1 for the rest. This gives 0.060 C with the correlation alone and 0.034 C with the chop as well, at tt, and 0.034 and 0.033 C at slow and fast (benches/noise.py run on the header and netlist of each corner's model_trim run). A single chop still leaves about ln 2 of a 1/f generator's variance, so the chopped IS sink halves stay the largest share (58%) ahead of the PTAT core's flicker (38%). The estimate adds a device's flicker over the two states by magnitude and leaves the PTAT rotation out, so it errs high. A longer IS sink would lower its flicker current as 1/L^2 in moderate inversion; it would redraw current_switch and move the loop's own ratio, whose margin at fast is 0.008 C, so it was not taken in this step, and the row stays on the pending list.
+The first noise estimate read 0.082 C rms in the fine length at tt (noise.resolution_fine_c, against the stretch row's 0.03 C), because it weighted the two states' densities as white noise, (1 - mu) S_low + mu S_high, for every generator. Flicker is correlated over the windows of a conversion, so one device's share of the charge is N Tw ((1 - mu) g_low + mu g_high) n, and the chop reverses the sign of the IS sink and IC mirror halves at mid-conversion. The bench now takes each generator's own density from .noise, keeps the white weighting for thermal and shot generators, combines each device's flicker as ((1 - mu) sqrt(S_low) + mu sqrt(S_high))^2, and gives the chopped halves' flicker the weighting of +1 for the first N/2 windows and -1 for the rest. This gives 0.060 C with the correlation alone and 0.034 C with the chop as well, at tt, and 0.034 and 0.033 C at slow and fast (benches/noise.py run on the header and netlist of each corner's model_trim run). A single chop still leaves about ln 2 of a 1/f generator's variance, so the chopped IS sink halves stay the largest share (58%) ahead of the PTAT core's flicker (38%). The estimate adds a device's flicker over the two states by magnitude and leaves the PTAT rotation out, so it errs high. A longer IS sink would lower its flicker current as 1/L^2 in moderate inversion; it would redraw current_switch and move the loop's own ratio, whose margin at fast is 0.007 C (0.293 C in the clean-clone CI run of the modes), so it was not taken in this step, and the row stays on the pending list.
 
 Mismatch samples from a coarser current sweep
 ---------------------------------------------
