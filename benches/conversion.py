@@ -33,8 +33,8 @@ PIN_FIGURES = ["start_at", "done_at", "done_level", *LEVELS]
 RUN_FIGURES = ["frontend_ua", "wake_ua", "wake_us", "vint_low_v", "vint_high_v", "excursion_mv"]
 QUARTERS = 4
 SELECT_FIGURES = [f"sbq{quarter}{line}" for quarter in range(QUARTERS) for line in range(4)]
-LOW = 0.2
-HIGH = 0.8
+LOW = conversion_logic.LOW
+HIGH = conversion_logic.HIGH
 # position of ix among c1, c2, kx, ky; unit u sits in position (u + s) mod 4 in state s
 IX_POSITION = 2
 CONVERSION_MS = 1.02
@@ -150,19 +150,11 @@ def read_code(values, vdd, source):
         raise BenchError(f"{source}: done came {clocks:.2f} clocks after cmp_en, not {CONVERT_CLOCKS}")
     if values["done_at"] >= READ_US * 1e-6 or values["done_level"] < HIGH * vdd:
         raise BenchError(f"{source}: done is not high at {READ_US} us")
-    code = sum(1 << bit for bit, name in enumerate(LEVELS) if is_high(values[name], vdd, f"{source}: pin{bit}"))
+    code = sum(1 << bit for bit, name in enumerate(LEVELS)
+               if conversion_logic.is_high(values[name], vdd, f"{source}: pin{bit}"))
     if code > CONVERT_CLOCKS - 1:
         raise BenchError(f"{source}: code {code} on the pins, more than {CONVERT_CLOCKS} windows can count")
     return code
-
-
-def is_high(level, vdd, what):
-    """A logic level as high or low, and neither an error."""
-    if level > HIGH * vdd:
-        return True
-    if level <= LOW * vdd:
-        return False
-    raise BenchError(f"{what} is at {level:.3f} V, neither low nor high")
 
 
 def ix_units(values, vdd, source):
@@ -179,7 +171,8 @@ def ix_units(values, vdd, source):
 
 def pulled_windows(levels, vdd, source):
     """Whether is was pulled from vg in each window, from phs in its middle."""
-    return [is_high(level, vdd, f"{source}: phs in window {window}") for window, level in enumerate(levels)]
+    return [conversion_logic.is_high(level, vdd, f"{source}: phs in window {window}")
+            for window, level in enumerate(levels)]
 
 
 def loop_ratio(edges, pulled, source):

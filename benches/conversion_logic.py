@@ -84,13 +84,16 @@ def logic_current(stretch):
     return current_ua, clocks
 
 
+def is_high(level, vdd, what):
+    """A logic level as high or low, and neither an error."""
+    if level > HIGH * vdd:
+        return True
+    if level <= LOW * vdd:
+        return False
+    raise BenchError(f"{what} is at {level:.3f} V, neither low nor high")
+
+
 def captured_length(stretch, vdd):
     """The length that the gate-level logic holds in its mode register, from its two levels."""
-    length = 0
-    for bit in range(len(MODE_NETS)):
-        level = stretch[f"mode{bit}_level"]
-        if level > HIGH * vdd:
-            length |= 1 << bit
-        elif level > LOW * vdd:
-            raise BenchError(f"mode[{bit}] of the gate-level logic is at {level:.3f} V, neither low nor high")
-    return length
+    return sum(1 << bit for bit in range(len(MODE_NETS))
+               if is_high(stretch[f"mode{bit}_level"], vdd, f"mode[{bit}] of the gate-level logic"))

@@ -9,6 +9,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "model"))
+import trim  # noqa: E402
 from tools.decks import BenchError, Nets, command_files, find_devices, held_front_end, run_ngspice, subcircuit_lines  # noqa: E402
 
 NAME = "noise"
@@ -18,7 +20,7 @@ AFE = ROOT / "cells/fervane_afe.spice"
 RES_ARRAY = ROOT / "cells/res_array.spice"
 SENSED_COPY = "fervane_afe_sense.spice"
 
-WINDOWS = {"fast": 128, "default": 1024, "fine": 8192}
+WINDOWS = trim.WINDOWS
 PERIOD = 1e-6
 WIDTH = 0.5e-6
 CINT = 4.475e-12

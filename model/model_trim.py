@@ -342,8 +342,8 @@ def main():
     nominal_table = work / "nominal.tbl"
     write_table(nominal_table, [READ_C], nominal[None, :, COLUMNS.index("ix")], nominal[None, :, COLUMNS.index("is")])
     _, nominal_code = run_model(image, nominal_table, work / "nominal_codes.txt")
-    reading = float(trim.reading(code_read, trim.NOMINAL_GAIN_C, trim.NOMINAL_OFFSET_C))
-    nominal_reading = float(trim.reading(nominal_code[0], trim.NOMINAL_GAIN_C, trim.NOMINAL_OFFSET_C))
+    reading = float(trim.nominal(code_read, trim.WINDOWS["default"]))
+    nominal_reading = float(trim.nominal(nominal_code[0], trim.WINDOWS["default"]))
     print(f"mu_35c_nominal = {trim.ratio(nominal[:, COLUMNS.index('ix')], nominal[:, COLUMNS.index('is')]):.5f}")
     print(f"code_35c_nominal = {nominal_code[0]}")
     print(f"reading_35c = {trim.finite('reading_35c', reading):.4f}")

@@ -59,7 +59,7 @@ def intercept(temps, codes, windows):
     """TI of a sweep: the two-point line through 0 and 70 C of the density reaches zero at -TI."""
     low = float(density(code_at(temps, codes, TRIM_LOW_C), windows))
     high = float(density(code_at(temps, codes, TRIM_HIGH_C), windows))
-    gain, offset = two_point(low, high)
+    _, offset = two_point(low, high)
     return -offset
 
 

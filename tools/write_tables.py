@@ -183,6 +183,16 @@ class Run:
         # as signoff judges it, the last value printed under the name, and every one a number
         return [parse(text, f"{log}: {name}") for text, log in printed][-1]
 
+    def figures(self, folders, name):
+        """The figure of each folder, every one of which must print it."""
+        values = []
+        for folder in folders:
+            value = self.figure(folder, name)
+            if value is None:
+                raise TableError(f"{folder} prints no {name}")
+            values.append(value)
+        return values
+
 
 def number(value, signed=False):
     if value == int(value) and abs(value) < 1e4:
@@ -285,13 +295,7 @@ class Samples(Source):
         samples = sorted(folder.glob(f"{corner}_sample_*")) if folder.is_dir() else []
         if not samples:
             return None
-        values = []
-        for sample in samples:
-            value = run.figure(sample, self.name)
-            if value is None:
-                raise TableError(f"{sample} prints no {self.name}")
-            values.append(value)
-        return with_unit(number(max(values)), unit)
+        return with_unit(number(max(run.figures(samples, self.name))), unit)
 
 
 class OutsideCI(Source):
@@ -350,13 +354,7 @@ class Mode:
 
     def worst(self, run, name):
         bench, _, figure_name = name.partition(".")
-        values = []
-        for corner in CORNERS:
-            for folder in run.folders(bench, corner):
-                value = run.figure(folder, figure_name)
-                if value is None:
-                    raise TableError(f"{folder} prints no {figure_name}")
-                values.append(value)
+        values = [value for corner in CORNERS for value in run.figures(run.folders(bench, corner), figure_name)]
         if not values:
             raise TableError(f"no corner of {run.spec / bench} prints {figure_name}")
         return max(values)
