@@ -11,7 +11,9 @@ xlogic clk en_late cmp_out length0_l length1_l afe_en int_rst cmp_en bs chop rot
 * the flip-flops lose edges at the default trtol of 7
 .option trtol=1
 
-vsup vdda 0 pwl(0 0 10n {vdd})
+* a DC supply: the run starts from the operating point with en low, so the CTAT cell's
+* follower gate (md) is at its settled level and the figure is the settled current
+vsup vdda 0 dc {vdd}
 ven enp 0 0
 ren enp en 1k
 * the host holds the fast mode's length while en is low
@@ -29,7 +31,7 @@ save i(vsup) v(vddl) v(done_pin) i(v.xlogic.vgates)
 * steps of at most 10 ns, in about half the run time
 tran 10n 40u 0 50n
 
-* whole clock periods, after the rail and the clamps have settled
+* whole clock periods, from the settled operating point
 meas tran iavg avg i(vsup) from=20u to=40u
 let idd_nA = -iavg*1e9
 meas tran vddl_max max v(vddl) from=20u to=40u

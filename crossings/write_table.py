@@ -105,7 +105,7 @@ def source_text(drawn):
     return f"Every block was simulated from its schematic, except {', '.join(drawn)}, whose C-only extracted layout was used."
 
 
-def render(header, table, misses, drawn, verdict):
+def render(header, table, misses, drawn, verdict, note=""):
     widths = [max(len(line[column]) for line in [header] + table) for column in range(len(header))]
     rule = " ".join("=" * width for width in widths)
 
@@ -124,6 +124,10 @@ def render(header, table, misses, drawn, verdict):
         source_text(drawn),
         "The supply and conversion benches set their own temperatures (35 C, and 0, 35 and 70 C), so at the",
         "sf and fs crossings their figures do not depend on the crossing's temperature.",
+    ]
+    if note:
+        out.append(note)
+    out += [
         "",
         "========================  =========================================",
         "crossing                  process, passives, supply, temperature",
@@ -157,6 +161,7 @@ def main(argv=None):
     parser.add_argument("--values", required=True)
     parser.add_argument("--log", required=True)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--note", default="", help="a sentence on how the run took its figures, printed after the sources")
     args = parser.parse_args(argv)
     try:
         corners, rows, drawn = read_rows(args.config)
@@ -166,7 +171,7 @@ def main(argv=None):
         print(f"write_table: {error}", file=sys.stderr)
         return 1
     header, table, misses = build(corners, rows, values)
-    Path(args.out).write_text(render(header, table, misses, drawn, verdict))
+    Path(args.out).write_text(render(header, table, misses, drawn, verdict, args.note))
     return 0
 
 

@@ -62,7 +62,7 @@ The host raises en and keeps the clock running. An RC delay in wake_ctrl turns e
 
 afe_io holds the length pins from the logic until en_late rises, so the logic never takes the length on the en_late edge, where it would read 00, but on the first clock edge at which its synchroniser is high, the edge at which every other register starts. A later change of the length pins has no effect until the next conversion.
 
-When the count is complete, done rises, the code is held, and afe_en falls so that the front end sleeps while done is high. The host reads the code and lowers en, which clears done and code and switches the logic rail off.
+When the count is complete, done rises, the code is held, and afe_en falls so that the front end sleeps while done is high. While done is high and after en falls, ctat_cell's follower runs on the charge left on its gate, so the supply current starts at a few hundred nA and takes milliseconds at tt and slow to fall to the shut-down figure. The host reads the code and lowers en, which clears done and code and switches the logic rail off.
 
 .. list-table:: Wake-up and conversion timing at 1 MHz
    :header-rows: 1

@@ -96,3 +96,13 @@ def test_garbled_value_fails(tmp_path):
 def test_log_without_verdict_fails(tmp_path):
     args = write_inputs(tmp_path, "margin,hot,70,deg,schematic\n", verdict="Traceback (most recent call last)")
     assert write_table.main(args) == 1
+
+
+def test_note_follows_the_sources(tmp_path):
+    args = write_inputs(tmp_path, "margin,hot,70,deg,schematic\nmargin,cold,70,deg,schematic\nleak,hot,1,nA,schematic\n")
+    assert write_table.main(args) == 0
+    plain = (tmp_path / "out.rst").read_text()
+    assert write_table.main(args + ["--note", "The leak was read early."]) == 0
+    lines = (tmp_path / "out.rst").read_text().splitlines()
+    assert lines[lines.index("The leak was read early.") - 1].startswith("sf and fs crossings")
+    assert "The leak was read early." not in plain
