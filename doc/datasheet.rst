@@ -229,10 +229,10 @@ Unless noted otherwise, the figures come from the whole `signoff run signoff/fer
      - 10.5 uA
      - 
      - schematic with extracted signal path
-   * - shut-down current, en low, clk running (shutdown.idd_nA)
+   * - shut-down current, en low, clk running, settled (shutdown.idd_nA)
      - 
      - 
-     - 7.49 nA
+     - 29.9 nA
      - 100 nA at fast
      - schematic with extracted signal path, standard-cell logic
    * - en edge to PTAT current within 1%, worst of 1.62 and 1.98 V (startup.settle_us)

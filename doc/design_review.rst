@@ -327,7 +327,7 @@ The landing that drew res_array, ptat_mirror, ptat_rotate and ctat_cell was run 
      - Y5 is judged from the loop's own ratio in the conversion bench (the loop_model_agreement row). afe_io's own row is its charge per clock, with afe_io drawn in step 3.
      - conversion.loop_model_max_c at every corner.
    * - M6
-     - shutdown.idd_nA was read 20 to 40 us after a supply ramp, before ctat_cell's follower gate settled: 7.5 nA for about 30 nA at fast.
+     - shutdown.idd_nA was read 20 to 40 us after a supply ramp, before ctat_cell's follower gate settled: 7.49 nA for a settled 29.9 nA at fast.
      - minor
      - The deck starts from its operating point with en low.
      - shutdown.idd_nA at fast in CI.

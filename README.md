@@ -35,7 +35,7 @@ Figures are from the whole `signoff run` of each configuration in a .ci/run on a
 | startup_time | startup.settle_us, en pin to 1% of the PTAT current, worst of 1.62 and 1.98 V | at most 10 us | 3.17 | 3.43 | 2.91 | met |
 | startup_path_current | startup.kick_current_nA after settling | at most 1 nA | 9.40e-5 | 7.13e-6 | 0.00202 | met |
 | converting_current | conversion.idd_uA, front end at the largest of 0, 35 and 70 C plus the gate-level logic's own current | at most 20 uA at tt | 7.68 | (6.81) | (9.07) | met |
-| shutdown_current | shutdown.idd_nA, en low, clk running, gate-level logic behind the header | at most 100 nA at fast | | | 7.49 | met |
+| shutdown_current | shutdown.idd_nA, en low, clk running, settled, gate-level logic behind the header | at most 100 nA at fast | | | 29.9 | met |
 | supply_sensitivity | supply.shift_c, 1.62 to 1.98 V at 35 C, four rotation states averaged | at most 0.5 C | 0.0621 | 0.0621 | 0.0691 | met |
 | ota_phase_margin | ota_loop.pm_deg, reset switch open | at least 60 deg | 78.1 | 79.8 | 76.1 | met |
 | ctat_phase_margin | ctat_loop.pm_deg | at least 60 deg | 79.7 | 80.4 | 78.4 | met |
